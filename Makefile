@@ -1,0 +1,52 @@
+# Pulkey build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+CONFIG := signoff/pulkey.toml
+
+include cells/cells.mk
+
+# Name each bench program
+TEST_smoke := 0
+TEST_pattern := 1
+TEST_search := 2
+TEST_energy := 3
+TEST_retention := 4
+TEST_wakeup := 5
+TEST_skew := 6
+PROGRAMS := $(patsubst TEST_%,build/benches/%.vvp,$(filter TEST_%,$(.VARIABLES)))
+
+.PHONY: all rtl programs demo test skew clean
+
+all: cells rtl programs
+
+# Compile the sequencer
+rtl: build/rtl/pulkey_seq.vvp
+
+build/rtl/pulkey_seq.vvp: rtl/pulkey_seq.sv rtl/check_seq.sh
+	bash rtl/check_seq.sh
+
+# Compile each bench program with the sequencer
+programs: $(PROGRAMS)
+
+build/benches/%.vvp: benches/pulkey_program.sv benches/presets.svh rtl/pulkey_seq.sv
+	@mkdir -p build/benches
+	@echo "compile $* program"
+	iverilog -g2012 -Wall -I benches -Ppulkey_program.TEST=$(TEST_$*) -o $@ benches/pulkey_program.sv rtl/pulkey_seq.sv
+
+# Search at typical
+demo: all
+	signoff sim $(CONFIG) smoke --corner tt
+
+# Run the sign-off
+test: all
+	signoff run $(CONFIG)
+
+# Sweep key-to-sen skew against the timer margin
+SKEWS := -0.3e-9,-0.2e-9,-0.1e-9,0,0.1e-9,0.2e-9,0.3e-9
+skew: all
+	signoff sim $(CONFIG) skew --corner tt --at skew=$(SKEWS)
+	signoff sim $(CONFIG) skew --corner ff_hot --at skew=$(SKEWS)
+
+clean:
+	rm -rf build

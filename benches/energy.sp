@@ -1,0 +1,17 @@
+Pulkey search energy: ten back-to-back searches for stored keys
+.include ../spice/pulkey_word.spice
+.include ../spice/pulkey_replica.spice
+.include ../spice/pulkey_array.spice
+.include ../spice/pulkey_macro.spice
+.include harness.spice
+.include preset_scattered.spice
+.model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/energy.vvp"] delay=10p
+
+.tran 50p 150n
+.save i(vdd)
+* Integrate the macro supply over the ten search cycles, 15 ns to 115 ns
+.meas tran charge integ i(vdd) from=14.9n to=114.9n
+.meas tran energy_pj param='-charge*vdd/10*1e12'
+.meas tran idle_charge integ i(vdd) from=130n to=140n
+.meas tran idle_pj param='-idle_charge*vdd*1e12'
+.end

@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Type out the regular parts of the benches."""
+
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+HEADER = "{comment} {title}\n{comment} Written by benches/make_benches.py; edit the script, not this file.\n"
+
+
+def scattered(w):
+    """Unique words with bits spread over the whole key."""
+    return (0x9E37 * (w + 1) ^ (w << 11)) & 0xFFFF
+
+
+PRESETS = {
+    "zero": [0x0000] * WORDS,
+    "scattered": [scattered(w) for w in range(WORDS)],
+    "skew": [0x0001] + [0xF000 | w for w in range(1, WORDS)],
+}
+
+
+def initial_conditions(name, words, instance="xmacro.xarray"):
+    lines = [HEADER.format(comment="*", title=f"Preset contents: {name}")]
+    for w, value in enumerate(words):
+        nodes = []
+        for i in range(BITS):
+            bit = value >> i & 1
+            cell = f"{instance}.xword{w}.xcell{i}"
+            nodes.append(f"v({cell}.d)={{{bit}*vdd}} v({cell}.db)={{{1 - bit}*vdd}}")
+        lines.append(f"* word {w}: {value:04X}")
+        lines += [".ic " + " ".join(nodes[i:i + 4]) for i in range(0, BITS, 4)]
+    return "\n".join(lines) + "\n"
+
+
+def program_table():
+    """One packed parameter a preset, word 0 in the lowest 16 bits."""
+    lines = [HEADER.format(comment="//", title="Preset contents")]
+    for name, words in PRESETS.items():
+        packed = "".join(f"{value:04X}" for value in reversed(words))
+        lines.append(f"localparam logic [{WORDS * BITS - 1}:0] PRESET_{name.upper()} = {WORDS * BITS}'h{packed};")
+    return "\n".join(lines) + "\n"
+
+
+def bus(name, count=BITS, reverse=False):
+    order = range(count - 1, -1, -1) if reverse else range(count)
+    return " ".join(f"{name}{i}" for i in order)
+
+
+def harness(skewed=False):
+    """The macro with its program: bridges, kit buffers as pin drivers, and kit buffers as output loads.
+
+    Skewed, the keys and sen pass digital delays that stand for routing between the sequencer and the pins.
+    """
+    driven = [*(f"key{i}" for i in range(BITS)), "sen", "cb", *(f"wl{w}" for w in range(WORDS)),
+              *(f"wdata{i}" for i in range(BITS)), "wen", "hdr_weak_n", "hdr_main_n", "iso"]
+    program_out = (f"{bus('d_key', reverse=True)} d_sen d_cb {bus('d_wl', WORDS, True)} {bus('d_wdata', reverse=True)} "
+                   "d_wen d_hdr_weak_n d_hdr_main_n d_iso d_clk d_valid d_hit")
+    program_in = f"{bus('d_match_n', WORDS, True)} d_done_n"
+    lines = [HEADER.format(comment="*", title="Pulkey bench harness"),
+             "* Supplies: the macro alone on vdd, the program's drivers and loads on vddl",
+             "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
+             "* Program with the sequencer, in Icarus; vectors are listed MSB first",
+             f"aprogram [{program_in}] [{program_out}] null program",
+             "* Convert the program's outputs"]
+    bridged = [f"d_{name}" for name in driven]
+    if skewed:
+        delayed = [*(f"key{i}" for i in range(BITS)), "sen"]
+        lines += ["* Delay the keys or sen by the skew parameter, 10 ps at the least",
+                  *(f"adelay_{name} d_{name} s_{name} {'sen' if name == 'sen' else 'key'}_delay" for name in delayed),
+                  ".model key_delay d_buffer rise_delay={10p + max(skew, 0)} fall_delay={10p + max(skew, 0)}",
+                  ".model sen_delay d_buffer rise_delay={10p + max(-skew, 0)} fall_delay={10p + max(-skew, 0)}"]
+        bridged = [f"s_{name}" if name in delayed else f"d_{name}" for name in driven]
+    lines += [f"adac [{' '.join(bridged)} d_clk d_valid d_hit] "
+             f"[{' '.join('p_' + name for name in driven)} clk valid hit] output_bridge",
+             ".model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+             "* Drive every pin through a kit buffer on the logic supply"]
+    lines += [f"xdrive_{name} p_{name} 0 0 vddl vddl {name} sky130_fd_sc_hd__buf_2" for name in driven]
+    lines += ["* Macro",
+              f"xmacro {bus('key')} sen cb {bus('wl', WORDS)} {bus('wdata')} wen hdr_weak_n hdr_main_n iso "
+              f"{bus('match_n', WORDS)} done_n vdd 0 pulkey_macro",
+              "* Load every flag with a kit buffer, and read it back"]
+    flags = [*(f"match_n{w}" for w in range(WORDS)), "done_n"]
+    lines += [f"xload_{name} {name} 0 0 vddl vddl l_{name} sky130_fd_sc_hd__buf_1" for name in flags]
+    lines += [f"aadc [{' '.join('l_' + name for name in flags)}] [{' '.join('d_' + name for name in flags)}] input_bridge",
+              ".model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p"]
+    return "\n".join(lines) + "\n"
+
+
+# Word bench: stored word, then each search with whether it must match
+WORD_STORED = 0xA5A5
+WORD_SEARCHES = [0x5A5A, 0xA5A5, 0xA5A4, 0x0000, 0xFFFF, 0xA5A5, 0x25A5]
+WORD_CYCLE_NS = 20
+WORD_EVALUATE_NS = 15
+# Estimate each search line's load beyond this word: 15 cells and the column wire
+COLUMN_LOAD_FF = 20
+# Estimate the cb line's load beyond this word and the replica: 15 words
+CB_LOAD_FF = 15 * 25
+
+
+def pwl(times_levels):
+    return " ".join(f"{time:g}n {level}" for time, level in times_levels)
+
+
+def edges(levels, start=5, cycle=WORD_CYCLE_NS, offset=0, edge=0.1):
+    """A PWL that takes each level at the start of its cycle (plus an offset)."""
+    points = [(0, "0" if not levels[0] else "0")]
+    previous = 0
+    for k, level in enumerate(levels):
+        time = start + k * cycle + offset
+        points += [(time, f"{{{previous}*vdd}}"), (time + edge, f"{{{level}*vdd}}")]
+        previous = level
+    return pwl(points)
+
+
+def word_harness():
+    lines = [HEADER.format(comment="*", title="Pulkey word bench harness"),
+             "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
+             "* Periphery rail through the header, both stages on",
+             "xheader 0 0 vdd vddp header"]
+    # Drive the keys and controls through kit buffers
+    for i in range(BITS):
+        levels = [key >> i & 1 for key in WORD_SEARCHES]
+        lines.append(f"vkey{i} p_key{i} 0 pwl({edges(levels)})")
+        lines.append(f"xdrive_key{i} p_key{i} 0 0 vddl vddl key{i} sky130_fd_sc_hd__buf_2")
+    cycles = len(WORD_SEARCHES)
+    sen = [(0, "0")]
+    cb = [(0, "{vdd}")]
+    for k in range(cycles):
+        start = 5 + k * WORD_CYCLE_NS
+        stop = start + WORD_EVALUATE_NS
+        sen += [(start, "0"), (start + 0.1, "{vdd}"), (stop, "{vdd}"), (stop + 0.1, "0")]
+        cb += [(start, "{vdd}"), (start + 0.1, "0"), (stop, "0"), (stop + 0.1, "{vdd}")]
+    lines += [f"vsen p_sen 0 pwl({pwl(sen)})", "xdrive_sen p_sen 0 0 vddl vddl sen sky130_fd_sc_hd__buf_2",
+              f"vcb p_cb 0 pwl({pwl(cb)})", "xdrive_cb p_cb 0 0 vddl vddl cb sky130_fd_sc_hd__buf_2"]
+    lines.append("* Search-line drivers, with the rest of each column as a load")
+    for i in range(BITS):
+        lines += [f"xsl{i} key{i} sl{i} slb{i} vddp 0 sl_driver",
+                  f"cload_sl{i} sl{i} 0 {COLUMN_LOAD_FF}f", f"cload_slb{i} slb{i} 0 {COLUMN_LOAD_FF}f"]
+    lines += ["* Timer column and chain-head buffer",
+              "xtimer sen tl tlb vddp 0 sl_driver",
+              f"cwire_tl tl 0 {WORDS * 0.8:.3g}f", f"cwire_tlb tlb 0 {WORDS * 0.8:.3g}f",
+              "xtimer_buffer tl sen_d vddp 0 timer_buffer",
+              "* Segment reset, with the other words' reset gates as a load",
+              "xcb cb cbi vdd 0 cb_driver", f"cload_cb cbi 0 {CB_LOAD_FF}f",
+              "* Word, replica and sense; the bitlines rest low as the idle write drivers hold them",
+              f"xword {' '.join(['0'] * 32)} {bus('sl')} {bus('slb')} 0 cbi sen_d match vdd 0 pulkey_word",
+              "xreplica tl cbi sen_d replica_done vdd 0 pulkey_replica",
+              "xsense match match_n vdd 0 match_sense",
+              "xsense_done replica_done done_n vdd 0 match_sense",
+              "xload_match match_n 0 0 vddl vddl l_match sky130_fd_sc_hd__buf_1",
+              "xload_done done_n 0 0 vddl vddl l_done sky130_fd_sc_hd__buf_1",
+              "* Stored word"]
+    nodes = [f"v(xword.xcell{i}.d)={{{WORD_STORED >> i & 1}*vdd}} v(xword.xcell{i}.db)={{{1 - (WORD_STORED >> i & 1)}*vdd}}"
+             for i in range(BITS)]
+    lines += [".ic " + " ".join(nodes[i:i + 4]) for i in range(0, BITS, 4)]
+    # Judge each search at the falling done_n, where the sequencer captures
+    lines.append(f".tran 50p {5 + cycles * WORD_CYCLE_NS}n")
+    hits = 0
+    wrong, margins = [], []
+    for k, key in enumerate(WORD_SEARCHES, 1):
+        deadline = 5 + (k - 1) * WORD_CYCLE_NS + WORD_EVALUATE_NS
+        lines += [f".meas tran t_done{k} when v(done_n)='vdd/2' fall={k}",
+                  f".meas tran flag{k} find v(match_n) when v(done_n)='vdd/2' fall={k}"]
+        late = f"(t_done{k} > {deadline}n ? 1 : 0)"
+        if key == WORD_STORED:
+            hits += 1
+            lines += [f".meas tran t_match{hits} when v(match_n)='vdd/2' fall={hits}"]
+            margins.append(f"(t_done{k} - t_match{hits})")
+            wrong.append(f"(flag{k} > vdd/2 ? 1 : 0) + {late}")
+        else:
+            wrong.append(f"(flag{k} < vdd/2 ? 1 : 0) + {late}")
+    smallest = margins[0]
+    for margin in margins[1:]:
+        smallest = f"min({smallest}, {margin})"
+    lines += [f".meas tran errors param='{' + '.join(wrong)}'",
+              f".meas tran margin_ns param='{smallest}*1e9'"]
+    return "\n".join(lines) + "\n"
+
+
+# Write each part
+if __name__ == "__main__":
+    here = Path(__file__).parent
+    for name, words in PRESETS.items():
+        assert len(set(words)) == WORDS or name == "zero", name
+        (here / f"preset_{name}.spice").write_text(initial_conditions(name, words))
+        print(f"wrote benches/preset_{name}.spice")
+    (here / "presets.svh").write_text(program_table())
+    print("wrote benches/presets.svh")
+    (here / "harness.spice").write_text(harness())
+    print("wrote benches/harness.spice")
+    (here / "harness_skewed.spice").write_text(harness(skewed=True).replace("bench harness", "bench harness with skew"))
+    print("wrote benches/harness_skewed.spice")
+    (here / "word_harness.spice").write_text(word_harness())
+    print("wrote benches/word_harness.spice")

@@ -1,0 +1,15 @@
+Pulkey pattern run: 16 words written, 28 searches through the sequencer
+.include ../spice/pulkey_word.spice
+.include ../spice/pulkey_replica.spice
+.include ../spice/pulkey_array.spice
+.include ../spice/pulkey_macro.spice
+.include harness.spice
+.include preset_zero.spice
+.model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/pattern.vvp"] delay=10p
+
+.tran 50p 700n
+* Save only what is measured
+.save v(xmacro.vddp)
+* Report the switched rail while searching
+.meas tran vddp_v avg v(xmacro.vddp) from=10n to=200n
+.end

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Type out the regular SPICE levels above the leaf cells."""
+
+from pathlib import Path
+
+BITS = 16
+WORDS = 16
+REPLICA_STAGES = 20
+
+# Estimate wire loads at 0.2 fF/um of the expected cell pitch
+CELL_WIDTH_UM = 6.0
+CELL_HEIGHT_UM = 4.0
+WIRE_FF_PER_UM = 0.2
+ROW_FF_PER_CELL = CELL_WIDTH_UM * WIRE_FF_PER_UM
+COLUMN_FF_PER_CELL = CELL_HEIGHT_UM * WIRE_FF_PER_UM
+
+HEADER = "* {title}\n* Written by spice/make_levels.py; edit the script, not this file.\n"
+
+
+def bus(name, count=BITS):
+    return " ".join(f"{name}{i}" for i in range(count))
+
+
+def word():
+    lines = [HEADER.format(title="Pulkey word"),
+             f".subckt pulkey_word {bus('bl')} {bus('blb')} {bus('sl')} {bus('slb')} wl cb head match vdd vss"]
+    # Chain the cells
+    for i in range(BITS):
+        previous = "head" if i == 0 else f"seg{i - 1}"
+        following = "match" if i == BITS - 1 else f"seg{i}"
+        lines.append(f"xcell{i} bl{i} blb{i} wl sl{i} slb{i} {previous} {following} cb pu vdd vss pfcam_cell")
+    lines += [
+        "* Word switch opens on cb, so every segment clears at once with no pull-up fighting its reset",
+        "xswitch pu cb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1",
+        "* Row wires",
+        f"cwire_wl wl vss {BITS * ROW_FF_PER_CELL:.3g}f",
+        f"cwire_cb cb vss {BITS * ROW_FF_PER_CELL:.3g}f",
+        f"cwire_pu pu vss {BITS * ROW_FF_PER_CELL:.3g}f",
+        ".ends pulkey_word", ""]
+    return "\n".join(lines)
+
+
+def replica():
+    lines = [HEADER.format(title="Pulkey replica word"),
+             ".subckt pulkey_replica tl cb head done vdd vss"]
+    # Chain the stages
+    for i in range(REPLICA_STAGES):
+        previous = "head" if i == 0 else f"seg{i - 1}"
+        following = "done" if i == REPLICA_STAGES - 1 else f"seg{i}"
+        lines.append(f"xstage{i} tl {previous} {following} cb pu vdd vss pfcam_replica")
+    lines += [
+        "xswitch pu cb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1",
+        "* Row wires",
+        f"cwire_cb cb vss {REPLICA_STAGES * ROW_FF_PER_CELL:.3g}f",
+        f"cwire_pu pu vss {REPLICA_STAGES * ROW_FF_PER_CELL:.3g}f",
+        ".ends pulkey_replica", ""]
+    return "\n".join(lines)
+
+
+def array():
+    lines = [HEADER.format(title="Pulkey array"),
+             f".subckt pulkey_array {bus('bl')} {bus('blb')} {bus('sl')} {bus('slb')} {bus('wl', WORDS)} cb head "
+             f"{bus('match', WORDS)} vdd vss"]
+    # Place the words
+    for w in range(WORDS):
+        lines.append(f"xword{w} {bus('bl')} {bus('blb')} {bus('sl')} {bus('slb')} wl{w} cb head match{w} vdd vss pulkey_word")
+    # Column wires
+    for i in range(BITS):
+        for line in ("bl", "blb", "sl", "slb"):
+            lines.append(f"cwire_{line}{i} {line}{i} vss {WORDS * COLUMN_FF_PER_CELL:.3g}f")
+    lines += [f"cwire_head head vss {(WORDS + 1) * COLUMN_FF_PER_CELL:.3g}f", ".ends pulkey_array", ""]
+    return "\n".join(lines)
+
+
+def macro():
+    ports = (f"{bus('key')} sen cb {bus('wl', WORDS)} {bus('wdata')} wen hdr_weak_n hdr_main_n iso "
+             f"{bus('match_n', WORDS)} done_n vdd vss")
+    lines = [HEADER.format(title="Pulkey macro"), f".subckt pulkey_macro {ports}"]
+    lines += ["* Switched periphery rail", "xheader hdr_weak_n hdr_main_n vdd vddp header"]
+    lines.append("* Search-line drivers")
+    lines += [f"xsl{i} key{i} sl{i} slb{i} vddp vss sl_driver" for i in range(BITS)]
+    lines += ["* Timer column, a search-line driver on a copy of one column",
+              "xtimer sen tl tlb vddp vss sl_driver",
+              f"cwire_tl tl vss {WORDS * COLUMN_FF_PER_CELL:.3g}f",
+              f"cwire_tlb tlb vss {WORDS * COLUMN_FF_PER_CELL:.3g}f",
+              "xtimer_buffer tl sen_d vddp vss timer_buffer"]
+    lines.append("* Wordline and write drivers")
+    lines += [f"xwl{w} wl{w} wli{w} vddp vss wl_driver" for w in range(WORDS)]
+    lines += [f"xwrite{i} wdata{i} wen bl{i} blb{i} vddp vss write_driver" for i in range(BITS)]
+    lines += ["* Segment reset on the always-on rail", "xcb cb cbi vdd vss cb_driver"]
+    lines += ["* Array and replica",
+              f"xarray {bus('bl')} {bus('blb')} {bus('sl')} {bus('slb')} {bus('wli', WORDS)} cbi sen_d "
+              f"{bus('seg', WORDS)} vdd vss pulkey_array",
+              "xreplica tl cbi sen_d replica_done vdd vss pulkey_replica"]
+    lines.append("* Match sense")
+    lines += [f"xsense{w} seg{w} match_n{w} vdd vss match_sense" for w in range(WORDS)]
+    lines.append("xsense_done replica_done done_n vdd vss match_sense")
+    lines.append("* Power-down clamps")
+    clamped = [f"wli{w}" for w in range(WORDS)] + [f"sl{i}" for i in range(BITS)] + [f"slb{i}" for i in range(BITS)]
+    lines += [f"xclamp_{node} iso {node} vss pd_clamp" for node in clamped + ["tl", "sen_d"]]
+    lines += [".ends pulkey_macro", ""]
+    return "\n".join(lines)
+
+
+# Write each level
+if __name__ == "__main__":
+    here = Path(__file__).parent
+    for name, text in (("pulkey_word", word()), ("pulkey_replica", replica()), ("pulkey_array", array()),
+                       ("pulkey_macro", macro())):
+        (here / f"{name}.spice").write_text(text)
+        print(f"wrote spice/{name}.spice")

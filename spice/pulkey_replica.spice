@@ -1,0 +1,29 @@
+* Pulkey replica word
+* Written by spice/make_levels.py; edit the script, not this file.
+
+.subckt pulkey_replica tl cb head done vdd vss
+xstage0 tl head seg0 cb pu vdd vss pfcam_replica
+xstage1 tl seg0 seg1 cb pu vdd vss pfcam_replica
+xstage2 tl seg1 seg2 cb pu vdd vss pfcam_replica
+xstage3 tl seg2 seg3 cb pu vdd vss pfcam_replica
+xstage4 tl seg3 seg4 cb pu vdd vss pfcam_replica
+xstage5 tl seg4 seg5 cb pu vdd vss pfcam_replica
+xstage6 tl seg5 seg6 cb pu vdd vss pfcam_replica
+xstage7 tl seg6 seg7 cb pu vdd vss pfcam_replica
+xstage8 tl seg7 seg8 cb pu vdd vss pfcam_replica
+xstage9 tl seg8 seg9 cb pu vdd vss pfcam_replica
+xstage10 tl seg9 seg10 cb pu vdd vss pfcam_replica
+xstage11 tl seg10 seg11 cb pu vdd vss pfcam_replica
+xstage12 tl seg11 seg12 cb pu vdd vss pfcam_replica
+xstage13 tl seg12 seg13 cb pu vdd vss pfcam_replica
+xstage14 tl seg13 seg14 cb pu vdd vss pfcam_replica
+xstage15 tl seg14 seg15 cb pu vdd vss pfcam_replica
+xstage16 tl seg15 seg16 cb pu vdd vss pfcam_replica
+xstage17 tl seg16 seg17 cb pu vdd vss pfcam_replica
+xstage18 tl seg17 seg18 cb pu vdd vss pfcam_replica
+xstage19 tl seg18 done cb pu vdd vss pfcam_replica
+xswitch pu cb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+* Row wires
+cwire_cb cb vss 24f
+cwire_pu pu vss 24f
+.ends pulkey_replica
