@@ -16,7 +16,7 @@ TEST_wakeup := 5
 TEST_skew := 6
 PROGRAMS := $(patsubst TEST_%,build/benches/%.vvp,$(filter TEST_%,$(.VARIABLES)))
 
-.PHONY: all rtl programs demo test skew clean
+.PHONY: all rtl programs demo test sequencer skew minutes clean
 
 all: cells rtl programs
 
@@ -39,8 +39,14 @@ demo: all
 	signoff sim $(CONFIG) smoke --corner tt
 
 # Run the sign-off
-test: all
-	signoff run $(CONFIG)
+# Each macro run takes about 3.6 GB, so five run at once on a 24 GB machine.
+JOBS ?= 5
+test: all sequencer
+	signoff run $(CONFIG) -j $(JOBS)
+
+# Check the sequencer against a stand-in macro
+sequencer: rtl
+	ngspice -b tests/cases/seq_cosim.cir
 
 # Sweep key-to-sen skew against the timer margin
 SKEWS := -0.3e-9,-0.2e-9,-0.1e-9,0,0.1e-9,0.2e-9,0.3e-9
@@ -50,3 +56,10 @@ skew: all
 
 clean:
 	rm -rf build
+
+# Report each bench run's CPU minutes from the last sign-off logs
+minutes:
+	@for log in build/signoff/pulkey/spec/*/*/run.log; do \
+	  awk -v run="$$(dirname $${log#build/signoff/pulkey/spec/})" \
+	    '/^Total elapsed time/ {seconds = $$NF} END {if (seconds == "") {print run ": no time in the log"; exit 1} printf "%-40s %6.1f min\n", run, seconds / 60}' "$$log" || exit 1; \
+	done

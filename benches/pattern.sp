@@ -7,7 +7,7 @@ Pulkey pattern run: 16 words written, 28 searches through the sequencer
 .include preset_zero.spice
 .model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/pattern.vvp"] delay=10p
 
-.tran 50p 700n
+.tran 50p 700n uic
 * Save only what is measured
 .save v(xmacro.vddp)
 * Report the switched rail while searching

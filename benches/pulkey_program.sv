@@ -1,5 +1,5 @@
-`timescale 1ns/10ps
 // Pulkey bench program
+`timescale 1ns/10ps
 
 module pulkey_program #(
     parameter int TEST = 0
@@ -194,7 +194,7 @@ module pulkey_program #(
             end
             WAKEUP: begin
                 request(1'b0, 1'b0, 1'b1, 4'd0, 16'h0000);
-                idle(20);
+                idle(6);
                 pd = 1'b0;
                 // Wait in the queue for the ready edge after wake-up
                 search_key(preset_word(0));

@@ -7,7 +7,7 @@ Pulkey search delay: complement, then a key that matches word 0 in all 16 bits
 .include preset_scattered.spice
 .model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/search.vvp"] delay=10p
 
-.tran 20p 60n
+.tran 20p 60n uic
 .save v(sen) v(match_n0) v(done_n)
 * Time the second search from the sen pin
 .meas tran t_sen when v(sen)='vdd/2' rise=2

@@ -9,7 +9,7 @@ Pulkey key-to-sen skew: stored 0001, searched 0001 then 0000, twice
 * Keys arrive this much after sen; negative is sen after the keys
 .param skew=0
 
-.tran 50p 80n
+.tran 50p 80n uic
 * Save only what is measured
 .save v(xmacro.vddp)
 * Report the switched rail while searching

@@ -7,7 +7,7 @@ Pulkey smoke run: four writes and six searches through the sequencer
 .include preset_zero.spice
 .model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/smoke.vvp"] delay=10p
 
-.tran 50p 220n
+.tran 50p 220n uic
 * Save only what is measured
 .save v(xmacro.vddp)
 * Report the switched rail while searching

@@ -1,9 +1,5 @@
 #!/usr/bin/env bash
 # Sequencer build and lint
-#
-# Compiles rtl/pulkey_seq.sv for d_cosim, lints it with Verilator and
-# synthesises it with Yosys, generic and mapped to sky130_fd_sc_hd.
-# Run it from anywhere; it works in the repository root.
 set -euo pipefail
 
 # Locate the repository
@@ -33,7 +29,8 @@ if [[ -f "$liberty" ]]; then
     yosys -q -l "$output_dir/map.log" -p "read_slang $source_file; synth -top pulkey_seq; dfflibmap -dont_use *lpflow* -liberty $liberty; abc -dont_use *lpflow* -liberty $liberty; opt_clean; select -assert-none t:\$*; stat -liberty $liberty; write_verilog -noattr $output_dir/pulkey_seq_hd.v" >/dev/null
     grep -E "Chip area|cells$" "$output_dir/map.log" | tail -n 2
 else
-    echo "check_seq: no sky130_fd_sc_hd liberty at $liberty, mapping skipped"
+    echo "check_seq: no sky130_fd_sc_hd liberty at $liberty"
+    exit 1
 fi
 
 echo "check_seq: PASS"

@@ -1,10 +1,5 @@
-`timescale 1ns/10ps
 // Pulkey CAM sequencer
-//
-// Drives the 16 x 16 binary CAM macro: search, two-cycle write and
-// power-down with a staged header wake-up. Two clock domains: clk (rising
-// edge, plus one falling-edge flop row for the wordline pulse) and the
-// macro's done_n strobe (falling edge), which captures the match lines.
+`timescale 1ns/10ps
 
 module pulkey_seq (
     // Clock and reset

@@ -1,16 +1,5 @@
 * Sequencer d_cosim check
-*
-* Runs build/rtl/pulkey_seq.vvp (Icarus) inside ngspice through d_cosim and
-* checks one search and one write against a stand-in for the CAM macro.
-* Run it from the repository root after rtl/check_seq.sh:
-*   ngspice -b tests/cases/seq_cosim.cir
-* It prints PASS and exits 0, or names each failed check and exits 1.
-*
-* Operands: key 0x0005, match_n 0xFFDF (word 5 matches),
-* write data 0x00A3 to addr 6. Vectors are listed MSB first.
-* Clock: rising edges at 5, 15, 25 ... ns. Search accepted at 15 ns,
-* flags valid 25..35 ns. Write accepted at 35 ns (E0), wl6 45..50 ns,
-* wen low at 55 ns (E2).
+* Run from the repository root after rtl/check_seq.sh; the stand-in macro lives only here.
 
 * Drive the analog stimulus
 vclk clk_a 0 pulse(0 1.8 5n 10p 10p 4.99n 10n)
