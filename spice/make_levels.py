@@ -32,9 +32,9 @@ def word():
     lines += [
         "* Word switch opens on cb, so every segment clears at once with no pull-up fighting its reset",
         "xswitch pu cb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1",
-        "* Row wires",
+        "* Row wires; mirrored rows share one cb wire, so each word carries half of it",
         f"cwire_wl wl vss {BITS * ROW_FF_PER_CELL:.3g}f",
-        f"cwire_cb cb vss {BITS * ROW_FF_PER_CELL:.3g}f",
+        f"cwire_cb cb vss {BITS * ROW_FF_PER_CELL / 2:.3g}f",
         f"cwire_pu pu vss {BITS * ROW_FF_PER_CELL:.3g}f",
         ".ends pulkey_word", ""]
     return "\n".join(lines)

@@ -20,8 +20,8 @@ xcell14 bl14 blb14 wl sl14 slb14 seg13 seg14 cb pu vdd vss pfcam_cell
 xcell15 bl15 blb15 wl sl15 slb15 seg14 match cb pu vdd vss pfcam_cell
 * Word switch opens on cb, so every segment clears at once with no pull-up fighting its reset
 xswitch pu cb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* Row wires
+* Row wires; mirrored rows share one cb wire, so each word carries half of it
 cwire_wl wl vss 19.2f
-cwire_cb cb vss 19.2f
+cwire_cb cb vss 9.6f
 cwire_pu pu vss 19.2f
 .ends pulkey_word
