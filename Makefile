@@ -3,6 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CONFIG := signoff/pulkey.toml
+# Each macro run takes about 3.6 GB, so five run at once on a 24 GB machine.
+JOBS ?= 5
 
 include cells/cells.mk
 
@@ -39,8 +41,6 @@ demo: all
 	signoff sim $(CONFIG) smoke --corner tt
 
 # Run the sign-off
-# Each macro run takes about 3.6 GB, so five run at once on a 24 GB machine.
-JOBS ?= 5
 test: all sequencer
 	signoff run $(CONFIG) -j $(JOBS)
 
@@ -51,8 +51,8 @@ sequencer: rtl
 # Sweep key-to-sen skew against the timer margin
 SKEWS := -0.3e-9,-0.2e-9,-0.1e-9,0,0.1e-9,0.2e-9,0.3e-9
 skew: all
-	signoff sim $(CONFIG) skew --corner tt --at skew=$(SKEWS)
-	signoff sim $(CONFIG) skew --corner ff_hot --at skew=$(SKEWS)
+	signoff sim $(CONFIG) skew --corner tt --at skew=$(SKEWS) -j $(JOBS)
+	signoff sim $(CONFIG) skew --corner ff_hot --at skew=$(SKEWS) -j $(JOBS)
 
 clean:
 	rm -rf build

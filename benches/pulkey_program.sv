@@ -102,13 +102,16 @@ module pulkey_program #(
     endtask
 
     // Drain the last results and report
-    task automatic finish;
-        idle(3);
+    bit reported = 1'b0;
+
+    task automatic report(input int stalled);
+        if (reported) return;
+        reported = 1'b1;
         if (pending_key.size() != 0) begin
             $display("program: %0d searches never reported", pending_key.size());
             missed_matches += pending_key.size();
         end
-        errors = false_matches + missed_matches + late_searches;
+        errors = false_matches + missed_matches + late_searches + stalled;
         $display("program: %0d searches, %0d false, %0d missed, %0d late", searches, false_matches, missed_matches,
                  late_searches);
         $display("errors = %0d", errors);
@@ -116,6 +119,34 @@ module pulkey_program #(
         $display("missed_matches = %0d", missed_matches);
         $display("late_searches = %0d", late_searches);
     endtask
+
+    task automatic finish;
+        idle(3);
+        report(0);
+    endtask
+
+    // Report a stalled run before the deck's transient ends
+    function automatic int deadline_ns();
+        case (TEST)
+            SMOKE:   return 210;
+            PATTERN: return 690;
+            SEARCH:  return 58;
+            ENERGY:  return 145;
+            WAKEUP:  return 300;
+            SKEW:    return 78;
+            default: return 0;
+        endcase
+    endfunction
+
+    initial begin
+        if (deadline_ns() > 0) begin
+            #(deadline_ns() * 1ns);
+            if (!reported) begin
+                $display("program: stalled at %0t ns with requests outstanding", $time);
+                report(1);
+            end
+        end
+    end
 
     // Preset contents, the same words as the bench's .ic file
     `include "presets.svh"

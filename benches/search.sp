@@ -9,10 +9,10 @@ Pulkey search delay: complement, then a key that matches word 0 in all 16 bits
 
 .tran 20p 60n uic
 .save v(sen) v(match_n0) v(done_n)
-* Time the second search from the sen pin
-.meas tran t_sen when v(sen)='vdd/2' rise=2
-.meas tran t_match when v(match_n0)='vdd/2' fall=1
-.meas tran t_done when v(done_n)='vdd/2' fall=2
+* Time the second search, accepted at 25 ns, from the sen pin
+.meas tran t_sen when v(sen)='vdd/2' rise=1 td=20n
+.meas tran t_match when v(match_n0)='vdd/2' fall=1 td=20n
+.meas tran t_done when v(done_n)='vdd/2' fall=1 td=20n
 .meas tran delay_ns param='(t_match - t_sen)*1e9'
 .meas tran margin_ns param='(t_done - t_match)*1e9'
 .end

@@ -9,8 +9,9 @@ T {Ports in the order of the .subckt line (sim_pinnumber).
 nrd and nrs are 0.14/W, the model's own default, so the netlist matches the draft.} -360 -280 0 0 0.3 0.3 {}
 T {Ports} -360 -150 0 0 0.45 0.45 {layer=4}
 T {Weak and main stages} -80 -150 0 0 0.45 0.45 {layer=4}
-T {Weak hvt stage, limits in-rush
-while VDDP charges.} -80 80 0 0 0.3 0.3 {layer=8}
+T {Weak hvt stage, 16 um: limits in-rush
+yet charges VDDP within one cycle,
+before the main stage turns on.} -80 80 0 0 0.3 0.3 {layer=8}
 T {Main hvt stage, 400 um for about
 50 mV drop at 5 mA peak with
 little off-current.} 260 80 0 0 0.3 0.3 {layer=8}
@@ -24,7 +25,7 @@ C {ipin.sym} -300 -100 0 0 {name=p1 lab=weak_n sim_pinnumber=1}
 C {ipin.sym} -300 -60 0 0 {name=p2 lab=main_n sim_pinnumber=2}
 C {iopin.sym} -300 -20 0 0 {name=p3 lab=vdd sim_pinnumber=3}
 C {iopin.sym} -300 20 0 0 {name=p4 lab=vddp sim_pinnumber=4}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MW L=0.15 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd='0.14/W' nrs='0.14/W' mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MW L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd='0.14/W' nrs='0.14/W' mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=weak_n}
 C {lab_pin.sym} 20 -50 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 50 0 1 {name=l3 lab=vddp}

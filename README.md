@@ -52,7 +52,46 @@ every failure is on the list in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a `signoff sim` run of the schematic with
+estimated wire loads (0.2 fF/um over a 6 um by 4 um cell), made while this
+version was designed; none is from an extracted layout, because the array is
+not drawn yet. Where a later change could move a figure, the table says which
+netlist it ran on. `make test` repeats every row in one `signoff run`, whose
+`build/signoff/pulkey/spec/table.md` holds the figures of the netlist as it
+stands.
+
+| row | limit | figure | corners | run |
+|---|---|---|---|---|
+| smoke_errors | 0 | 0 errors in 4 writes and 6 searches | tt | `smoke`, schematic |
+| pattern_errors | 0 | 0 false and 0 missed matches in 16 writes and 28 searches | all five | `pattern`, schematic, before the timer and header changes below |
+| search_delay | at most 6 ns at ss_cold | 2.90 ns | ss_cold | `search`, schematic |
+| search_delay_worst (stretch) | at most 4 ns | 2.90 ns at ss_cold; 1.17 to 2.44 ns at the five corners before the longer timer buffer | all five | `search`, schematic |
+| search_energy | at most 3 pJ at tt | 4.54 pJ, missed (pending): 2.02 pJ through the header, 2.52 pJ on the always-on rail | tt | `energy`, schematic |
+| retention_leakage | at most 6 uA at ff_hot | 0.31 uA, VDDP at 0.00 V | ff_hot | `retention`, schematic |
+| wakeup_time | at most 50 ns | 21.1 ns (ff_hot) to 22.4 ns (ss_cold) | ff_hot, ss_cold | `wakeup`, schematic |
+| wakeup_errors | 0 | 0 errors in 16 searches after wake-up | all five | `wakeup`, schematic, before the header change |
+| inrush_current (stretch) | at most 5 mA | 2.6 mA (ss_cold) to 5.9 mA (ff_hot) | ff_hot, ss_cold | `wakeup`, schematic |
+| low_voltage_yield | 0 errors in 30 samples | 0 errors; `done_n` leads the match flag by 0.46 to 0.71 ns (sigma 0.07 ns) | ss_cold at 1.45 V | `word`, schematic, 30 mismatch samples, before the timer change |
+| model_delay_error | at most 15% | not built yet (pending) | | |
+| logic_failures | 0 | not built yet (pending) | | |
+| flow rows | slack at least 0, no violation | not built yet (pending) | | |
+
+The search delay is timed from the `sen` pin to the `match_n` pin of a word
+that matches in all 16 bits, after a search for its complement, so every
+compare node rises from 0 V. The energy is the macro supply over ten
+back-to-back searches for stored keys, divided by ten. The wake-up bench
+sleeps for only 60 ns, so VDDP starts from 0.03 V at ff_hot but from about
+0.7 V at ss_cold.
+
+The key-to-`sen` skew sweep of `make skew` (stored 0x0001, searched 0x0001
+and 0x0000 twice) gave no false match from -0.3 to +0.3 ns at tt. At ff_hot
+it gave two false matches at +0.3 ns with the first timer buffer, and none at
++0.2 and +0.3 ns after the buffer was lengthened.
+
+Each macro run takes 3.6 GB. Run alone on one core, the smoke bench took
+6 minutes; with four others running, a pattern run took 24 minutes, a
+wake-up run 10 minutes and a search run 3 to 5 minutes. `make minutes` reads
+each run's time from the logs of the last sign-off.
 
 ## Files
 
