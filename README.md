@@ -50,6 +50,30 @@ every failure is on the list in `signoff/pending`.
 | `make test` | builds everything and runs `signoff run signoff/pulkey.toml` whole; this is what `.ci/run` calls |
 | `make skew` | sweeps the key-to-`sen` skew at tt and ff_hot (design review case R4) |
 
+## Using the sequencer
+
+You hold a request (`search`, `write` or `pd`) with its operands until a
+rising `clk` edge at which `ready` is high; that edge takes one request, by
+priority write, then search, then power-down. A search's flags appear one
+cycle later with `valid` high, so you can search every cycle. A write takes
+two cycles. Power-down is left by dropping `pd`, and a waiting search is taken
+at the second edge after that.
+
+| port | direction | meaning |
+|---|---|---|
+| `clk`, `rst_n` | in | 10 ns clock, asynchronous reset (low) |
+| `search`, `key[15:0]` | in | search request and key |
+| `write`, `addr[3:0]`, `data[15:0]` | in | write request, word address and data |
+| `pd` | in | power-down request, held high while asleep |
+| `match[15:0]`, `hit` | out | match flags of the last search, and their OR |
+| `valid` | out | high for the cycle whose flags belong to a search |
+| `late` | out | the replica finished after the clock edge; the flags come a cycle later, with `valid` |
+| `ready` | out | a request present now is taken at the next edge |
+
+The macro's own pins (`key`, `sen`, `cb`, `wl`, `wdata`, `wen`, `hdr_weak_n`,
+`hdr_main_n`, `iso`, `match_n`, `done_n`) are driven and read by the
+sequencer; `spice/pulkey_macro.spice` lists them in order.
+
 ## Results
 
 Every figure below comes from a `signoff sim` run of the schematic with
