@@ -1,5 +1,5 @@
 // Pulkey bench program
-`timescale 1ns/10ps
+`timescale 1ns/100ps
 
 module pulkey_program #(
     parameter int TEST = 0

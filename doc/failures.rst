@@ -39,8 +39,16 @@ picoseconds after an input event that Icarus had already taken, and the
 Icarus shim printed ``Error: time reversal`` eight times. The searches
 were correct, but an error line voids a run.
 
-*Fix:* a precision of 10 ps in the sequencer and the bench program. The
-steps back are shorter than one tick, which the shim accepts.
+*Attempt:* a precision of 10 ps in the sequencer and the bench program. The
+smoke run was then clean, but in the sign-off run the pattern and wake-up
+benches at ss_cold stepped back by up to 36 ps from a clock edge that the
+bench program had already reached, and the shim printed the error 46 and 22
+times.
+
+*Fix:* a precision of 100 ps. The steps back are shorter than one tick,
+which the shim accepts. An input edge is then taken up to 100 ps early
+inside the logic, but its order with the other inputs is kept, and every
+output is placed no earlier than the analog time at which it was computed.
 
 Search energy above its limit
 -----------------------------

@@ -1,5 +1,5 @@
 // Pulkey CAM sequencer
-`timescale 1ns/10ps
+`timescale 1ns/100ps
 
 module pulkey_seq (
     // Clock and reset
