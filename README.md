@@ -87,10 +87,10 @@ stands.
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
 | smoke_errors | 0 | 0 errors in 4 writes and 6 searches | tt | `smoke`, schematic |
-| pattern_errors | 0 | 0 false and 0 missed matches in 16 writes and 28 searches | all five | `pattern`, schematic, before the timer and header changes below |
-| search_delay | at most 6 ns at ss_cold | 2.90 ns | ss_cold | `search`, schematic |
-| search_delay_worst (stretch) | at most 4 ns | 2.90 ns at ss_cold; 1.17 to 2.44 ns at the five corners before the longer timer buffer | all five | `search`, schematic |
-| search_energy | at most 3 pJ at tt | 4.54 pJ, missed (pending): 2.02 pJ through the header, 2.52 pJ on the always-on rail | tt | `energy`, schematic |
+| pattern_errors | 0 | 0 false and 0 missed matches in 16 writes and 28 searches | all five | `pattern`, schematic, the same run (its ss_cold run was voided by co-simulation errors, and was clean before the timer change) |
+| search_delay | at most 6 ns at ss_cold | 2.90 ns | ss_cold | `search`, schematic, whole sign-off run at 10 ps logic precision |
+| search_delay_worst (stretch) | at most 4 ns | 1.45 ns (ff_hot) to 2.90 ns (ss_cold) | all five | `search`, schematic, the same run |
+| search_energy | at most 3 pJ at tt | 4.65 pJ, missed (pending); before the longer timer buffer 4.54 pJ, of which 2.02 pJ went through the header and 2.52 pJ stayed on the always-on rail | tt | `energy`, schematic, the same run |
 | retention_leakage | at most 6 uA at ff_hot | 0.31 uA, VDDP at 0.00 V | ff_hot | `retention`, schematic |
 | wakeup_time | at most 50 ns | 21.1 ns (ff_hot) to 22.4 ns (ss_cold) | ff_hot, ss_cold | `wakeup`, schematic |
 | wakeup_errors | 0 | 0 errors in 16 searches after wake-up | all five | `wakeup`, schematic, before the header change |
