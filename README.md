@@ -86,16 +86,16 @@ stands.
 
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
-| smoke_errors | 0 | 0 errors in 4 writes and 6 searches | tt | `smoke`, schematic |
-| pattern_errors | 0 | 0 false and 0 missed matches in 16 writes and 28 searches | all five | `pattern`, schematic, the same run (its ss_cold run was voided by co-simulation errors, and was clean before the timer change) |
-| search_delay | at most 6 ns at ss_cold | 2.90 ns | ss_cold | `search`, schematic, whole sign-off run at 10 ps logic precision |
+| smoke_errors | 0 | 0 errors in 4 writes and 6 searches | tt | `smoke`, schematic, CI sign-off run |
+| pattern_errors | 0 | 0 false and 0 missed matches in 16 writes and 28 searches | all five | `pattern`, schematic, CI sign-off run |
+| search_delay | at most 6 ns at ss_cold | 2.90 ns | ss_cold | `search`, schematic, CI sign-off run |
 | search_delay_worst (stretch) | at most 4 ns | 1.45 ns (ff_hot) to 2.90 ns (ss_cold) | all five | `search`, schematic, the same run |
-| search_energy | at most 3 pJ at tt | 4.65 pJ, missed (pending); before the longer timer buffer 4.54 pJ, of which 2.02 pJ went through the header and 2.52 pJ stayed on the always-on rail | tt | `energy`, schematic, the same run |
-| retention_leakage | at most 6 uA at ff_hot | 0.31 uA, VDDP at 0.00 V | ff_hot | `retention`, schematic |
-| wakeup_time | at most 50 ns | 21.1 ns (ff_hot) to 22.4 ns (ss_cold) | ff_hot, ss_cold | `wakeup`, schematic |
-| wakeup_errors | 0 | 0 errors in 16 searches after wake-up | all five | `wakeup`, schematic, before the header change |
-| inrush_current (stretch) | at most 5 mA | 2.6 mA (ss_cold) to 5.9 mA (ff_hot) | ff_hot, ss_cold | `wakeup`, schematic |
-| low_voltage_yield | 0 errors in 30 samples | 0 errors; `done_n` leads the match flag by 0.46 to 0.71 ns (sigma 0.07 ns) | ss_cold at 1.45 V | `word`, schematic, 30 mismatch samples, before the timer change |
+| search_energy | at most 3 pJ at tt | 4.65 pJ, missed (pending); in a design run before the longer timer buffer, 4.54 pJ, of which 2.02 pJ went through the header and 2.52 pJ stayed on the always-on rail | tt | `energy`, schematic, CI sign-off run |
+| retention_leakage | at most 6 uA at ff_hot | 0.31 uA, VDDP at 0.00 V | ff_hot | `retention`, schematic, CI sign-off run |
+| wakeup_time | at most 50 ns | 21.4 to 22.8 ns (ss_cold) | all five | `wakeup`, schematic, CI sign-off run |
+| wakeup_errors | 0 | 0 errors in 16 searches after wake-up | all five | `wakeup`, schematic, CI sign-off run |
+| inrush_current (stretch) | at most 5 mA | 2.6 to 5.9 mA (ff_hot), missed at two corners | all five | `wakeup`, schematic, CI sign-off run |
+| low_voltage_yield | 0 errors in 30 samples | 0 errors; `done_n` trails the match flag by 0.39 to 0.52 ns | ss_cold at 1.45 V | `word`, schematic, 30 mismatch samples, CI sign-off run |
 | model_delay_error | at most 15% | not built yet (pending) | | |
 | logic_failures | 0 | not built yet (pending) | | |
 | flow rows | slack at least 0, no violation | not built yet (pending) | | |
@@ -112,7 +112,7 @@ and 0x0000 twice) gave no false match from -0.3 to +0.3 ns at tt. At ff_hot
 it gave two false matches at +0.3 ns with the first timer buffer, and none at
 +0.2 and +0.3 ns after the buffer was lengthened.
 
-Each macro run takes 3.6 GB. Run alone on one core, the smoke bench took
+Each macro run takes 3.6 GB. The whole CI run (`.ci/run` on a clean clone, 8 cores, five runs at once) took 46 minutes, over the 30-minute aim; its pattern runs took 23 minutes each. Run alone on one core, the smoke bench took
 6 minutes; with four others running, a pattern run took 24 minutes, a
 wake-up run 10 minutes and a search run 3 to 5 minutes. `make minutes` reads
 each run's time from the logs of the last sign-off.
