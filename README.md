@@ -76,13 +76,12 @@ sequencer; `spice/pulkey_macro.spice` lists them in order.
 
 ## Results
 
-Every figure below comes from a `signoff sim` run of the schematic with
-estimated wire loads (0.2 fF/um over a 6 um by 4 um cell), made while this
-version was designed; none is from an extracted layout, because the array is
-not drawn yet. Where a later change could move a figure, the table says which
-netlist it ran on. `make test` repeats every row in one `signoff run`, whose
-`build/signoff/pulkey/spec/table.md` holds the figures of the netlist as it
-stands.
+Every figure below is from a run of the schematic, with estimated wire
+loads of 0.2 fF/um over a 6 um by 4 um cell. None is from an extracted layout,
+because the array is not drawn yet. Most come from the CI sign-off run
+(`.ci/run` on a clean clone of this version), whose
+`build/signoff/pulkey/spec/table.md` holds every figure. The table names the
+few that come from `signoff sim` design runs.
 
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
