@@ -57,7 +57,7 @@ skew: all
 clean:
 	rm -rf build
 
-# Report each bench run's CPU minutes from the last sign-off logs
+# Report each bench run's elapsed minutes from the last sign-off logs
 minutes:
 	@for log in build/signoff/pulkey/spec/*/*/run.log; do \
 	  awk -v run="$$(dirname $${log#build/signoff/pulkey/spec/})" \
