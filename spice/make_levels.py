@@ -7,12 +7,9 @@ BITS = 16
 WORDS = 16
 REPLICA_STAGES = 20
 
-# Estimate wire loads at 0.2 fF/um of the expected cell pitch
-CELL_WIDTH_UM = 6.0
-CELL_HEIGHT_UM = 4.0
-WIRE_FF_PER_UM = 0.2
-ROW_FF_PER_CELL = CELL_WIDTH_UM * WIRE_FF_PER_UM
-COLUMN_FF_PER_CELL = CELL_HEIGHT_UM * WIRE_FF_PER_UM
+
+# Give each word switch one pull-up's current at a time; it loads cb
+WORD_SWITCH = "sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 
 HEADER = "* {title}\n* Written by spice/make_levels.py; edit the script, not this file.\n"
 
@@ -31,12 +28,7 @@ def word():
         lines.append(f"xcell{i} bl{i} blb{i} wl sl{i} slb{i} {previous} {following} cb pu vdd vss pfcam_cell")
     lines += [
         "* Word switch opens on cb, so every segment clears at once with no pull-up fighting its reset",
-        "xswitch pu cb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1",
-        "* Row wires; mirrored rows share one cb wire, so each word carries half of it",
-        f"cwire_wl wl vss {BITS * ROW_FF_PER_CELL:.3g}f",
-        f"cwire_cb cb vss {BITS * ROW_FF_PER_CELL / 2:.3g}f",
-        f"cwire_pu pu vss {BITS * ROW_FF_PER_CELL:.3g}f",
-        ".ends pulkey_word", ""]
+        f"xswitch pu cb vdd vdd {WORD_SWITCH}", ".ends pulkey_word", ""]
     return "\n".join(lines)
 
 
@@ -48,27 +40,21 @@ def replica():
         previous = "head" if i == 0 else f"seg{i - 1}"
         following = "done" if i == REPLICA_STAGES - 1 else f"seg{i}"
         lines.append(f"xstage{i} tl {previous} {following} cb pu vdd vss pfcam_replica")
-    lines += [
-        "xswitch pu cb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1",
-        "* Row wires",
-        f"cwire_cb cb vss {REPLICA_STAGES * ROW_FF_PER_CELL:.3g}f",
-        f"cwire_pu pu vss {REPLICA_STAGES * ROW_FF_PER_CELL:.3g}f",
-        ".ends pulkey_replica", ""]
+    lines += [f"xswitch pu cb vdd vdd {WORD_SWITCH}", ".ends pulkey_replica", ""]
     return "\n".join(lines)
 
 
 def array():
+    # Put the supplies first: ngspice reads a token past the 100th node of an instance line as a parameter when
+    # it can, so a node named vdd there becomes a new node named after the value of the parameter vdd.
     lines = [HEADER.format(title="Pulkey array"),
-             f".subckt pulkey_array {bus('bl')} {bus('blb')} {bus('sl')} {bus('slb')} {bus('wl', WORDS)} cb head "
-             f"{bus('match', WORDS)} vdd vss"]
+             f".subckt pulkey_array vdd vss {bus('bl')} {bus('blb')} {bus('sl')} {bus('slb')} {bus('wl', WORDS)} cb head tl "
+             f"{bus('match', WORDS)} done"]
     # Place the words
     for w in range(WORDS):
         lines.append(f"xword{w} {bus('bl')} {bus('blb')} {bus('sl')} {bus('slb')} wl{w} cb head match{w} vdd vss pulkey_word")
-    # Column wires
-    for i in range(BITS):
-        for line in ("bl", "blb", "sl", "slb"):
-            lines.append(f"cwire_{line}{i} {line}{i} vss {WORDS * COLUMN_FF_PER_CELL:.3g}f")
-    lines += [f"cwire_head head vss {(WORDS + 1) * COLUMN_FF_PER_CELL:.3g}f", ".ends pulkey_array", ""]
+    # Place the replica below the last word
+    lines += ["xreplica tl cb head done vdd vss pulkey_replica", ".ends pulkey_array", ""]
     return "\n".join(lines)
 
 
@@ -78,23 +64,21 @@ def macro():
     lines = [HEADER.format(title="Pulkey macro"), f".subckt pulkey_macro {ports}"]
     lines += ["* Switched periphery rail", "xheader hdr_weak_n hdr_main_n vdd vddp header"]
     lines.append("* Search-line drivers")
-    lines += [f"xsl{i} key{i} sl{i} slb{i} vddp vss sl_driver" for i in range(BITS)]
-    lines += ["* Timer column, a search-line driver on a copy of one column",
-              "xtimer sen tl tlb vddp vss sl_driver",
-              f"cwire_tl tl vss {WORDS * COLUMN_FF_PER_CELL:.3g}f",
-              f"cwire_tlb tlb vss {WORDS * COLUMN_FF_PER_CELL:.3g}f",
-              "xtimer_buffer tl sen_d vddp vss timer_buffer"]
+    lines += [f"xsl{i} key{i} iso sl{i} slb{i} vddp vss sl_driver" for i in range(BITS)]
+    lines += ["* Timer column, a search-line driver on the replica row; tlb drives nothing",
+              "xtimer sen iso tl tlb vddp vss sl_driver",
+              "xtimer_buffer tl sen sen_d vddp vss timer_buffer"]
     lines.append("* Wordline and write drivers")
     lines += [f"xwl{w} wl{w} wli{w} vddp vss wl_driver" for w in range(WORDS)]
     lines += [f"xwrite{i} wdata{i} wen bl{i} blb{i} vddp vss write_driver" for i in range(BITS)]
-    lines += ["* Segment reset on the always-on rail", "xcb cb cbi vdd vss cb_driver"]
-    lines += ["* Array and replica",
-              f"xarray {bus('bl')} {bus('blb')} {bus('sl')} {bus('slb')} {bus('wli', WORDS)} cbi sen_d "
-              f"{bus('seg', WORDS)} vdd vss pulkey_array",
-              "xreplica tl cbi sen_d replica_done vdd vss pulkey_replica"]
+    lines += ["* Segment reset on the always-on rail, held until sen_d has fallen", "xcb cb sen_d cbi vdd vss cb_driver"]
+    lines += ["* Array with its replica row",
+              f"xarray vdd vss {bus('bl')} {bus('blb')} {bus('sl')} {bus('slb')} {bus('wli', WORDS)} cbi sen_d tl "
+              f"{bus('seg', WORDS)} replica_done pulkey_array"]
     lines.append("* Match sense")
     lines += [f"xsense{w} seg{w} match_n{w} vdd vss match_sense" for w in range(WORDS)]
-    lines.append("xsense_done replica_done done_n vdd vss match_sense")
+    lines.append("xsense_done replica_done done_sense vdd vss match_sense")
+    lines.append("xdone_delay done_sense done_n vdd vss done_delay")
     lines.append("* Power-down clamps")
     clamped = [f"wli{w}" for w in range(WORDS)] + [f"sl{i}" for i in range(BITS)] + [f"slb{i}" for i in range(BITS)]
     lines += [f"xclamp_{node} iso {node} vss pd_clamp" for node in clamped + ["tl", "sen_d"]]

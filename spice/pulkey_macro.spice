@@ -5,27 +5,25 @@
 * Switched periphery rail
 xheader hdr_weak_n hdr_main_n vdd vddp header
 * Search-line drivers
-xsl0 key0 sl0 slb0 vddp vss sl_driver
-xsl1 key1 sl1 slb1 vddp vss sl_driver
-xsl2 key2 sl2 slb2 vddp vss sl_driver
-xsl3 key3 sl3 slb3 vddp vss sl_driver
-xsl4 key4 sl4 slb4 vddp vss sl_driver
-xsl5 key5 sl5 slb5 vddp vss sl_driver
-xsl6 key6 sl6 slb6 vddp vss sl_driver
-xsl7 key7 sl7 slb7 vddp vss sl_driver
-xsl8 key8 sl8 slb8 vddp vss sl_driver
-xsl9 key9 sl9 slb9 vddp vss sl_driver
-xsl10 key10 sl10 slb10 vddp vss sl_driver
-xsl11 key11 sl11 slb11 vddp vss sl_driver
-xsl12 key12 sl12 slb12 vddp vss sl_driver
-xsl13 key13 sl13 slb13 vddp vss sl_driver
-xsl14 key14 sl14 slb14 vddp vss sl_driver
-xsl15 key15 sl15 slb15 vddp vss sl_driver
-* Timer column, a search-line driver on a copy of one column
-xtimer sen tl tlb vddp vss sl_driver
-cwire_tl tl vss 12.8f
-cwire_tlb tlb vss 12.8f
-xtimer_buffer tl sen_d vddp vss timer_buffer
+xsl0 key0 iso sl0 slb0 vddp vss sl_driver
+xsl1 key1 iso sl1 slb1 vddp vss sl_driver
+xsl2 key2 iso sl2 slb2 vddp vss sl_driver
+xsl3 key3 iso sl3 slb3 vddp vss sl_driver
+xsl4 key4 iso sl4 slb4 vddp vss sl_driver
+xsl5 key5 iso sl5 slb5 vddp vss sl_driver
+xsl6 key6 iso sl6 slb6 vddp vss sl_driver
+xsl7 key7 iso sl7 slb7 vddp vss sl_driver
+xsl8 key8 iso sl8 slb8 vddp vss sl_driver
+xsl9 key9 iso sl9 slb9 vddp vss sl_driver
+xsl10 key10 iso sl10 slb10 vddp vss sl_driver
+xsl11 key11 iso sl11 slb11 vddp vss sl_driver
+xsl12 key12 iso sl12 slb12 vddp vss sl_driver
+xsl13 key13 iso sl13 slb13 vddp vss sl_driver
+xsl14 key14 iso sl14 slb14 vddp vss sl_driver
+xsl15 key15 iso sl15 slb15 vddp vss sl_driver
+* Timer column, a search-line driver on the replica row; tlb drives nothing
+xtimer sen iso tl tlb vddp vss sl_driver
+xtimer_buffer tl sen sen_d vddp vss timer_buffer
 * Wordline and write drivers
 xwl0 wl0 wli0 vddp vss wl_driver
 xwl1 wl1 wli1 vddp vss wl_driver
@@ -59,11 +57,10 @@ xwrite12 wdata12 wen bl12 blb12 vddp vss write_driver
 xwrite13 wdata13 wen bl13 blb13 vddp vss write_driver
 xwrite14 wdata14 wen bl14 blb14 vddp vss write_driver
 xwrite15 wdata15 wen bl15 blb15 vddp vss write_driver
-* Segment reset on the always-on rail
-xcb cb cbi vdd vss cb_driver
-* Array and replica
-xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 wli0 wli1 wli2 wli3 wli4 wli5 wli6 wli7 wli8 wli9 wli10 wli11 wli12 wli13 wli14 wli15 cbi sen_d seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 vdd vss pulkey_array
-xreplica tl cbi sen_d replica_done vdd vss pulkey_replica
+* Segment reset on the always-on rail, held until sen_d has fallen
+xcb cb sen_d cbi vdd vss cb_driver
+* Array with its replica row
+xarray vdd vss bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 wli0 wli1 wli2 wli3 wli4 wli5 wli6 wli7 wli8 wli9 wli10 wli11 wli12 wli13 wli14 wli15 cbi sen_d tl seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 replica_done pulkey_array
 * Match sense
 xsense0 seg0 match_n0 vdd vss match_sense
 xsense1 seg1 match_n1 vdd vss match_sense
@@ -81,7 +78,8 @@ xsense12 seg12 match_n12 vdd vss match_sense
 xsense13 seg13 match_n13 vdd vss match_sense
 xsense14 seg14 match_n14 vdd vss match_sense
 xsense15 seg15 match_n15 vdd vss match_sense
-xsense_done replica_done done_n vdd vss match_sense
+xsense_done replica_done done_sense vdd vss match_sense
+xdone_delay done_sense done_n vdd vss done_delay
 * Power-down clamps
 xclamp_wli0 iso wli0 vss pd_clamp
 xclamp_wli1 iso wli1 vss pd_clamp

@@ -22,8 +22,5 @@ xstage16 tl seg15 seg16 cb pu vdd vss pfcam_replica
 xstage17 tl seg16 seg17 cb pu vdd vss pfcam_replica
 xstage18 tl seg17 seg18 cb pu vdd vss pfcam_replica
 xstage19 tl seg18 done cb pu vdd vss pfcam_replica
-xswitch pu cb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* Row wires
-cwire_cb cb vss 24f
-cwire_pu pu vss 24f
+xswitch pu cb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pulkey_replica

@@ -19,9 +19,5 @@ xcell13 bl13 blb13 wl sl13 slb13 seg12 seg13 cb pu vdd vss pfcam_cell
 xcell14 bl14 blb14 wl sl14 slb14 seg13 seg14 cb pu vdd vss pfcam_cell
 xcell15 bl15 blb15 wl sl15 slb15 seg14 match cb pu vdd vss pfcam_cell
 * Word switch opens on cb, so every segment clears at once with no pull-up fighting its reset
-xswitch pu cb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* Row wires; mirrored rows share one cb wire, so each word carries half of it
-cwire_wl wl vss 19.2f
-cwire_cb cb vss 9.6f
-cwire_pu pu vss 19.2f
+xswitch pu cb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pulkey_word
