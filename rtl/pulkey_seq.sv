@@ -129,11 +129,12 @@ module pulkey_seq (
 
     // Register state and power controls
     always_ff @(posedge clk or negedge rst_n) begin
+        // Reset into power-down, so the macro always wakes through the staged header sequence
         if (!rst_n) begin
-            state      <= IDLE;
-            iso        <= 1'b0;
-            hdr_weak_n <= 1'b0;
-            hdr_main_n <= 1'b0;
+            state      <= PD_OFF;
+            iso        <= 1'b1;
+            hdr_weak_n <= 1'b1;
+            hdr_main_n <= 1'b1;
         end else begin
             state      <= state_next;
             iso        <= (state_next == PD_ISO) || (state_next == PD_OFF) ||

@@ -4,8 +4,8 @@
 * Drive the analog stimulus
 vclk clk_a 0 pulse(0 1.8 5n 10p 10p 4.99n 10n)
 vrst rst_a 0 pwl(0 1.8 1n 1.8 1.01n 0 3n 0 3.01n 1.8)
-vsearch search_a 0 pwl(0 0 8n 0 8.01n 1.8 17n 1.8 17.01n 0)
-vwrite write_a 0 pwl(0 0 28n 0 28.01n 1.8 37n 1.8 37.01n 0)
+vsearch search_a 0 pwl(0 0 18n 0 18.01n 1.8 27n 1.8 27.01n 0)
+vwrite write_a 0 pwl(0 0 38n 0 38.01n 1.8 47n 1.8 47.01n 0)
 vone one_a 0 1.8
 vzero zero_a 0 0
 
@@ -53,28 +53,28 @@ adac [sen cb done_n ready valid late hit match5 match0 mkey2 mkey1 mkey0 wen wl6
 .control
 set noaskquit
 set width=200
-echo "seq_cosim: transient 0 to 70 ns"
-tran 10p 70n
+echo "seq_cosim: transient 0 to 80 ns"
+tran 10p 80n
 echo "seq_cosim: measuring"
 
 * Time the search
 meas tran sen_rise when v(sen_a)=0.9 rise=1
-meas tran cb_fall when v(cb_a)=0.9 fall=1
+meas tran cb_fall when v(cb_a)=0.9 fall=1 td=20n
 meas tran done_fall when v(done_a)=0.9 fall=1
-meas tran cb_rise when v(cb_a)=0.9 rise=1 td=15n
-meas tran done_rise when v(done_a)=0.9 rise=1 td=15n
+meas tran cb_rise when v(cb_a)=0.9 rise=1 td=25n
+meas tran done_rise when v(done_a)=0.9 rise=1 td=25n
 meas tran valid_rise when v(valid_a)=0.9 rise=1
 meas tran valid_fall when v(valid_a)=0.9 fall=1
 
 * Sample key and flags
-meas tran mkey2_v find v(mkey2_a) at=20n
-meas tran mkey1_v find v(mkey1_a) at=20n
-meas tran mkey0_v find v(mkey0_a) at=20n
-meas tran match5_v find v(match5_a) at=30n
-meas tran match0_v find v(match0_a) at=30n
-meas tran hit_v find v(hit_a) at=30n
-meas tran late_v find v(late_a) at=30n
-meas tran ready_busy find v(ready_a) at=20n
+meas tran mkey2_v find v(mkey2_a) at=30n
+meas tran mkey1_v find v(mkey1_a) at=30n
+meas tran mkey0_v find v(mkey0_a) at=30n
+meas tran match5_v find v(match5_a) at=40n
+meas tran match0_v find v(match0_a) at=40n
+meas tran hit_v find v(hit_a) at=40n
+meas tran late_v find v(late_a) at=40n
+meas tran ready_busy find v(ready_a) at=30n
 
 * Time the write
 meas tran wen_rise when v(wen_a)=0.9 rise=1
@@ -82,11 +82,17 @@ meas tran wen_fall when v(wen_a)=0.9 fall=1
 meas tran wl6_rise when v(wl6_a)=0.9 rise=1
 meas tran wl6_fall when v(wl6_a)=0.9 fall=1
 meas tran wl9_max max v(wl9_a)
-meas tran wdata7_v find v(wdata7_a) at=40n
-meas tran wdata1_v find v(wdata1_a) at=40n
-meas tran wdata0_v find v(wdata0_a) at=40n
-meas tran ready_write find v(ready_a) at=40n
-meas tran iso_max max v(iso_a)
+meas tran wdata7_v find v(wdata7_a) at=50n
+meas tran wdata1_v find v(wdata1_a) at=50n
+meas tran wdata0_v find v(wdata0_a) at=50n
+meas tran ready_write find v(ready_a) at=50n
+meas tran iso_max max v(iso_a) from=26n
+
+* Sample the power controls in reset
+meas tran iso_reset find v(iso_a) at=2n
+meas tran weak_reset find v(hdr_weak_a) at=2n
+meas tran main_reset find v(hdr_main_a) at=2n
+meas tran cb_reset find v(cb_a) at=2n
 
 * Print a waveform table
 print v(clk_a) v(sen_a) v(cb_a) v(done_a) v(ready_a) v(valid_a) v(match5_a) v(wen_a) v(wl6_a) > build/rtl/seq_cosim.txt
@@ -94,20 +100,20 @@ echo "seq_cosim: waveforms in build/rtl/seq_cosim.txt"
 
 * Check the search
 let fails = 0
-if abs(sen_rise - 15n) > 0.5n
-  echo "seq_cosim: FAIL sen rise not at 15 ns"
+if abs(sen_rise - 25n) > 0.5n
+  echo "seq_cosim: FAIL sen rise not at 25 ns"
   let fails = fails + 1
 end
-if abs(cb_fall - 15n) > 0.5n
-  echo "seq_cosim: FAIL cb fall not at 15 ns"
+if abs(cb_fall - 25n) > 0.5n
+  echo "seq_cosim: FAIL cb fall not at 25 ns"
   let fails = fails + 1
 end
 if cb_rise < done_fall
   echo "seq_cosim: FAIL cb rose before done_n fell"
   let fails = fails + 1
 end
-if abs(valid_rise - 25n) > 0.5n or abs(valid_fall - 35n) > 0.5n
-  echo "seq_cosim: FAIL valid not high for 25..35 ns"
+if abs(valid_rise - 35n) > 0.5n or abs(valid_fall - 45n) > 0.5n
+  echo "seq_cosim: FAIL valid not high for 35..45 ns"
   let fails = fails + 1
 end
 if mkey2_v < 0.9 or mkey1_v > 0.9 or mkey0_v < 0.9
@@ -124,16 +130,20 @@ if ready_busy > 0.9
 end
 
 * Check the write
-if abs(wen_rise - 35n) > 0.5n or abs(wen_fall - 55n) > 0.5n
-  echo "seq_cosim: FAIL wen not high for 35..55 ns"
+if abs(wen_rise - 45n) > 0.5n or abs(wen_fall - 65n) > 0.5n
+  echo "seq_cosim: FAIL wen not high for 45..65 ns"
   let fails = fails + 1
 end
-if abs(wl6_rise - 45n) > 0.5n or abs(wl6_fall - 50n) > 0.5n
-  echo "seq_cosim: FAIL wl6 not high for 45..50 ns"
+if abs(wl6_rise - 55n) > 0.5n or abs(wl6_fall - 60n) > 0.5n
+  echo "seq_cosim: FAIL wl6 not high for 55..60 ns"
   let fails = fails + 1
 end
 if wl9_max > 0.9 or iso_max > 0.9
   echo "seq_cosim: FAIL wl9 or iso moved"
+  let fails = fails + 1
+end
+if iso_reset < 0.9 or weak_reset < 0.9 or main_reset < 0.9 or cb_reset < 0.9
+  echo "seq_cosim: FAIL reset is not the power-down state"
   let fails = fails + 1
 end
 if wdata7_v < 0.9 or wdata1_v < 0.9 or wdata0_v < 0.9
