@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Write the drawn array's search bench, benches/array.sp.
+
+The extracted pulkey_array is driven through 16 sl_driver cells, its chain
+head through the timer column (an sl_driver on sen, then timer_buffer), and
+read through 17 match_sense cells. Stored words come from .ic on the storage
+nodes. Run from the project root after `make cells`:
+    python3 benches/make_array_bench.py
+"""
+
+import re
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+PERIOD_NS = 16.0
+START_NS = 5.0
+EDGE_NS = 0.1
+# Drop sen 1 ns before cb rises, so that the head is low before the reset;
+# a search may take 12 ns, room for the slow corners
+SEN_HIGH_NS = 12.0
+CB_LOW_NS = 13.0
+# Searched stored words: each is searched as its complement, exactly, then with bit 0 and bit 15 flipped
+SEARCHED = (3, 8, 13)
+TIMER_LOAD_FF = 20
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def stored(w):
+    """Unique words with bits spread over the whole key."""
+    return (0x9E37 * (w + 1) ^ (w << 11)) & 0xFFFF
+
+
+def searches():
+    """The keys in order: complement, exact, bit 0 flipped, bit 15 flipped, for each searched word."""
+    keys = []
+    for w in SEARCHED:
+        word = stored(w)
+        keys += [word ^ 0xFFFF, word, word ^ 0x0001, word ^ 0x8000]
+    return keys
+
+
+def ports(cell):
+    """The port list of a netlisted cell."""
+    text = (ROOT / "build" / "cells" / f"{cell}.spice").read_text()
+    match = re.search(rf"(?m)^\.subckt {cell} (.*)$", text)
+    if not match:
+        raise SystemExit(f"error: no .subckt {cell} in build/cells/{cell}.spice; run make cells")
+    return match[1].split()
+
+
+def instance(name, cell, nets):
+    """One instance line, with the cell's ports taken from its netlist; iso is tied low."""
+    nets = dict(nets, iso="0")
+    order = ports(cell)
+    missing = [port for port in order if port not in nets]
+    if missing:
+        raise SystemExit(f"error: {cell} has ports {missing} that the bench does not drive")
+    return f"{name} {' '.join(nets[port] for port in order)} {cell}"
+
+
+def pwl(levels, name):
+    """A PWL source that steps between 0 and vdd at each search's start."""
+    points = [f"0n {{{levels[0]}*vdd}}"]
+    for k, level in enumerate(levels[1:]):
+        t = START_NS + k * PERIOD_NS
+        points.append(f"{t:g}n {{{levels[k]}*vdd}} {t + EDGE_NS:g}n {{{level}*vdd}}")
+    return f"v{name} p_{name} 0 pwl({' '.join(points)})"
+
+
+def pulses(rise_ns, fall_ns, count, name, idle):
+    """A PWL source for sen or cb: one pulse each search, at idle level between them."""
+    low, high = ("0", "{vdd}") if idle == 0 else ("{vdd}", "0")
+    points = [f"0n {low}"]
+    for k in range(count):
+        t0 = START_NS + k * PERIOD_NS
+        points.append(f"{t0 + rise_ns:g}n {low} {t0 + rise_ns + EDGE_NS:g}n {high}")
+        points.append(f"{t0 + fall_ns:g}n {high} {t0 + fall_ns + EDGE_NS:g}n {low}")
+    return f"v{name} p_{name} 0 pwl({' '.join(points)})"
+
+
+def main():
+    keys = searches()
+    count = len(keys)
+    stop_ns = START_NS + count * PERIOD_NS
+    print(f"make_array_bench: {count} searches over {WORDS} stored words, {stop_ns:g} ns")
+    lines = [
+        "Pulkey array: search the drawn array through its drivers and sense",
+        "* Written by benches/make_array_bench.py; edit the script, not this file.",
+        "* Searches " + ", ".join(f"{key:04x}" for key in keys),
+        "",
+        "vsupply supply 0 {vdd}",
+        "* Kit buffers from PWL sources give real edges",
+    ]
+    # Drive the keys through kit buffers and the search-line drivers
+    for i in range(BITS):
+        levels = [0] + [(key >> i) & 1 for key in keys]
+        lines.append(pwl(levels, f"key{i}"))
+        lines.append(f"xbuffer_key{i} p_key{i} 0 0 supply supply key{i} sky130_fd_sc_hd__buf_2")
+        lines.append(instance(f"xsl{i}", "sl_driver", {"key": f"key{i}", "sl": f"sl{i}", "slb": f"slb{i}",
+                                                       "vddp": "supply", "vss": "0"}))
+    # Drive the timer column: sen through a search-line driver to tl, then the timer buffer to the head
+    # (its sen input drops the head as soon as sen falls)
+    lines.append(pulses(0.0, SEN_HIGH_NS, count, "sen", 0))
+    lines.append("xbuffer_sen p_sen 0 0 supply supply sen sky130_fd_sc_hd__buf_2")
+    lines.append(instance("xtimer", "sl_driver", {"key": "sen", "sl": "tl", "slb": "tlb", "vddp": "supply", "vss": "0"}))
+    lines.append(f"cload_tlb tlb 0 {TIMER_LOAD_FF}f")
+    lines.append(instance("xtimer_buffer", "timer_buffer", {"in": "tl", "sen": "sen", "out": "head", "vddp": "supply", "vss": "0"}))
+    # Drive cb through two kit buffers; it falls as sen rises and rises 1 ns after sen falls
+    lines.append(pulses(0.0, CB_LOW_NS, count, "cb", 1))
+    lines.append("xbuffer_cb p_cb 0 0 supply supply cb_small sky130_fd_sc_hd__buf_2")
+    lines.append("xbuffer_cb_large cb_small 0 0 supply supply cb sky130_fd_sc_hd__buf_8")
+    # Place the array; idle write drivers hold the bitlines low and every wordline is low
+    bus = lambda name, n=BITS: " ".join(f"{name}{i}" for i in range(n))
+    zeros = lambda n: " ".join(["0"] * n)
+    lines.append(f"xarray supply 0 {zeros(2 * BITS)} {bus('sl')} {bus('slb')} {zeros(WORDS)} cb head tl "
+                 f"{bus('match', WORDS)} done pulkey_array")
+    # Sense every word and the replica
+    for w in range(WORDS):
+        lines.append(instance(f"xsense{w}", "match_sense", {"seg": f"match{w}", "match_n": f"match_n{w}",
+                                                            "vdd": "supply", "vss": "0"}))
+    lines.append(instance("xsense_done", "match_sense", {"seg": "done", "match_n": "done_n", "vdd": "supply", "vss": "0"}))
+    # Store the words
+    lines.append("* Stored words: " + ", ".join(f"{stored(w):04x}" for w in range(WORDS)))
+    for w in range(WORDS):
+        conditions = []
+        for i in range(BITS):
+            bit = (stored(w) >> i) & 1
+            conditions.append(f"v(xarray.xword{w}.xcell{i}.d)={{{bit}*vdd}} v(xarray.xword{w}.xcell{i}.db)={{{1 - bit}*vdd}}")
+        lines.append(".ic " + " ".join(conditions))
+    lines.append(".include ../build/cells/sl_driver.spice")
+    lines.append(".include ../build/cells/timer_buffer.spice")
+    lines.append(".include ../build/cells/match_sense.spice")
+    lines.append("")
+    # Judge each search at the falling done_n
+    control = [".control",
+               "save v(supply) v(done_n) " + " ".join(f"v(match_n{w})" for w in range(WORDS)),
+               # Cap the step at 50 ps: with only PWL edges, 200 ps moved a word's match flag by 0.7 ns
+               f"tran 20p {stop_ns:g}n 0 50p",
+               "let half = v(supply)[0] / 2",
+               "let errors = 0",
+               "let margin = 100",
+               "let late = 0"]
+    for k, key in enumerate(keys):
+        t0 = START_NS + k * PERIOD_NS
+        expected = [stored(w) == key for w in range(WORDS)]
+        control.append(f"* Search {k}: key {key:04x}, expected matches {[w for w in range(WORDS) if expected[w]]}")
+        control.append(f"let done{k} = -1")
+        control.append(f"meas tran done{k} when v(done_n)=$&half fall=1 from={t0:g}n to={t0 + CB_LOW_NS:g}n")
+        control.append(f"if done{k} < 0")
+        control.append(f"  echo \"search {k}: done_n never fell\"")
+        control.append("  let errors = errors + 1")
+        control.append("else")
+        for w in range(WORDS):
+            control.append(f"  meas tran flag{k}_{w} find v(match_n{w}) at=$&done{k}")
+            test = "flag{0}_{1} > half" if expected[w] else "flag{0}_{1} < half"
+            control.append(f"  if {test.format(k, w)}")
+            control.append(f"    echo \"search {k}: word {w} {'missed' if expected[w] else 'false match'}\"")
+            control.append("    let errors = errors + 1")
+            control.append("  end")
+            if expected[w]:
+                control.append(f"  let match{k}_{w} = 1")
+                control.append(f"  meas tran match{k}_{w} when v(match_n{w})=$&half fall=1 from={t0:g}n to={t0 + CB_LOW_NS:g}n")
+                control.append(f"  let gap = (done{k} - match{k}_{w}) * 1e9")
+                control.append("  if gap < margin")
+                control.append("    let margin = gap")
+                control.append("  end")
+        control.append(f"  let delay = (done{k} - {t0:g}e-9) * 1e9")
+        control.append("  if delay > late")
+        control.append("    let late = delay")
+        control.append("  end")
+        control.append("end")
+    control += ["echo \"errors = $&errors\"",
+                "echo \"margin = $&margin\"",
+                "echo \"done_delay = $&late\"",
+                ".endc",
+                ".end"]
+    may_fail = [f"done{k}" for k in range(count)] + [f"match{k}_{w}" for k, key in enumerate(keys)
+                                                     for w in range(WORDS) if stored(w) == key]
+    path = ROOT / "benches" / "array.sp"
+    path.write_text("\n".join(lines + control) + "\n")
+    print(f"make_array_bench: wrote {path.relative_to(ROOT)}; may_fail = {may_fail}")
+
+
+if __name__ == "__main__":
+    main()
