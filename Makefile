@@ -3,10 +3,15 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CONFIG := signoff/pulkey.toml
+ARRAY_CONFIG := signoff/pulkey_array.toml
 # Each macro run takes about 3.6 GB, so five run at once on a 24 GB machine.
 JOBS ?= 5
 
+# Build everything by default; the included makefiles bring targets of their own
+.DEFAULT_GOAL := all
+
 include cells/cells.mk
+include cells/layout.mk
 
 # Name each bench program
 TEST_smoke := 0
@@ -20,7 +25,7 @@ PROGRAMS := $(patsubst TEST_%,build/benches/%.vvp,$(filter TEST_%,$(.VARIABLES))
 
 .PHONY: all rtl programs demo test sequencer skew minutes clean
 
-all: cells rtl programs
+all: cells layout rtl programs
 
 # Compile the sequencer
 rtl: build/rtl/pulkey_seq.vvp
@@ -40,8 +45,9 @@ build/benches/%.vvp: benches/pulkey_program.sv benches/presets.svh rtl/pulkey_se
 demo: all
 	signoff sim $(CONFIG) smoke --corner tt
 
-# Run the sign-off
+# Run the sign-off of the drawn array, then of the macro
 test: all sequencer
+	signoff run $(ARRAY_CONFIG) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # Check the sequencer against a stand-in macro
@@ -57,9 +63,12 @@ skew: all
 clean:
 	rm -rf build
 
-# Report each bench run's elapsed minutes from the last sign-off logs
+# Report each bench run's minutes from the last sign-off logs
+# Each run is one ngspice thread on a core of its own, so its elapsed time is its CPU time; the total
+# divided by the cores gives the bench time on a smaller machine.
 minutes:
-	@for log in build/signoff/pulkey/spec/*/*/run.log; do \
-	  awk -v run="$$(dirname $${log#build/signoff/pulkey/spec/})" \
-	    '/^Total elapsed time/ {seconds = $$NF} END {if (seconds == "") {print run ": no time in the log"; exit 1} printf "%-40s %6.1f min\n", run, seconds / 60}' "$$log" || exit 1; \
-	done
+	@awk 'function report() {if (run == "") return; if (seconds == "") {print run ": no time in the log"; failed = 1; return} \
+	        printf "%-50s %6.1f min\n", run, seconds / 60; total += seconds / 60} \
+	  FNR == 1 {report(); run = FILENAME; sub(/^build\/signoff\//, "", run); sub(/\/run\.log$$/, "", run); seconds = ""} \
+	  /^Total elapsed time/ {seconds = $$NF} \
+	  END {report(); printf "%-50s %6.1f min\n", "total", total; exit failed}' build/signoff/*/spec/*/*/run.log

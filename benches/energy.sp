@@ -7,16 +7,9 @@ Pulkey search energy: ten back-to-back searches for stored keys
 .include preset_scattered.spice
 .model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/energy.vvp"] delay=10p
 
-.tran 50p 150n uic
-.save i(vdd) @m.xmacro.xheader.xmm.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xheader.xmw.msky130_fd_pr__pfet_01v8_hvt[id]
-* Integrate the macro supply over the ten search cycles, 15 ns to 115 ns
-.meas tran charge integ i(vdd) from=14.9n to=114.9n
-.meas tran energy_pj param='-charge*vdd/10*1e12'
-.meas tran idle_charge integ i(vdd) from=130n to=140n
+.tran 20p 160n 0 50p uic
+* Split the supply by block over the ten searches accepted from 25 ns
+.include energy_probes.spice
+.meas tran idle_charge integ i(vdd) from=140n to=150n
 .meas tran idle_pj param='-idle_charge*vdd*1e12'
-* Split off the switched periphery, fed through the two header stages
-.meas tran charge_main integ @m.xmacro.xheader.xmm.msky130_fd_pr__pfet_01v8_hvt[id] from=14.9n to=114.9n
-.meas tran charge_weak integ @m.xmacro.xheader.xmw.msky130_fd_pr__pfet_01v8_hvt[id] from=14.9n to=114.9n
-.meas tran periphery_pj param='(charge_main + charge_weak)*vdd/10*1e12'
-.meas tran always_on_pj param='energy_pj - periphery_pj'
 .end

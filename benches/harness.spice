@@ -67,6 +67,8 @@ xdrive_iso p_iso 0 0 vddl vddl iso sky130_fd_sc_hd__buf_2
 * Macro
 xmacro key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 sen cb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 wen hdr_weak_n hdr_main_n iso match_n0 match_n1 match_n2 match_n3 match_n4 match_n5 match_n6 match_n7 match_n8 match_n9 match_n10 match_n11 match_n12 match_n13 match_n14 match_n15 done_n vdd 0 pulkey_macro
 * Load every flag with a kit buffer, and read it back
+* Start the pins at their reset levels: power-down, header off, segments in reset
+.ic v(hdr_weak_n)={vdd} v(hdr_main_n)={vdd} v(iso)={vdd} v(cb)={vdd}
 xload_match_n0 match_n0 0 0 vddl vddl l_match_n0 sky130_fd_sc_hd__buf_1
 xload_match_n1 match_n1 0 0 vddl vddl l_match_n1 sky130_fd_sc_hd__buf_1
 xload_match_n2 match_n2 0 0 vddl vddl l_match_n2 sky130_fd_sc_hd__buf_1

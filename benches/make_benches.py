@@ -20,14 +20,19 @@ PRESETS = {
 }
 
 
+def drawn_net(path):
+    """The name of an inner net of the array in its flat extraction, where x1.n becomes x1_n."""
+    return path.replace(".", "_")
+
+
 def initial_conditions(name, words, instance="xmacro.xarray"):
     lines = [HEADER.format(comment="*", title=f"Preset contents: {name}")]
     for w, value in enumerate(words):
         nodes = []
         for i in range(BITS):
             bit = value >> i & 1
-            cell = f"{instance}.xword{w}.xcell{i}"
-            nodes.append(f"v({cell}.d)={{{bit}*vdd}} v({cell}.db)={{{1 - bit}*vdd}}")
+            cell = f"{instance}.{drawn_net(f'xword{w}.xcell{i}')}"
+            nodes.append(f"v({cell}_d)={{{bit}*vdd}} v({cell}_db)={{{1 - bit}*vdd}}")
         lines.append(f"* word {w}: {value:04X}")
         lines += [".ic " + " ".join(nodes[i:i + 4]) for i in range(0, BITS, 4)]
     return "\n".join(lines) + "\n"
@@ -80,6 +85,8 @@ def harness(skewed=False):
               f"xmacro {bus('key')} sen cb {bus('wl', WORDS)} {bus('wdata')} wen hdr_weak_n hdr_main_n iso "
               f"{bus('match_n', WORDS)} done_n vdd 0 pulkey_macro",
               "* Load every flag with a kit buffer, and read it back"]
+    lines += ["* Start the pins at their reset levels: power-down, header off, segments in reset",
+              ".ic v(hdr_weak_n)={vdd} v(hdr_main_n)={vdd} v(iso)={vdd} v(cb)={vdd}"]
     flags = [*(f"match_n{w}" for w in range(WORDS)), "done_n"]
     lines += [f"xload_{name} {name} 0 0 vddl vddl l_{name} sky130_fd_sc_hd__buf_1" for name in flags]
     lines += [f"aadc [{' '.join('l_' + name for name in flags)}] [{' '.join('d_' + name for name in flags)}] input_bridge",
@@ -87,15 +94,77 @@ def harness(skewed=False):
     return "\n".join(lines) + "\n"
 
 
+def supply_charge(name, devices, start, stop):
+    """Sum the drain charge of the pMOS devices that feed a block from its supply, as one measure."""
+    terms = []
+    lines = []
+    for k, device in enumerate(devices):
+        lines.append(f".meas tran {name}_q{k} integ @{device}[id] from={start}n to={stop}n")
+        terms.append(f"{name}_q{k}")
+    lines.append(f".meas tran {name}_charge param='{' + '.join(terms)}'")
+    return lines
+
+
+def energy_probes(start=24.9, stop=124.9, searches=10):
+    """Split the energy bench's supply charge by block, and watch each word's pull-up rail."""
+    def pfet(path, model="pfet_01v8"):
+        return f"m.xmacro.{path}.msky130_fd_pr__{model}"
+    timer = [pfet(f"xtimer.{d}") for d in ("xmip", "xmap", "xmbp1", "xmbp2", "xmcp1", "xmcp2", "xmsp", "xmtp")]
+    buffer = [pfet(f"xtimer_buffer.{d}") for d in ("xmap", "xmd1p", "xmgp1", "xmgp2", "xmbp")]
+    cb = [pfet(f"xcb.{d}") for d in ("xmhp", "xmap1", "xmap2", "xmbp")]
+    sense = ([pfet(f"xsense{w}.xmp", "pfet_01v8_hvt") for w in range(WORDS)] + [pfet("xsense_done.xmp", "pfet_01v8_hvt")]
+             + [pfet(f"xdone_delay.{d}") for d in ("xmap", "xmbp")])
+    header = [pfet(f"xheader.{d}", "pfet_01v8_hvt") for d in ("xmw", "xmm")]
+    lines = [HEADER.format(comment="*", title="Pulkey energy probes"),
+             f".save i(vdd) {' '.join(f'@{d}[id]' for d in timer + buffer + cb + sense + header)}",
+             f".save {' '.join(f'v({rail})' for rail, _ in pull_up_rails())}"]
+    lines.append("* Integrate the macro supply over the search cycles")
+    lines.append(f".meas tran charge integ i(vdd) from={start}n to={stop}n")
+    # Count a pMOS's drain current positive as it sources charge; the supply's own current is negative
+    for name, devices in (("header", header), ("timer", timer), ("buffer", buffer), ("cb", cb), ("sense", sense)):
+        lines += supply_charge(name, devices, start, stop)
+    scale = f"vdd/{searches}*1e12"
+    lines += [f".meas tran energy_pj param='-charge*{scale}'",
+              f".meas tran periphery_pj param='header_charge*{scale}'",
+              f".meas tran timer_pj param='timer_charge*{scale}'",
+              f".meas tran timer_buffer_pj param='buffer_charge*{scale}'",
+              ".meas tran search_lines_pj param='periphery_pj - timer_pj - timer_buffer_pj'",
+              f".meas tran cb_driver_pj param='cb_charge*{scale}'",
+              f".meas tran sense_pj param='sense_charge*{scale}'",
+              ".meas tran array_pj param='energy_pj - periphery_pj - cb_driver_pj - sense_pj'"]
+    lines.append("* Lowest pull-up rail of any word and of the replica")
+    for rail, name in pull_up_rails():
+        lines.append(f".meas tran {name} min v({rail}) from={start}n to={stop}n")
+    words = [name for _, name in pull_up_rails()][:-1]
+    lowest = words[0]
+    for name in words[1:]:
+        lowest = f"min({lowest}, {name})"
+    lines += [f".meas tran word_pu_min_v param='{lowest}'",
+              ".meas tran replica_pu_min_v param='pu_replica'"]
+    return "\n".join(lines) + "\n"
+
+
+def pull_up_rails():
+    """Each word's pull-up rail and the replica's, with a measure name."""
+    rails = [(f"xmacro.xarray.{drawn_net(f'xword{w}.pu')}", f"pu_word{w}") for w in range(WORDS)]
+    return rails + [(f"xmacro.xarray.{drawn_net('xreplica.pu')}", "pu_replica")]
+
+
 # Word bench: stored word, then each search with whether it must match
 WORD_STORED = 0xA5A5
 WORD_SEARCHES = [0x5A5A, 0xA5A5, 0xA5A4, 0x0000, 0xFFFF, 0xA5A5, 0x25A5]
 WORD_CYCLE_NS = 20
 WORD_EVALUATE_NS = 15
-# Estimate each search line's load beyond this word: 15 cells and the column wire
-COLUMN_LOAD_FF = 20
-# Estimate the cb line's load beyond this word and the replica: 15 words
-CB_LOAD_FF = 15 * 25
+# Load the word with the rest of the drawn array: each net's extracted wire from
+# build/extracted/pulkey_array.spice (sl0 20.9 fF, cb 185.5 fF, head 25.5 fF, tl 16.7 fF), plus the
+# gates of the other words at about 0.8 fF for a minimum gate. The word's own pu (17 fF) and segment
+# (0.6 fF) wires are inside the schematic word and are not added.
+COLUMN_LOAD_FF = round(20.9 + 15 * 0.8, 1)
+CB_LOAD_FF = round(185.5 + 15 * (16 * 0.8 + 1.8), 1)
+HEAD_LOAD_FF = round(25.5 + 16 * 1.3, 1)
+TIMER_LINE_LOAD_FF = 16.7
+# Read each capture this long before the next search starts
+CAPTURE_READ_NS = 1
 
 
 def pwl(times_levels):
@@ -104,7 +173,7 @@ def pwl(times_levels):
 
 def edges(levels, start=5, cycle=WORD_CYCLE_NS, offset=0, edge=0.1):
     """A PWL that takes each level at the start of its cycle (plus an offset)."""
-    points = [(0, "0" if not levels[0] else "0")]
+    points = [(0, "0")]
     previous = 0
     for k, level in enumerate(levels):
         time = start + k * cycle + offset
@@ -135,33 +204,36 @@ def word_harness():
               f"vcb p_cb 0 pwl({pwl(cb)})", "xdrive_cb p_cb 0 0 vddl vddl cb sky130_fd_sc_hd__buf_2"]
     lines.append("* Search-line drivers, with the rest of each column as a load")
     for i in range(BITS):
-        lines += [f"xsl{i} key{i} sl{i} slb{i} vddp 0 sl_driver",
+        lines += [f"xsl{i} key{i} 0 sl{i} slb{i} vddp 0 sl_driver",
                   f"cload_sl{i} sl{i} 0 {COLUMN_LOAD_FF}f", f"cload_slb{i} slb{i} 0 {COLUMN_LOAD_FF}f"]
-    lines += ["* Timer column and chain-head buffer",
-              "xtimer sen tl tlb vddp 0 sl_driver",
-              f"cwire_tl tl 0 {WORDS * 0.8:.3g}f", f"cwire_tlb tlb 0 {WORDS * 0.8:.3g}f",
-              "xtimer_buffer tl sen_d vddp 0 timer_buffer",
+    lines += ["* Timer column on the replica row, and the chain-head buffer",
+              "xtimer sen 0 tl tlb vddp 0 sl_driver",
+              "xtimer_buffer tl sen sen_d vddp 0 timer_buffer",
+              f"cload_tl tl 0 {TIMER_LINE_LOAD_FF}f", f"cload_head sen_d 0 {HEAD_LOAD_FF}f",
               "* Segment reset, with the other words' reset gates as a load",
-              "xcb cb cbi vdd 0 cb_driver", f"cload_cb cbi 0 {CB_LOAD_FF}f",
+              "xcb cb sen_d cbi vdd 0 cb_driver", f"cload_cb cbi 0 {CB_LOAD_FF}f",
               "* Word, replica and sense; the bitlines rest low as the idle write drivers hold them",
               f"xword {' '.join(['0'] * 32)} {bus('sl')} {bus('slb')} 0 cbi sen_d match vdd 0 pulkey_word",
               "xreplica tl cbi sen_d replica_done vdd 0 pulkey_replica",
               "xsense match match_n vdd 0 match_sense",
-              "xsense_done replica_done done_n vdd 0 match_sense",
+              "xsense_done replica_done done_sense vdd 0 match_sense",
+              "xdone_delay done_sense done_n vdd 0 done_delay",
               "xload_match match_n 0 0 vddl vddl l_match sky130_fd_sc_hd__buf_1",
-              "xload_done done_n 0 0 vddl vddl l_done sky130_fd_sc_hd__buf_1",
+              "* Capture the flag in a kit flop clocked by the inverted done_n, as the sequencer does",
+              "xstrobe done_n 0 0 vddl vddl strobe sky130_fd_sc_hd__inv_1",
+              "xcapture strobe match_n 0 0 vddl vddl captured sky130_fd_sc_hd__dfxtp_1",
               "* Stored word"]
     nodes = [f"v(xword.xcell{i}.d)={{{WORD_STORED >> i & 1}*vdd}} v(xword.xcell{i}.db)={{{1 - (WORD_STORED >> i & 1)}*vdd}}"
              for i in range(BITS)]
     lines += [".ic " + " ".join(nodes[i:i + 4]) for i in range(0, BITS, 4)]
-    # Judge each search at the falling done_n, where the sequencer captures
-    lines.append(f".tran 50p {5 + cycles * WORD_CYCLE_NS}n")
+    # Judge each search by the flop's output after the falling done_n
+    lines.append(f".tran 50p {5 + cycles * WORD_CYCLE_NS}n 0 50p")
     hits = 0
     wrong, margins = [], []
     for k, key in enumerate(WORD_SEARCHES, 1):
         deadline = 5 + (k - 1) * WORD_CYCLE_NS + WORD_EVALUATE_NS
         lines += [f".meas tran t_done{k} when v(done_n)='vdd/2' fall={k}",
-                  f".meas tran flag{k} find v(match_n) when v(done_n)='vdd/2' fall={k}"]
+                  f".meas tran flag{k} find v(captured) at={deadline + WORD_CYCLE_NS - WORD_EVALUATE_NS - CAPTURE_READ_NS}n"]
         late = f"(t_done{k} > {deadline}n ? 1 : 0)"
         if key == WORD_STORED:
             hits += 1
@@ -191,5 +263,7 @@ if __name__ == "__main__":
     print("wrote benches/harness.spice")
     (here / "harness_skewed.spice").write_text(harness(skewed=True).replace("bench harness", "bench harness with skew"))
     print("wrote benches/harness_skewed.spice")
+    (here / "energy_probes.spice").write_text(energy_probes())
+    print("wrote benches/energy_probes.spice")
     (here / "word_harness.spice").write_text(word_harness())
     print("wrote benches/word_harness.spice")

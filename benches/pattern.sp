@@ -7,9 +7,9 @@ Pulkey pattern run: 16 words written, 28 searches through the sequencer
 .include preset_zero.spice
 .model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/pattern.vvp"] delay=10p
 
-.tran 50p 700n uic
+.tran 50p 710n 0 200p uic
 * Save only what is measured
 .save v(xmacro.vddp)
 * Report the switched rail while searching
-.meas tran vddp_v avg v(xmacro.vddp) from=10n to=200n
+.meas tran vddp_v avg v(xmacro.vddp) from=30n to=200n
 .end

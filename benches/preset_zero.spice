@@ -2,82 +2,82 @@
 * Written by benches/make_benches.py; edit the script, not this file.
 
 * word 0: 0000
-.ic v(xmacro.xarray.xword0.xcell0.d)={0*vdd} v(xmacro.xarray.xword0.xcell0.db)={1*vdd} v(xmacro.xarray.xword0.xcell1.d)={0*vdd} v(xmacro.xarray.xword0.xcell1.db)={1*vdd} v(xmacro.xarray.xword0.xcell2.d)={0*vdd} v(xmacro.xarray.xword0.xcell2.db)={1*vdd} v(xmacro.xarray.xword0.xcell3.d)={0*vdd} v(xmacro.xarray.xword0.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword0.xcell4.d)={0*vdd} v(xmacro.xarray.xword0.xcell4.db)={1*vdd} v(xmacro.xarray.xword0.xcell5.d)={0*vdd} v(xmacro.xarray.xword0.xcell5.db)={1*vdd} v(xmacro.xarray.xword0.xcell6.d)={0*vdd} v(xmacro.xarray.xword0.xcell6.db)={1*vdd} v(xmacro.xarray.xword0.xcell7.d)={0*vdd} v(xmacro.xarray.xword0.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword0.xcell8.d)={0*vdd} v(xmacro.xarray.xword0.xcell8.db)={1*vdd} v(xmacro.xarray.xword0.xcell9.d)={0*vdd} v(xmacro.xarray.xword0.xcell9.db)={1*vdd} v(xmacro.xarray.xword0.xcell10.d)={0*vdd} v(xmacro.xarray.xword0.xcell10.db)={1*vdd} v(xmacro.xarray.xword0.xcell11.d)={0*vdd} v(xmacro.xarray.xword0.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword0.xcell12.d)={0*vdd} v(xmacro.xarray.xword0.xcell12.db)={1*vdd} v(xmacro.xarray.xword0.xcell13.d)={0*vdd} v(xmacro.xarray.xword0.xcell13.db)={1*vdd} v(xmacro.xarray.xword0.xcell14.d)={0*vdd} v(xmacro.xarray.xword0.xcell14.db)={1*vdd} v(xmacro.xarray.xword0.xcell15.d)={0*vdd} v(xmacro.xarray.xword0.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword0_xcell0_d)={0*vdd} v(xmacro.xarray.xword0_xcell0_db)={1*vdd} v(xmacro.xarray.xword0_xcell1_d)={0*vdd} v(xmacro.xarray.xword0_xcell1_db)={1*vdd} v(xmacro.xarray.xword0_xcell2_d)={0*vdd} v(xmacro.xarray.xword0_xcell2_db)={1*vdd} v(xmacro.xarray.xword0_xcell3_d)={0*vdd} v(xmacro.xarray.xword0_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword0_xcell4_d)={0*vdd} v(xmacro.xarray.xword0_xcell4_db)={1*vdd} v(xmacro.xarray.xword0_xcell5_d)={0*vdd} v(xmacro.xarray.xword0_xcell5_db)={1*vdd} v(xmacro.xarray.xword0_xcell6_d)={0*vdd} v(xmacro.xarray.xword0_xcell6_db)={1*vdd} v(xmacro.xarray.xword0_xcell7_d)={0*vdd} v(xmacro.xarray.xword0_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword0_xcell8_d)={0*vdd} v(xmacro.xarray.xword0_xcell8_db)={1*vdd} v(xmacro.xarray.xword0_xcell9_d)={0*vdd} v(xmacro.xarray.xword0_xcell9_db)={1*vdd} v(xmacro.xarray.xword0_xcell10_d)={0*vdd} v(xmacro.xarray.xword0_xcell10_db)={1*vdd} v(xmacro.xarray.xword0_xcell11_d)={0*vdd} v(xmacro.xarray.xword0_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword0_xcell12_d)={0*vdd} v(xmacro.xarray.xword0_xcell12_db)={1*vdd} v(xmacro.xarray.xword0_xcell13_d)={0*vdd} v(xmacro.xarray.xword0_xcell13_db)={1*vdd} v(xmacro.xarray.xword0_xcell14_d)={0*vdd} v(xmacro.xarray.xword0_xcell14_db)={1*vdd} v(xmacro.xarray.xword0_xcell15_d)={0*vdd} v(xmacro.xarray.xword0_xcell15_db)={1*vdd}
 * word 1: 0000
-.ic v(xmacro.xarray.xword1.xcell0.d)={0*vdd} v(xmacro.xarray.xword1.xcell0.db)={1*vdd} v(xmacro.xarray.xword1.xcell1.d)={0*vdd} v(xmacro.xarray.xword1.xcell1.db)={1*vdd} v(xmacro.xarray.xword1.xcell2.d)={0*vdd} v(xmacro.xarray.xword1.xcell2.db)={1*vdd} v(xmacro.xarray.xword1.xcell3.d)={0*vdd} v(xmacro.xarray.xword1.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword1.xcell4.d)={0*vdd} v(xmacro.xarray.xword1.xcell4.db)={1*vdd} v(xmacro.xarray.xword1.xcell5.d)={0*vdd} v(xmacro.xarray.xword1.xcell5.db)={1*vdd} v(xmacro.xarray.xword1.xcell6.d)={0*vdd} v(xmacro.xarray.xword1.xcell6.db)={1*vdd} v(xmacro.xarray.xword1.xcell7.d)={0*vdd} v(xmacro.xarray.xword1.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword1.xcell8.d)={0*vdd} v(xmacro.xarray.xword1.xcell8.db)={1*vdd} v(xmacro.xarray.xword1.xcell9.d)={0*vdd} v(xmacro.xarray.xword1.xcell9.db)={1*vdd} v(xmacro.xarray.xword1.xcell10.d)={0*vdd} v(xmacro.xarray.xword1.xcell10.db)={1*vdd} v(xmacro.xarray.xword1.xcell11.d)={0*vdd} v(xmacro.xarray.xword1.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword1.xcell12.d)={0*vdd} v(xmacro.xarray.xword1.xcell12.db)={1*vdd} v(xmacro.xarray.xword1.xcell13.d)={0*vdd} v(xmacro.xarray.xword1.xcell13.db)={1*vdd} v(xmacro.xarray.xword1.xcell14.d)={0*vdd} v(xmacro.xarray.xword1.xcell14.db)={1*vdd} v(xmacro.xarray.xword1.xcell15.d)={0*vdd} v(xmacro.xarray.xword1.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword1_xcell0_d)={0*vdd} v(xmacro.xarray.xword1_xcell0_db)={1*vdd} v(xmacro.xarray.xword1_xcell1_d)={0*vdd} v(xmacro.xarray.xword1_xcell1_db)={1*vdd} v(xmacro.xarray.xword1_xcell2_d)={0*vdd} v(xmacro.xarray.xword1_xcell2_db)={1*vdd} v(xmacro.xarray.xword1_xcell3_d)={0*vdd} v(xmacro.xarray.xword1_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword1_xcell4_d)={0*vdd} v(xmacro.xarray.xword1_xcell4_db)={1*vdd} v(xmacro.xarray.xword1_xcell5_d)={0*vdd} v(xmacro.xarray.xword1_xcell5_db)={1*vdd} v(xmacro.xarray.xword1_xcell6_d)={0*vdd} v(xmacro.xarray.xword1_xcell6_db)={1*vdd} v(xmacro.xarray.xword1_xcell7_d)={0*vdd} v(xmacro.xarray.xword1_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword1_xcell8_d)={0*vdd} v(xmacro.xarray.xword1_xcell8_db)={1*vdd} v(xmacro.xarray.xword1_xcell9_d)={0*vdd} v(xmacro.xarray.xword1_xcell9_db)={1*vdd} v(xmacro.xarray.xword1_xcell10_d)={0*vdd} v(xmacro.xarray.xword1_xcell10_db)={1*vdd} v(xmacro.xarray.xword1_xcell11_d)={0*vdd} v(xmacro.xarray.xword1_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword1_xcell12_d)={0*vdd} v(xmacro.xarray.xword1_xcell12_db)={1*vdd} v(xmacro.xarray.xword1_xcell13_d)={0*vdd} v(xmacro.xarray.xword1_xcell13_db)={1*vdd} v(xmacro.xarray.xword1_xcell14_d)={0*vdd} v(xmacro.xarray.xword1_xcell14_db)={1*vdd} v(xmacro.xarray.xword1_xcell15_d)={0*vdd} v(xmacro.xarray.xword1_xcell15_db)={1*vdd}
 * word 2: 0000
-.ic v(xmacro.xarray.xword2.xcell0.d)={0*vdd} v(xmacro.xarray.xword2.xcell0.db)={1*vdd} v(xmacro.xarray.xword2.xcell1.d)={0*vdd} v(xmacro.xarray.xword2.xcell1.db)={1*vdd} v(xmacro.xarray.xword2.xcell2.d)={0*vdd} v(xmacro.xarray.xword2.xcell2.db)={1*vdd} v(xmacro.xarray.xword2.xcell3.d)={0*vdd} v(xmacro.xarray.xword2.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword2.xcell4.d)={0*vdd} v(xmacro.xarray.xword2.xcell4.db)={1*vdd} v(xmacro.xarray.xword2.xcell5.d)={0*vdd} v(xmacro.xarray.xword2.xcell5.db)={1*vdd} v(xmacro.xarray.xword2.xcell6.d)={0*vdd} v(xmacro.xarray.xword2.xcell6.db)={1*vdd} v(xmacro.xarray.xword2.xcell7.d)={0*vdd} v(xmacro.xarray.xword2.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword2.xcell8.d)={0*vdd} v(xmacro.xarray.xword2.xcell8.db)={1*vdd} v(xmacro.xarray.xword2.xcell9.d)={0*vdd} v(xmacro.xarray.xword2.xcell9.db)={1*vdd} v(xmacro.xarray.xword2.xcell10.d)={0*vdd} v(xmacro.xarray.xword2.xcell10.db)={1*vdd} v(xmacro.xarray.xword2.xcell11.d)={0*vdd} v(xmacro.xarray.xword2.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword2.xcell12.d)={0*vdd} v(xmacro.xarray.xword2.xcell12.db)={1*vdd} v(xmacro.xarray.xword2.xcell13.d)={0*vdd} v(xmacro.xarray.xword2.xcell13.db)={1*vdd} v(xmacro.xarray.xword2.xcell14.d)={0*vdd} v(xmacro.xarray.xword2.xcell14.db)={1*vdd} v(xmacro.xarray.xword2.xcell15.d)={0*vdd} v(xmacro.xarray.xword2.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword2_xcell0_d)={0*vdd} v(xmacro.xarray.xword2_xcell0_db)={1*vdd} v(xmacro.xarray.xword2_xcell1_d)={0*vdd} v(xmacro.xarray.xword2_xcell1_db)={1*vdd} v(xmacro.xarray.xword2_xcell2_d)={0*vdd} v(xmacro.xarray.xword2_xcell2_db)={1*vdd} v(xmacro.xarray.xword2_xcell3_d)={0*vdd} v(xmacro.xarray.xword2_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword2_xcell4_d)={0*vdd} v(xmacro.xarray.xword2_xcell4_db)={1*vdd} v(xmacro.xarray.xword2_xcell5_d)={0*vdd} v(xmacro.xarray.xword2_xcell5_db)={1*vdd} v(xmacro.xarray.xword2_xcell6_d)={0*vdd} v(xmacro.xarray.xword2_xcell6_db)={1*vdd} v(xmacro.xarray.xword2_xcell7_d)={0*vdd} v(xmacro.xarray.xword2_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword2_xcell8_d)={0*vdd} v(xmacro.xarray.xword2_xcell8_db)={1*vdd} v(xmacro.xarray.xword2_xcell9_d)={0*vdd} v(xmacro.xarray.xword2_xcell9_db)={1*vdd} v(xmacro.xarray.xword2_xcell10_d)={0*vdd} v(xmacro.xarray.xword2_xcell10_db)={1*vdd} v(xmacro.xarray.xword2_xcell11_d)={0*vdd} v(xmacro.xarray.xword2_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword2_xcell12_d)={0*vdd} v(xmacro.xarray.xword2_xcell12_db)={1*vdd} v(xmacro.xarray.xword2_xcell13_d)={0*vdd} v(xmacro.xarray.xword2_xcell13_db)={1*vdd} v(xmacro.xarray.xword2_xcell14_d)={0*vdd} v(xmacro.xarray.xword2_xcell14_db)={1*vdd} v(xmacro.xarray.xword2_xcell15_d)={0*vdd} v(xmacro.xarray.xword2_xcell15_db)={1*vdd}
 * word 3: 0000
-.ic v(xmacro.xarray.xword3.xcell0.d)={0*vdd} v(xmacro.xarray.xword3.xcell0.db)={1*vdd} v(xmacro.xarray.xword3.xcell1.d)={0*vdd} v(xmacro.xarray.xword3.xcell1.db)={1*vdd} v(xmacro.xarray.xword3.xcell2.d)={0*vdd} v(xmacro.xarray.xword3.xcell2.db)={1*vdd} v(xmacro.xarray.xword3.xcell3.d)={0*vdd} v(xmacro.xarray.xword3.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword3.xcell4.d)={0*vdd} v(xmacro.xarray.xword3.xcell4.db)={1*vdd} v(xmacro.xarray.xword3.xcell5.d)={0*vdd} v(xmacro.xarray.xword3.xcell5.db)={1*vdd} v(xmacro.xarray.xword3.xcell6.d)={0*vdd} v(xmacro.xarray.xword3.xcell6.db)={1*vdd} v(xmacro.xarray.xword3.xcell7.d)={0*vdd} v(xmacro.xarray.xword3.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword3.xcell8.d)={0*vdd} v(xmacro.xarray.xword3.xcell8.db)={1*vdd} v(xmacro.xarray.xword3.xcell9.d)={0*vdd} v(xmacro.xarray.xword3.xcell9.db)={1*vdd} v(xmacro.xarray.xword3.xcell10.d)={0*vdd} v(xmacro.xarray.xword3.xcell10.db)={1*vdd} v(xmacro.xarray.xword3.xcell11.d)={0*vdd} v(xmacro.xarray.xword3.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword3.xcell12.d)={0*vdd} v(xmacro.xarray.xword3.xcell12.db)={1*vdd} v(xmacro.xarray.xword3.xcell13.d)={0*vdd} v(xmacro.xarray.xword3.xcell13.db)={1*vdd} v(xmacro.xarray.xword3.xcell14.d)={0*vdd} v(xmacro.xarray.xword3.xcell14.db)={1*vdd} v(xmacro.xarray.xword3.xcell15.d)={0*vdd} v(xmacro.xarray.xword3.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword3_xcell0_d)={0*vdd} v(xmacro.xarray.xword3_xcell0_db)={1*vdd} v(xmacro.xarray.xword3_xcell1_d)={0*vdd} v(xmacro.xarray.xword3_xcell1_db)={1*vdd} v(xmacro.xarray.xword3_xcell2_d)={0*vdd} v(xmacro.xarray.xword3_xcell2_db)={1*vdd} v(xmacro.xarray.xword3_xcell3_d)={0*vdd} v(xmacro.xarray.xword3_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword3_xcell4_d)={0*vdd} v(xmacro.xarray.xword3_xcell4_db)={1*vdd} v(xmacro.xarray.xword3_xcell5_d)={0*vdd} v(xmacro.xarray.xword3_xcell5_db)={1*vdd} v(xmacro.xarray.xword3_xcell6_d)={0*vdd} v(xmacro.xarray.xword3_xcell6_db)={1*vdd} v(xmacro.xarray.xword3_xcell7_d)={0*vdd} v(xmacro.xarray.xword3_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword3_xcell8_d)={0*vdd} v(xmacro.xarray.xword3_xcell8_db)={1*vdd} v(xmacro.xarray.xword3_xcell9_d)={0*vdd} v(xmacro.xarray.xword3_xcell9_db)={1*vdd} v(xmacro.xarray.xword3_xcell10_d)={0*vdd} v(xmacro.xarray.xword3_xcell10_db)={1*vdd} v(xmacro.xarray.xword3_xcell11_d)={0*vdd} v(xmacro.xarray.xword3_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword3_xcell12_d)={0*vdd} v(xmacro.xarray.xword3_xcell12_db)={1*vdd} v(xmacro.xarray.xword3_xcell13_d)={0*vdd} v(xmacro.xarray.xword3_xcell13_db)={1*vdd} v(xmacro.xarray.xword3_xcell14_d)={0*vdd} v(xmacro.xarray.xword3_xcell14_db)={1*vdd} v(xmacro.xarray.xword3_xcell15_d)={0*vdd} v(xmacro.xarray.xword3_xcell15_db)={1*vdd}
 * word 4: 0000
-.ic v(xmacro.xarray.xword4.xcell0.d)={0*vdd} v(xmacro.xarray.xword4.xcell0.db)={1*vdd} v(xmacro.xarray.xword4.xcell1.d)={0*vdd} v(xmacro.xarray.xword4.xcell1.db)={1*vdd} v(xmacro.xarray.xword4.xcell2.d)={0*vdd} v(xmacro.xarray.xword4.xcell2.db)={1*vdd} v(xmacro.xarray.xword4.xcell3.d)={0*vdd} v(xmacro.xarray.xword4.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword4.xcell4.d)={0*vdd} v(xmacro.xarray.xword4.xcell4.db)={1*vdd} v(xmacro.xarray.xword4.xcell5.d)={0*vdd} v(xmacro.xarray.xword4.xcell5.db)={1*vdd} v(xmacro.xarray.xword4.xcell6.d)={0*vdd} v(xmacro.xarray.xword4.xcell6.db)={1*vdd} v(xmacro.xarray.xword4.xcell7.d)={0*vdd} v(xmacro.xarray.xword4.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword4.xcell8.d)={0*vdd} v(xmacro.xarray.xword4.xcell8.db)={1*vdd} v(xmacro.xarray.xword4.xcell9.d)={0*vdd} v(xmacro.xarray.xword4.xcell9.db)={1*vdd} v(xmacro.xarray.xword4.xcell10.d)={0*vdd} v(xmacro.xarray.xword4.xcell10.db)={1*vdd} v(xmacro.xarray.xword4.xcell11.d)={0*vdd} v(xmacro.xarray.xword4.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword4.xcell12.d)={0*vdd} v(xmacro.xarray.xword4.xcell12.db)={1*vdd} v(xmacro.xarray.xword4.xcell13.d)={0*vdd} v(xmacro.xarray.xword4.xcell13.db)={1*vdd} v(xmacro.xarray.xword4.xcell14.d)={0*vdd} v(xmacro.xarray.xword4.xcell14.db)={1*vdd} v(xmacro.xarray.xword4.xcell15.d)={0*vdd} v(xmacro.xarray.xword4.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword4_xcell0_d)={0*vdd} v(xmacro.xarray.xword4_xcell0_db)={1*vdd} v(xmacro.xarray.xword4_xcell1_d)={0*vdd} v(xmacro.xarray.xword4_xcell1_db)={1*vdd} v(xmacro.xarray.xword4_xcell2_d)={0*vdd} v(xmacro.xarray.xword4_xcell2_db)={1*vdd} v(xmacro.xarray.xword4_xcell3_d)={0*vdd} v(xmacro.xarray.xword4_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword4_xcell4_d)={0*vdd} v(xmacro.xarray.xword4_xcell4_db)={1*vdd} v(xmacro.xarray.xword4_xcell5_d)={0*vdd} v(xmacro.xarray.xword4_xcell5_db)={1*vdd} v(xmacro.xarray.xword4_xcell6_d)={0*vdd} v(xmacro.xarray.xword4_xcell6_db)={1*vdd} v(xmacro.xarray.xword4_xcell7_d)={0*vdd} v(xmacro.xarray.xword4_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword4_xcell8_d)={0*vdd} v(xmacro.xarray.xword4_xcell8_db)={1*vdd} v(xmacro.xarray.xword4_xcell9_d)={0*vdd} v(xmacro.xarray.xword4_xcell9_db)={1*vdd} v(xmacro.xarray.xword4_xcell10_d)={0*vdd} v(xmacro.xarray.xword4_xcell10_db)={1*vdd} v(xmacro.xarray.xword4_xcell11_d)={0*vdd} v(xmacro.xarray.xword4_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword4_xcell12_d)={0*vdd} v(xmacro.xarray.xword4_xcell12_db)={1*vdd} v(xmacro.xarray.xword4_xcell13_d)={0*vdd} v(xmacro.xarray.xword4_xcell13_db)={1*vdd} v(xmacro.xarray.xword4_xcell14_d)={0*vdd} v(xmacro.xarray.xword4_xcell14_db)={1*vdd} v(xmacro.xarray.xword4_xcell15_d)={0*vdd} v(xmacro.xarray.xword4_xcell15_db)={1*vdd}
 * word 5: 0000
-.ic v(xmacro.xarray.xword5.xcell0.d)={0*vdd} v(xmacro.xarray.xword5.xcell0.db)={1*vdd} v(xmacro.xarray.xword5.xcell1.d)={0*vdd} v(xmacro.xarray.xword5.xcell1.db)={1*vdd} v(xmacro.xarray.xword5.xcell2.d)={0*vdd} v(xmacro.xarray.xword5.xcell2.db)={1*vdd} v(xmacro.xarray.xword5.xcell3.d)={0*vdd} v(xmacro.xarray.xword5.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword5.xcell4.d)={0*vdd} v(xmacro.xarray.xword5.xcell4.db)={1*vdd} v(xmacro.xarray.xword5.xcell5.d)={0*vdd} v(xmacro.xarray.xword5.xcell5.db)={1*vdd} v(xmacro.xarray.xword5.xcell6.d)={0*vdd} v(xmacro.xarray.xword5.xcell6.db)={1*vdd} v(xmacro.xarray.xword5.xcell7.d)={0*vdd} v(xmacro.xarray.xword5.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword5.xcell8.d)={0*vdd} v(xmacro.xarray.xword5.xcell8.db)={1*vdd} v(xmacro.xarray.xword5.xcell9.d)={0*vdd} v(xmacro.xarray.xword5.xcell9.db)={1*vdd} v(xmacro.xarray.xword5.xcell10.d)={0*vdd} v(xmacro.xarray.xword5.xcell10.db)={1*vdd} v(xmacro.xarray.xword5.xcell11.d)={0*vdd} v(xmacro.xarray.xword5.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword5.xcell12.d)={0*vdd} v(xmacro.xarray.xword5.xcell12.db)={1*vdd} v(xmacro.xarray.xword5.xcell13.d)={0*vdd} v(xmacro.xarray.xword5.xcell13.db)={1*vdd} v(xmacro.xarray.xword5.xcell14.d)={0*vdd} v(xmacro.xarray.xword5.xcell14.db)={1*vdd} v(xmacro.xarray.xword5.xcell15.d)={0*vdd} v(xmacro.xarray.xword5.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword5_xcell0_d)={0*vdd} v(xmacro.xarray.xword5_xcell0_db)={1*vdd} v(xmacro.xarray.xword5_xcell1_d)={0*vdd} v(xmacro.xarray.xword5_xcell1_db)={1*vdd} v(xmacro.xarray.xword5_xcell2_d)={0*vdd} v(xmacro.xarray.xword5_xcell2_db)={1*vdd} v(xmacro.xarray.xword5_xcell3_d)={0*vdd} v(xmacro.xarray.xword5_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword5_xcell4_d)={0*vdd} v(xmacro.xarray.xword5_xcell4_db)={1*vdd} v(xmacro.xarray.xword5_xcell5_d)={0*vdd} v(xmacro.xarray.xword5_xcell5_db)={1*vdd} v(xmacro.xarray.xword5_xcell6_d)={0*vdd} v(xmacro.xarray.xword5_xcell6_db)={1*vdd} v(xmacro.xarray.xword5_xcell7_d)={0*vdd} v(xmacro.xarray.xword5_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword5_xcell8_d)={0*vdd} v(xmacro.xarray.xword5_xcell8_db)={1*vdd} v(xmacro.xarray.xword5_xcell9_d)={0*vdd} v(xmacro.xarray.xword5_xcell9_db)={1*vdd} v(xmacro.xarray.xword5_xcell10_d)={0*vdd} v(xmacro.xarray.xword5_xcell10_db)={1*vdd} v(xmacro.xarray.xword5_xcell11_d)={0*vdd} v(xmacro.xarray.xword5_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword5_xcell12_d)={0*vdd} v(xmacro.xarray.xword5_xcell12_db)={1*vdd} v(xmacro.xarray.xword5_xcell13_d)={0*vdd} v(xmacro.xarray.xword5_xcell13_db)={1*vdd} v(xmacro.xarray.xword5_xcell14_d)={0*vdd} v(xmacro.xarray.xword5_xcell14_db)={1*vdd} v(xmacro.xarray.xword5_xcell15_d)={0*vdd} v(xmacro.xarray.xword5_xcell15_db)={1*vdd}
 * word 6: 0000
-.ic v(xmacro.xarray.xword6.xcell0.d)={0*vdd} v(xmacro.xarray.xword6.xcell0.db)={1*vdd} v(xmacro.xarray.xword6.xcell1.d)={0*vdd} v(xmacro.xarray.xword6.xcell1.db)={1*vdd} v(xmacro.xarray.xword6.xcell2.d)={0*vdd} v(xmacro.xarray.xword6.xcell2.db)={1*vdd} v(xmacro.xarray.xword6.xcell3.d)={0*vdd} v(xmacro.xarray.xword6.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword6.xcell4.d)={0*vdd} v(xmacro.xarray.xword6.xcell4.db)={1*vdd} v(xmacro.xarray.xword6.xcell5.d)={0*vdd} v(xmacro.xarray.xword6.xcell5.db)={1*vdd} v(xmacro.xarray.xword6.xcell6.d)={0*vdd} v(xmacro.xarray.xword6.xcell6.db)={1*vdd} v(xmacro.xarray.xword6.xcell7.d)={0*vdd} v(xmacro.xarray.xword6.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword6.xcell8.d)={0*vdd} v(xmacro.xarray.xword6.xcell8.db)={1*vdd} v(xmacro.xarray.xword6.xcell9.d)={0*vdd} v(xmacro.xarray.xword6.xcell9.db)={1*vdd} v(xmacro.xarray.xword6.xcell10.d)={0*vdd} v(xmacro.xarray.xword6.xcell10.db)={1*vdd} v(xmacro.xarray.xword6.xcell11.d)={0*vdd} v(xmacro.xarray.xword6.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword6.xcell12.d)={0*vdd} v(xmacro.xarray.xword6.xcell12.db)={1*vdd} v(xmacro.xarray.xword6.xcell13.d)={0*vdd} v(xmacro.xarray.xword6.xcell13.db)={1*vdd} v(xmacro.xarray.xword6.xcell14.d)={0*vdd} v(xmacro.xarray.xword6.xcell14.db)={1*vdd} v(xmacro.xarray.xword6.xcell15.d)={0*vdd} v(xmacro.xarray.xword6.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword6_xcell0_d)={0*vdd} v(xmacro.xarray.xword6_xcell0_db)={1*vdd} v(xmacro.xarray.xword6_xcell1_d)={0*vdd} v(xmacro.xarray.xword6_xcell1_db)={1*vdd} v(xmacro.xarray.xword6_xcell2_d)={0*vdd} v(xmacro.xarray.xword6_xcell2_db)={1*vdd} v(xmacro.xarray.xword6_xcell3_d)={0*vdd} v(xmacro.xarray.xword6_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword6_xcell4_d)={0*vdd} v(xmacro.xarray.xword6_xcell4_db)={1*vdd} v(xmacro.xarray.xword6_xcell5_d)={0*vdd} v(xmacro.xarray.xword6_xcell5_db)={1*vdd} v(xmacro.xarray.xword6_xcell6_d)={0*vdd} v(xmacro.xarray.xword6_xcell6_db)={1*vdd} v(xmacro.xarray.xword6_xcell7_d)={0*vdd} v(xmacro.xarray.xword6_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword6_xcell8_d)={0*vdd} v(xmacro.xarray.xword6_xcell8_db)={1*vdd} v(xmacro.xarray.xword6_xcell9_d)={0*vdd} v(xmacro.xarray.xword6_xcell9_db)={1*vdd} v(xmacro.xarray.xword6_xcell10_d)={0*vdd} v(xmacro.xarray.xword6_xcell10_db)={1*vdd} v(xmacro.xarray.xword6_xcell11_d)={0*vdd} v(xmacro.xarray.xword6_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword6_xcell12_d)={0*vdd} v(xmacro.xarray.xword6_xcell12_db)={1*vdd} v(xmacro.xarray.xword6_xcell13_d)={0*vdd} v(xmacro.xarray.xword6_xcell13_db)={1*vdd} v(xmacro.xarray.xword6_xcell14_d)={0*vdd} v(xmacro.xarray.xword6_xcell14_db)={1*vdd} v(xmacro.xarray.xword6_xcell15_d)={0*vdd} v(xmacro.xarray.xword6_xcell15_db)={1*vdd}
 * word 7: 0000
-.ic v(xmacro.xarray.xword7.xcell0.d)={0*vdd} v(xmacro.xarray.xword7.xcell0.db)={1*vdd} v(xmacro.xarray.xword7.xcell1.d)={0*vdd} v(xmacro.xarray.xword7.xcell1.db)={1*vdd} v(xmacro.xarray.xword7.xcell2.d)={0*vdd} v(xmacro.xarray.xword7.xcell2.db)={1*vdd} v(xmacro.xarray.xword7.xcell3.d)={0*vdd} v(xmacro.xarray.xword7.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword7.xcell4.d)={0*vdd} v(xmacro.xarray.xword7.xcell4.db)={1*vdd} v(xmacro.xarray.xword7.xcell5.d)={0*vdd} v(xmacro.xarray.xword7.xcell5.db)={1*vdd} v(xmacro.xarray.xword7.xcell6.d)={0*vdd} v(xmacro.xarray.xword7.xcell6.db)={1*vdd} v(xmacro.xarray.xword7.xcell7.d)={0*vdd} v(xmacro.xarray.xword7.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword7.xcell8.d)={0*vdd} v(xmacro.xarray.xword7.xcell8.db)={1*vdd} v(xmacro.xarray.xword7.xcell9.d)={0*vdd} v(xmacro.xarray.xword7.xcell9.db)={1*vdd} v(xmacro.xarray.xword7.xcell10.d)={0*vdd} v(xmacro.xarray.xword7.xcell10.db)={1*vdd} v(xmacro.xarray.xword7.xcell11.d)={0*vdd} v(xmacro.xarray.xword7.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword7.xcell12.d)={0*vdd} v(xmacro.xarray.xword7.xcell12.db)={1*vdd} v(xmacro.xarray.xword7.xcell13.d)={0*vdd} v(xmacro.xarray.xword7.xcell13.db)={1*vdd} v(xmacro.xarray.xword7.xcell14.d)={0*vdd} v(xmacro.xarray.xword7.xcell14.db)={1*vdd} v(xmacro.xarray.xword7.xcell15.d)={0*vdd} v(xmacro.xarray.xword7.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword7_xcell0_d)={0*vdd} v(xmacro.xarray.xword7_xcell0_db)={1*vdd} v(xmacro.xarray.xword7_xcell1_d)={0*vdd} v(xmacro.xarray.xword7_xcell1_db)={1*vdd} v(xmacro.xarray.xword7_xcell2_d)={0*vdd} v(xmacro.xarray.xword7_xcell2_db)={1*vdd} v(xmacro.xarray.xword7_xcell3_d)={0*vdd} v(xmacro.xarray.xword7_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword7_xcell4_d)={0*vdd} v(xmacro.xarray.xword7_xcell4_db)={1*vdd} v(xmacro.xarray.xword7_xcell5_d)={0*vdd} v(xmacro.xarray.xword7_xcell5_db)={1*vdd} v(xmacro.xarray.xword7_xcell6_d)={0*vdd} v(xmacro.xarray.xword7_xcell6_db)={1*vdd} v(xmacro.xarray.xword7_xcell7_d)={0*vdd} v(xmacro.xarray.xword7_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword7_xcell8_d)={0*vdd} v(xmacro.xarray.xword7_xcell8_db)={1*vdd} v(xmacro.xarray.xword7_xcell9_d)={0*vdd} v(xmacro.xarray.xword7_xcell9_db)={1*vdd} v(xmacro.xarray.xword7_xcell10_d)={0*vdd} v(xmacro.xarray.xword7_xcell10_db)={1*vdd} v(xmacro.xarray.xword7_xcell11_d)={0*vdd} v(xmacro.xarray.xword7_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword7_xcell12_d)={0*vdd} v(xmacro.xarray.xword7_xcell12_db)={1*vdd} v(xmacro.xarray.xword7_xcell13_d)={0*vdd} v(xmacro.xarray.xword7_xcell13_db)={1*vdd} v(xmacro.xarray.xword7_xcell14_d)={0*vdd} v(xmacro.xarray.xword7_xcell14_db)={1*vdd} v(xmacro.xarray.xword7_xcell15_d)={0*vdd} v(xmacro.xarray.xword7_xcell15_db)={1*vdd}
 * word 8: 0000
-.ic v(xmacro.xarray.xword8.xcell0.d)={0*vdd} v(xmacro.xarray.xword8.xcell0.db)={1*vdd} v(xmacro.xarray.xword8.xcell1.d)={0*vdd} v(xmacro.xarray.xword8.xcell1.db)={1*vdd} v(xmacro.xarray.xword8.xcell2.d)={0*vdd} v(xmacro.xarray.xword8.xcell2.db)={1*vdd} v(xmacro.xarray.xword8.xcell3.d)={0*vdd} v(xmacro.xarray.xword8.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword8.xcell4.d)={0*vdd} v(xmacro.xarray.xword8.xcell4.db)={1*vdd} v(xmacro.xarray.xword8.xcell5.d)={0*vdd} v(xmacro.xarray.xword8.xcell5.db)={1*vdd} v(xmacro.xarray.xword8.xcell6.d)={0*vdd} v(xmacro.xarray.xword8.xcell6.db)={1*vdd} v(xmacro.xarray.xword8.xcell7.d)={0*vdd} v(xmacro.xarray.xword8.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword8.xcell8.d)={0*vdd} v(xmacro.xarray.xword8.xcell8.db)={1*vdd} v(xmacro.xarray.xword8.xcell9.d)={0*vdd} v(xmacro.xarray.xword8.xcell9.db)={1*vdd} v(xmacro.xarray.xword8.xcell10.d)={0*vdd} v(xmacro.xarray.xword8.xcell10.db)={1*vdd} v(xmacro.xarray.xword8.xcell11.d)={0*vdd} v(xmacro.xarray.xword8.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword8.xcell12.d)={0*vdd} v(xmacro.xarray.xword8.xcell12.db)={1*vdd} v(xmacro.xarray.xword8.xcell13.d)={0*vdd} v(xmacro.xarray.xword8.xcell13.db)={1*vdd} v(xmacro.xarray.xword8.xcell14.d)={0*vdd} v(xmacro.xarray.xword8.xcell14.db)={1*vdd} v(xmacro.xarray.xword8.xcell15.d)={0*vdd} v(xmacro.xarray.xword8.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword8_xcell0_d)={0*vdd} v(xmacro.xarray.xword8_xcell0_db)={1*vdd} v(xmacro.xarray.xword8_xcell1_d)={0*vdd} v(xmacro.xarray.xword8_xcell1_db)={1*vdd} v(xmacro.xarray.xword8_xcell2_d)={0*vdd} v(xmacro.xarray.xword8_xcell2_db)={1*vdd} v(xmacro.xarray.xword8_xcell3_d)={0*vdd} v(xmacro.xarray.xword8_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword8_xcell4_d)={0*vdd} v(xmacro.xarray.xword8_xcell4_db)={1*vdd} v(xmacro.xarray.xword8_xcell5_d)={0*vdd} v(xmacro.xarray.xword8_xcell5_db)={1*vdd} v(xmacro.xarray.xword8_xcell6_d)={0*vdd} v(xmacro.xarray.xword8_xcell6_db)={1*vdd} v(xmacro.xarray.xword8_xcell7_d)={0*vdd} v(xmacro.xarray.xword8_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword8_xcell8_d)={0*vdd} v(xmacro.xarray.xword8_xcell8_db)={1*vdd} v(xmacro.xarray.xword8_xcell9_d)={0*vdd} v(xmacro.xarray.xword8_xcell9_db)={1*vdd} v(xmacro.xarray.xword8_xcell10_d)={0*vdd} v(xmacro.xarray.xword8_xcell10_db)={1*vdd} v(xmacro.xarray.xword8_xcell11_d)={0*vdd} v(xmacro.xarray.xword8_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword8_xcell12_d)={0*vdd} v(xmacro.xarray.xword8_xcell12_db)={1*vdd} v(xmacro.xarray.xword8_xcell13_d)={0*vdd} v(xmacro.xarray.xword8_xcell13_db)={1*vdd} v(xmacro.xarray.xword8_xcell14_d)={0*vdd} v(xmacro.xarray.xword8_xcell14_db)={1*vdd} v(xmacro.xarray.xword8_xcell15_d)={0*vdd} v(xmacro.xarray.xword8_xcell15_db)={1*vdd}
 * word 9: 0000
-.ic v(xmacro.xarray.xword9.xcell0.d)={0*vdd} v(xmacro.xarray.xword9.xcell0.db)={1*vdd} v(xmacro.xarray.xword9.xcell1.d)={0*vdd} v(xmacro.xarray.xword9.xcell1.db)={1*vdd} v(xmacro.xarray.xword9.xcell2.d)={0*vdd} v(xmacro.xarray.xword9.xcell2.db)={1*vdd} v(xmacro.xarray.xword9.xcell3.d)={0*vdd} v(xmacro.xarray.xword9.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword9.xcell4.d)={0*vdd} v(xmacro.xarray.xword9.xcell4.db)={1*vdd} v(xmacro.xarray.xword9.xcell5.d)={0*vdd} v(xmacro.xarray.xword9.xcell5.db)={1*vdd} v(xmacro.xarray.xword9.xcell6.d)={0*vdd} v(xmacro.xarray.xword9.xcell6.db)={1*vdd} v(xmacro.xarray.xword9.xcell7.d)={0*vdd} v(xmacro.xarray.xword9.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword9.xcell8.d)={0*vdd} v(xmacro.xarray.xword9.xcell8.db)={1*vdd} v(xmacro.xarray.xword9.xcell9.d)={0*vdd} v(xmacro.xarray.xword9.xcell9.db)={1*vdd} v(xmacro.xarray.xword9.xcell10.d)={0*vdd} v(xmacro.xarray.xword9.xcell10.db)={1*vdd} v(xmacro.xarray.xword9.xcell11.d)={0*vdd} v(xmacro.xarray.xword9.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword9.xcell12.d)={0*vdd} v(xmacro.xarray.xword9.xcell12.db)={1*vdd} v(xmacro.xarray.xword9.xcell13.d)={0*vdd} v(xmacro.xarray.xword9.xcell13.db)={1*vdd} v(xmacro.xarray.xword9.xcell14.d)={0*vdd} v(xmacro.xarray.xword9.xcell14.db)={1*vdd} v(xmacro.xarray.xword9.xcell15.d)={0*vdd} v(xmacro.xarray.xword9.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword9_xcell0_d)={0*vdd} v(xmacro.xarray.xword9_xcell0_db)={1*vdd} v(xmacro.xarray.xword9_xcell1_d)={0*vdd} v(xmacro.xarray.xword9_xcell1_db)={1*vdd} v(xmacro.xarray.xword9_xcell2_d)={0*vdd} v(xmacro.xarray.xword9_xcell2_db)={1*vdd} v(xmacro.xarray.xword9_xcell3_d)={0*vdd} v(xmacro.xarray.xword9_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword9_xcell4_d)={0*vdd} v(xmacro.xarray.xword9_xcell4_db)={1*vdd} v(xmacro.xarray.xword9_xcell5_d)={0*vdd} v(xmacro.xarray.xword9_xcell5_db)={1*vdd} v(xmacro.xarray.xword9_xcell6_d)={0*vdd} v(xmacro.xarray.xword9_xcell6_db)={1*vdd} v(xmacro.xarray.xword9_xcell7_d)={0*vdd} v(xmacro.xarray.xword9_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword9_xcell8_d)={0*vdd} v(xmacro.xarray.xword9_xcell8_db)={1*vdd} v(xmacro.xarray.xword9_xcell9_d)={0*vdd} v(xmacro.xarray.xword9_xcell9_db)={1*vdd} v(xmacro.xarray.xword9_xcell10_d)={0*vdd} v(xmacro.xarray.xword9_xcell10_db)={1*vdd} v(xmacro.xarray.xword9_xcell11_d)={0*vdd} v(xmacro.xarray.xword9_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword9_xcell12_d)={0*vdd} v(xmacro.xarray.xword9_xcell12_db)={1*vdd} v(xmacro.xarray.xword9_xcell13_d)={0*vdd} v(xmacro.xarray.xword9_xcell13_db)={1*vdd} v(xmacro.xarray.xword9_xcell14_d)={0*vdd} v(xmacro.xarray.xword9_xcell14_db)={1*vdd} v(xmacro.xarray.xword9_xcell15_d)={0*vdd} v(xmacro.xarray.xword9_xcell15_db)={1*vdd}
 * word 10: 0000
-.ic v(xmacro.xarray.xword10.xcell0.d)={0*vdd} v(xmacro.xarray.xword10.xcell0.db)={1*vdd} v(xmacro.xarray.xword10.xcell1.d)={0*vdd} v(xmacro.xarray.xword10.xcell1.db)={1*vdd} v(xmacro.xarray.xword10.xcell2.d)={0*vdd} v(xmacro.xarray.xword10.xcell2.db)={1*vdd} v(xmacro.xarray.xword10.xcell3.d)={0*vdd} v(xmacro.xarray.xword10.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword10.xcell4.d)={0*vdd} v(xmacro.xarray.xword10.xcell4.db)={1*vdd} v(xmacro.xarray.xword10.xcell5.d)={0*vdd} v(xmacro.xarray.xword10.xcell5.db)={1*vdd} v(xmacro.xarray.xword10.xcell6.d)={0*vdd} v(xmacro.xarray.xword10.xcell6.db)={1*vdd} v(xmacro.xarray.xword10.xcell7.d)={0*vdd} v(xmacro.xarray.xword10.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword10.xcell8.d)={0*vdd} v(xmacro.xarray.xword10.xcell8.db)={1*vdd} v(xmacro.xarray.xword10.xcell9.d)={0*vdd} v(xmacro.xarray.xword10.xcell9.db)={1*vdd} v(xmacro.xarray.xword10.xcell10.d)={0*vdd} v(xmacro.xarray.xword10.xcell10.db)={1*vdd} v(xmacro.xarray.xword10.xcell11.d)={0*vdd} v(xmacro.xarray.xword10.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword10.xcell12.d)={0*vdd} v(xmacro.xarray.xword10.xcell12.db)={1*vdd} v(xmacro.xarray.xword10.xcell13.d)={0*vdd} v(xmacro.xarray.xword10.xcell13.db)={1*vdd} v(xmacro.xarray.xword10.xcell14.d)={0*vdd} v(xmacro.xarray.xword10.xcell14.db)={1*vdd} v(xmacro.xarray.xword10.xcell15.d)={0*vdd} v(xmacro.xarray.xword10.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword10_xcell0_d)={0*vdd} v(xmacro.xarray.xword10_xcell0_db)={1*vdd} v(xmacro.xarray.xword10_xcell1_d)={0*vdd} v(xmacro.xarray.xword10_xcell1_db)={1*vdd} v(xmacro.xarray.xword10_xcell2_d)={0*vdd} v(xmacro.xarray.xword10_xcell2_db)={1*vdd} v(xmacro.xarray.xword10_xcell3_d)={0*vdd} v(xmacro.xarray.xword10_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword10_xcell4_d)={0*vdd} v(xmacro.xarray.xword10_xcell4_db)={1*vdd} v(xmacro.xarray.xword10_xcell5_d)={0*vdd} v(xmacro.xarray.xword10_xcell5_db)={1*vdd} v(xmacro.xarray.xword10_xcell6_d)={0*vdd} v(xmacro.xarray.xword10_xcell6_db)={1*vdd} v(xmacro.xarray.xword10_xcell7_d)={0*vdd} v(xmacro.xarray.xword10_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword10_xcell8_d)={0*vdd} v(xmacro.xarray.xword10_xcell8_db)={1*vdd} v(xmacro.xarray.xword10_xcell9_d)={0*vdd} v(xmacro.xarray.xword10_xcell9_db)={1*vdd} v(xmacro.xarray.xword10_xcell10_d)={0*vdd} v(xmacro.xarray.xword10_xcell10_db)={1*vdd} v(xmacro.xarray.xword10_xcell11_d)={0*vdd} v(xmacro.xarray.xword10_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword10_xcell12_d)={0*vdd} v(xmacro.xarray.xword10_xcell12_db)={1*vdd} v(xmacro.xarray.xword10_xcell13_d)={0*vdd} v(xmacro.xarray.xword10_xcell13_db)={1*vdd} v(xmacro.xarray.xword10_xcell14_d)={0*vdd} v(xmacro.xarray.xword10_xcell14_db)={1*vdd} v(xmacro.xarray.xword10_xcell15_d)={0*vdd} v(xmacro.xarray.xword10_xcell15_db)={1*vdd}
 * word 11: 0000
-.ic v(xmacro.xarray.xword11.xcell0.d)={0*vdd} v(xmacro.xarray.xword11.xcell0.db)={1*vdd} v(xmacro.xarray.xword11.xcell1.d)={0*vdd} v(xmacro.xarray.xword11.xcell1.db)={1*vdd} v(xmacro.xarray.xword11.xcell2.d)={0*vdd} v(xmacro.xarray.xword11.xcell2.db)={1*vdd} v(xmacro.xarray.xword11.xcell3.d)={0*vdd} v(xmacro.xarray.xword11.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword11.xcell4.d)={0*vdd} v(xmacro.xarray.xword11.xcell4.db)={1*vdd} v(xmacro.xarray.xword11.xcell5.d)={0*vdd} v(xmacro.xarray.xword11.xcell5.db)={1*vdd} v(xmacro.xarray.xword11.xcell6.d)={0*vdd} v(xmacro.xarray.xword11.xcell6.db)={1*vdd} v(xmacro.xarray.xword11.xcell7.d)={0*vdd} v(xmacro.xarray.xword11.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword11.xcell8.d)={0*vdd} v(xmacro.xarray.xword11.xcell8.db)={1*vdd} v(xmacro.xarray.xword11.xcell9.d)={0*vdd} v(xmacro.xarray.xword11.xcell9.db)={1*vdd} v(xmacro.xarray.xword11.xcell10.d)={0*vdd} v(xmacro.xarray.xword11.xcell10.db)={1*vdd} v(xmacro.xarray.xword11.xcell11.d)={0*vdd} v(xmacro.xarray.xword11.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword11.xcell12.d)={0*vdd} v(xmacro.xarray.xword11.xcell12.db)={1*vdd} v(xmacro.xarray.xword11.xcell13.d)={0*vdd} v(xmacro.xarray.xword11.xcell13.db)={1*vdd} v(xmacro.xarray.xword11.xcell14.d)={0*vdd} v(xmacro.xarray.xword11.xcell14.db)={1*vdd} v(xmacro.xarray.xword11.xcell15.d)={0*vdd} v(xmacro.xarray.xword11.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword11_xcell0_d)={0*vdd} v(xmacro.xarray.xword11_xcell0_db)={1*vdd} v(xmacro.xarray.xword11_xcell1_d)={0*vdd} v(xmacro.xarray.xword11_xcell1_db)={1*vdd} v(xmacro.xarray.xword11_xcell2_d)={0*vdd} v(xmacro.xarray.xword11_xcell2_db)={1*vdd} v(xmacro.xarray.xword11_xcell3_d)={0*vdd} v(xmacro.xarray.xword11_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword11_xcell4_d)={0*vdd} v(xmacro.xarray.xword11_xcell4_db)={1*vdd} v(xmacro.xarray.xword11_xcell5_d)={0*vdd} v(xmacro.xarray.xword11_xcell5_db)={1*vdd} v(xmacro.xarray.xword11_xcell6_d)={0*vdd} v(xmacro.xarray.xword11_xcell6_db)={1*vdd} v(xmacro.xarray.xword11_xcell7_d)={0*vdd} v(xmacro.xarray.xword11_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword11_xcell8_d)={0*vdd} v(xmacro.xarray.xword11_xcell8_db)={1*vdd} v(xmacro.xarray.xword11_xcell9_d)={0*vdd} v(xmacro.xarray.xword11_xcell9_db)={1*vdd} v(xmacro.xarray.xword11_xcell10_d)={0*vdd} v(xmacro.xarray.xword11_xcell10_db)={1*vdd} v(xmacro.xarray.xword11_xcell11_d)={0*vdd} v(xmacro.xarray.xword11_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword11_xcell12_d)={0*vdd} v(xmacro.xarray.xword11_xcell12_db)={1*vdd} v(xmacro.xarray.xword11_xcell13_d)={0*vdd} v(xmacro.xarray.xword11_xcell13_db)={1*vdd} v(xmacro.xarray.xword11_xcell14_d)={0*vdd} v(xmacro.xarray.xword11_xcell14_db)={1*vdd} v(xmacro.xarray.xword11_xcell15_d)={0*vdd} v(xmacro.xarray.xword11_xcell15_db)={1*vdd}
 * word 12: 0000
-.ic v(xmacro.xarray.xword12.xcell0.d)={0*vdd} v(xmacro.xarray.xword12.xcell0.db)={1*vdd} v(xmacro.xarray.xword12.xcell1.d)={0*vdd} v(xmacro.xarray.xword12.xcell1.db)={1*vdd} v(xmacro.xarray.xword12.xcell2.d)={0*vdd} v(xmacro.xarray.xword12.xcell2.db)={1*vdd} v(xmacro.xarray.xword12.xcell3.d)={0*vdd} v(xmacro.xarray.xword12.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword12.xcell4.d)={0*vdd} v(xmacro.xarray.xword12.xcell4.db)={1*vdd} v(xmacro.xarray.xword12.xcell5.d)={0*vdd} v(xmacro.xarray.xword12.xcell5.db)={1*vdd} v(xmacro.xarray.xword12.xcell6.d)={0*vdd} v(xmacro.xarray.xword12.xcell6.db)={1*vdd} v(xmacro.xarray.xword12.xcell7.d)={0*vdd} v(xmacro.xarray.xword12.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword12.xcell8.d)={0*vdd} v(xmacro.xarray.xword12.xcell8.db)={1*vdd} v(xmacro.xarray.xword12.xcell9.d)={0*vdd} v(xmacro.xarray.xword12.xcell9.db)={1*vdd} v(xmacro.xarray.xword12.xcell10.d)={0*vdd} v(xmacro.xarray.xword12.xcell10.db)={1*vdd} v(xmacro.xarray.xword12.xcell11.d)={0*vdd} v(xmacro.xarray.xword12.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword12.xcell12.d)={0*vdd} v(xmacro.xarray.xword12.xcell12.db)={1*vdd} v(xmacro.xarray.xword12.xcell13.d)={0*vdd} v(xmacro.xarray.xword12.xcell13.db)={1*vdd} v(xmacro.xarray.xword12.xcell14.d)={0*vdd} v(xmacro.xarray.xword12.xcell14.db)={1*vdd} v(xmacro.xarray.xword12.xcell15.d)={0*vdd} v(xmacro.xarray.xword12.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword12_xcell0_d)={0*vdd} v(xmacro.xarray.xword12_xcell0_db)={1*vdd} v(xmacro.xarray.xword12_xcell1_d)={0*vdd} v(xmacro.xarray.xword12_xcell1_db)={1*vdd} v(xmacro.xarray.xword12_xcell2_d)={0*vdd} v(xmacro.xarray.xword12_xcell2_db)={1*vdd} v(xmacro.xarray.xword12_xcell3_d)={0*vdd} v(xmacro.xarray.xword12_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword12_xcell4_d)={0*vdd} v(xmacro.xarray.xword12_xcell4_db)={1*vdd} v(xmacro.xarray.xword12_xcell5_d)={0*vdd} v(xmacro.xarray.xword12_xcell5_db)={1*vdd} v(xmacro.xarray.xword12_xcell6_d)={0*vdd} v(xmacro.xarray.xword12_xcell6_db)={1*vdd} v(xmacro.xarray.xword12_xcell7_d)={0*vdd} v(xmacro.xarray.xword12_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword12_xcell8_d)={0*vdd} v(xmacro.xarray.xword12_xcell8_db)={1*vdd} v(xmacro.xarray.xword12_xcell9_d)={0*vdd} v(xmacro.xarray.xword12_xcell9_db)={1*vdd} v(xmacro.xarray.xword12_xcell10_d)={0*vdd} v(xmacro.xarray.xword12_xcell10_db)={1*vdd} v(xmacro.xarray.xword12_xcell11_d)={0*vdd} v(xmacro.xarray.xword12_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword12_xcell12_d)={0*vdd} v(xmacro.xarray.xword12_xcell12_db)={1*vdd} v(xmacro.xarray.xword12_xcell13_d)={0*vdd} v(xmacro.xarray.xword12_xcell13_db)={1*vdd} v(xmacro.xarray.xword12_xcell14_d)={0*vdd} v(xmacro.xarray.xword12_xcell14_db)={1*vdd} v(xmacro.xarray.xword12_xcell15_d)={0*vdd} v(xmacro.xarray.xword12_xcell15_db)={1*vdd}
 * word 13: 0000
-.ic v(xmacro.xarray.xword13.xcell0.d)={0*vdd} v(xmacro.xarray.xword13.xcell0.db)={1*vdd} v(xmacro.xarray.xword13.xcell1.d)={0*vdd} v(xmacro.xarray.xword13.xcell1.db)={1*vdd} v(xmacro.xarray.xword13.xcell2.d)={0*vdd} v(xmacro.xarray.xword13.xcell2.db)={1*vdd} v(xmacro.xarray.xword13.xcell3.d)={0*vdd} v(xmacro.xarray.xword13.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword13.xcell4.d)={0*vdd} v(xmacro.xarray.xword13.xcell4.db)={1*vdd} v(xmacro.xarray.xword13.xcell5.d)={0*vdd} v(xmacro.xarray.xword13.xcell5.db)={1*vdd} v(xmacro.xarray.xword13.xcell6.d)={0*vdd} v(xmacro.xarray.xword13.xcell6.db)={1*vdd} v(xmacro.xarray.xword13.xcell7.d)={0*vdd} v(xmacro.xarray.xword13.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword13.xcell8.d)={0*vdd} v(xmacro.xarray.xword13.xcell8.db)={1*vdd} v(xmacro.xarray.xword13.xcell9.d)={0*vdd} v(xmacro.xarray.xword13.xcell9.db)={1*vdd} v(xmacro.xarray.xword13.xcell10.d)={0*vdd} v(xmacro.xarray.xword13.xcell10.db)={1*vdd} v(xmacro.xarray.xword13.xcell11.d)={0*vdd} v(xmacro.xarray.xword13.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword13.xcell12.d)={0*vdd} v(xmacro.xarray.xword13.xcell12.db)={1*vdd} v(xmacro.xarray.xword13.xcell13.d)={0*vdd} v(xmacro.xarray.xword13.xcell13.db)={1*vdd} v(xmacro.xarray.xword13.xcell14.d)={0*vdd} v(xmacro.xarray.xword13.xcell14.db)={1*vdd} v(xmacro.xarray.xword13.xcell15.d)={0*vdd} v(xmacro.xarray.xword13.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword13_xcell0_d)={0*vdd} v(xmacro.xarray.xword13_xcell0_db)={1*vdd} v(xmacro.xarray.xword13_xcell1_d)={0*vdd} v(xmacro.xarray.xword13_xcell1_db)={1*vdd} v(xmacro.xarray.xword13_xcell2_d)={0*vdd} v(xmacro.xarray.xword13_xcell2_db)={1*vdd} v(xmacro.xarray.xword13_xcell3_d)={0*vdd} v(xmacro.xarray.xword13_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword13_xcell4_d)={0*vdd} v(xmacro.xarray.xword13_xcell4_db)={1*vdd} v(xmacro.xarray.xword13_xcell5_d)={0*vdd} v(xmacro.xarray.xword13_xcell5_db)={1*vdd} v(xmacro.xarray.xword13_xcell6_d)={0*vdd} v(xmacro.xarray.xword13_xcell6_db)={1*vdd} v(xmacro.xarray.xword13_xcell7_d)={0*vdd} v(xmacro.xarray.xword13_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword13_xcell8_d)={0*vdd} v(xmacro.xarray.xword13_xcell8_db)={1*vdd} v(xmacro.xarray.xword13_xcell9_d)={0*vdd} v(xmacro.xarray.xword13_xcell9_db)={1*vdd} v(xmacro.xarray.xword13_xcell10_d)={0*vdd} v(xmacro.xarray.xword13_xcell10_db)={1*vdd} v(xmacro.xarray.xword13_xcell11_d)={0*vdd} v(xmacro.xarray.xword13_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword13_xcell12_d)={0*vdd} v(xmacro.xarray.xword13_xcell12_db)={1*vdd} v(xmacro.xarray.xword13_xcell13_d)={0*vdd} v(xmacro.xarray.xword13_xcell13_db)={1*vdd} v(xmacro.xarray.xword13_xcell14_d)={0*vdd} v(xmacro.xarray.xword13_xcell14_db)={1*vdd} v(xmacro.xarray.xword13_xcell15_d)={0*vdd} v(xmacro.xarray.xword13_xcell15_db)={1*vdd}
 * word 14: 0000
-.ic v(xmacro.xarray.xword14.xcell0.d)={0*vdd} v(xmacro.xarray.xword14.xcell0.db)={1*vdd} v(xmacro.xarray.xword14.xcell1.d)={0*vdd} v(xmacro.xarray.xword14.xcell1.db)={1*vdd} v(xmacro.xarray.xword14.xcell2.d)={0*vdd} v(xmacro.xarray.xword14.xcell2.db)={1*vdd} v(xmacro.xarray.xword14.xcell3.d)={0*vdd} v(xmacro.xarray.xword14.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword14.xcell4.d)={0*vdd} v(xmacro.xarray.xword14.xcell4.db)={1*vdd} v(xmacro.xarray.xword14.xcell5.d)={0*vdd} v(xmacro.xarray.xword14.xcell5.db)={1*vdd} v(xmacro.xarray.xword14.xcell6.d)={0*vdd} v(xmacro.xarray.xword14.xcell6.db)={1*vdd} v(xmacro.xarray.xword14.xcell7.d)={0*vdd} v(xmacro.xarray.xword14.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword14.xcell8.d)={0*vdd} v(xmacro.xarray.xword14.xcell8.db)={1*vdd} v(xmacro.xarray.xword14.xcell9.d)={0*vdd} v(xmacro.xarray.xword14.xcell9.db)={1*vdd} v(xmacro.xarray.xword14.xcell10.d)={0*vdd} v(xmacro.xarray.xword14.xcell10.db)={1*vdd} v(xmacro.xarray.xword14.xcell11.d)={0*vdd} v(xmacro.xarray.xword14.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword14.xcell12.d)={0*vdd} v(xmacro.xarray.xword14.xcell12.db)={1*vdd} v(xmacro.xarray.xword14.xcell13.d)={0*vdd} v(xmacro.xarray.xword14.xcell13.db)={1*vdd} v(xmacro.xarray.xword14.xcell14.d)={0*vdd} v(xmacro.xarray.xword14.xcell14.db)={1*vdd} v(xmacro.xarray.xword14.xcell15.d)={0*vdd} v(xmacro.xarray.xword14.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword14_xcell0_d)={0*vdd} v(xmacro.xarray.xword14_xcell0_db)={1*vdd} v(xmacro.xarray.xword14_xcell1_d)={0*vdd} v(xmacro.xarray.xword14_xcell1_db)={1*vdd} v(xmacro.xarray.xword14_xcell2_d)={0*vdd} v(xmacro.xarray.xword14_xcell2_db)={1*vdd} v(xmacro.xarray.xword14_xcell3_d)={0*vdd} v(xmacro.xarray.xword14_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword14_xcell4_d)={0*vdd} v(xmacro.xarray.xword14_xcell4_db)={1*vdd} v(xmacro.xarray.xword14_xcell5_d)={0*vdd} v(xmacro.xarray.xword14_xcell5_db)={1*vdd} v(xmacro.xarray.xword14_xcell6_d)={0*vdd} v(xmacro.xarray.xword14_xcell6_db)={1*vdd} v(xmacro.xarray.xword14_xcell7_d)={0*vdd} v(xmacro.xarray.xword14_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword14_xcell8_d)={0*vdd} v(xmacro.xarray.xword14_xcell8_db)={1*vdd} v(xmacro.xarray.xword14_xcell9_d)={0*vdd} v(xmacro.xarray.xword14_xcell9_db)={1*vdd} v(xmacro.xarray.xword14_xcell10_d)={0*vdd} v(xmacro.xarray.xword14_xcell10_db)={1*vdd} v(xmacro.xarray.xword14_xcell11_d)={0*vdd} v(xmacro.xarray.xword14_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword14_xcell12_d)={0*vdd} v(xmacro.xarray.xword14_xcell12_db)={1*vdd} v(xmacro.xarray.xword14_xcell13_d)={0*vdd} v(xmacro.xarray.xword14_xcell13_db)={1*vdd} v(xmacro.xarray.xword14_xcell14_d)={0*vdd} v(xmacro.xarray.xword14_xcell14_db)={1*vdd} v(xmacro.xarray.xword14_xcell15_d)={0*vdd} v(xmacro.xarray.xword14_xcell15_db)={1*vdd}
 * word 15: 0000
-.ic v(xmacro.xarray.xword15.xcell0.d)={0*vdd} v(xmacro.xarray.xword15.xcell0.db)={1*vdd} v(xmacro.xarray.xword15.xcell1.d)={0*vdd} v(xmacro.xarray.xword15.xcell1.db)={1*vdd} v(xmacro.xarray.xword15.xcell2.d)={0*vdd} v(xmacro.xarray.xword15.xcell2.db)={1*vdd} v(xmacro.xarray.xword15.xcell3.d)={0*vdd} v(xmacro.xarray.xword15.xcell3.db)={1*vdd}
-.ic v(xmacro.xarray.xword15.xcell4.d)={0*vdd} v(xmacro.xarray.xword15.xcell4.db)={1*vdd} v(xmacro.xarray.xword15.xcell5.d)={0*vdd} v(xmacro.xarray.xword15.xcell5.db)={1*vdd} v(xmacro.xarray.xword15.xcell6.d)={0*vdd} v(xmacro.xarray.xword15.xcell6.db)={1*vdd} v(xmacro.xarray.xword15.xcell7.d)={0*vdd} v(xmacro.xarray.xword15.xcell7.db)={1*vdd}
-.ic v(xmacro.xarray.xword15.xcell8.d)={0*vdd} v(xmacro.xarray.xword15.xcell8.db)={1*vdd} v(xmacro.xarray.xword15.xcell9.d)={0*vdd} v(xmacro.xarray.xword15.xcell9.db)={1*vdd} v(xmacro.xarray.xword15.xcell10.d)={0*vdd} v(xmacro.xarray.xword15.xcell10.db)={1*vdd} v(xmacro.xarray.xword15.xcell11.d)={0*vdd} v(xmacro.xarray.xword15.xcell11.db)={1*vdd}
-.ic v(xmacro.xarray.xword15.xcell12.d)={0*vdd} v(xmacro.xarray.xword15.xcell12.db)={1*vdd} v(xmacro.xarray.xword15.xcell13.d)={0*vdd} v(xmacro.xarray.xword15.xcell13.db)={1*vdd} v(xmacro.xarray.xword15.xcell14.d)={0*vdd} v(xmacro.xarray.xword15.xcell14.db)={1*vdd} v(xmacro.xarray.xword15.xcell15.d)={0*vdd} v(xmacro.xarray.xword15.xcell15.db)={1*vdd}
+.ic v(xmacro.xarray.xword15_xcell0_d)={0*vdd} v(xmacro.xarray.xword15_xcell0_db)={1*vdd} v(xmacro.xarray.xword15_xcell1_d)={0*vdd} v(xmacro.xarray.xword15_xcell1_db)={1*vdd} v(xmacro.xarray.xword15_xcell2_d)={0*vdd} v(xmacro.xarray.xword15_xcell2_db)={1*vdd} v(xmacro.xarray.xword15_xcell3_d)={0*vdd} v(xmacro.xarray.xword15_xcell3_db)={1*vdd}
+.ic v(xmacro.xarray.xword15_xcell4_d)={0*vdd} v(xmacro.xarray.xword15_xcell4_db)={1*vdd} v(xmacro.xarray.xword15_xcell5_d)={0*vdd} v(xmacro.xarray.xword15_xcell5_db)={1*vdd} v(xmacro.xarray.xword15_xcell6_d)={0*vdd} v(xmacro.xarray.xword15_xcell6_db)={1*vdd} v(xmacro.xarray.xword15_xcell7_d)={0*vdd} v(xmacro.xarray.xword15_xcell7_db)={1*vdd}
+.ic v(xmacro.xarray.xword15_xcell8_d)={0*vdd} v(xmacro.xarray.xword15_xcell8_db)={1*vdd} v(xmacro.xarray.xword15_xcell9_d)={0*vdd} v(xmacro.xarray.xword15_xcell9_db)={1*vdd} v(xmacro.xarray.xword15_xcell10_d)={0*vdd} v(xmacro.xarray.xword15_xcell10_db)={1*vdd} v(xmacro.xarray.xword15_xcell11_d)={0*vdd} v(xmacro.xarray.xword15_xcell11_db)={1*vdd}
+.ic v(xmacro.xarray.xword15_xcell12_d)={0*vdd} v(xmacro.xarray.xword15_xcell12_db)={1*vdd} v(xmacro.xarray.xword15_xcell13_d)={0*vdd} v(xmacro.xarray.xword15_xcell13_db)={1*vdd} v(xmacro.xarray.xword15_xcell14_d)={0*vdd} v(xmacro.xarray.xword15_xcell14_db)={1*vdd} v(xmacro.xarray.xword15_xcell15_d)={0*vdd} v(xmacro.xarray.xword15_xcell15_db)={1*vdd}

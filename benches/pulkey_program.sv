@@ -128,12 +128,12 @@ module pulkey_program #(
     // Report a stalled run before the deck's transient ends
     function automatic int deadline_ns();
         case (TEST)
-            SMOKE:   return 210;
-            PATTERN: return 690;
-            SEARCH:  return 58;
-            ENERGY:  return 145;
-            WAKEUP:  return 300;
-            SKEW:    return 78;
+            SMOKE:   return 220;
+            PATTERN: return 700;
+            SEARCH:  return 68;
+            ENERGY:  return 155;
+            WAKEUP:  return 320;
+            SKEW:    return 88;
             default: return 0;
         endcase
     endfunction
@@ -174,6 +174,8 @@ module pulkey_program #(
         data   = '0;
         key    = '0;
         for (int w = 0; w < 16; w++) expected_word[w] = preset_word(w);
+        // Hold power-down through reset, so the retention run never wakes
+        if (TEST == RETENTION) pd = 1'b1;
         #2 rst_n = 1'b1;
         idle(1);
 
@@ -220,10 +222,11 @@ module pulkey_program #(
                 finish();
             end
             RETENTION: begin
-                request(1'b0, 1'b0, 1'b1, 4'd0, 16'h0000);
                 idle(30);
             end
             WAKEUP: begin
+                // Search first out of reset, which wakes the macro from an empty VDDP
+                search_key(preset_word(0));
                 request(1'b0, 1'b0, 1'b1, 4'd0, 16'h0000);
                 idle(6);
                 pd = 1'b0;

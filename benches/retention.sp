@@ -7,7 +7,7 @@ Pulkey retention leakage: power-down, then the settled supply current
 .include preset_scattered.spice
 .model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/retention.vvp"] delay=10p
 
-.tran 100p 330n uic
+.tran 100p 330n 0 500p uic
 .save i(vdd) v(xmacro.vddp)
 * Average the macro supply after the rail has settled
 .meas tran current avg i(vdd) from=250n to=320n

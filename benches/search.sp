@@ -7,12 +7,25 @@ Pulkey search delay: complement, then a key that matches word 0 in all 16 bits
 .include preset_scattered.spice
 .model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/search.vvp"] delay=10p
 
-.tran 20p 60n uic
-.save v(sen) v(match_n0) v(done_n)
-* Time the second search, accepted at 25 ns, from the sen pin
-.meas tran t_sen when v(sen)='vdd/2' rise=1 td=20n
-.meas tran t_match when v(match_n0)='vdd/2' fall=1 td=20n
-.meas tran t_done when v(done_n)='vdd/2' fall=1 td=20n
+* Capture match_n0 in a kit flop clocked by the inverted done_n, as the sequencer does
+xstrobe done_n 0 0 vddl vddl strobe sky130_fd_sc_hd__inv_1
+xcapture strobe match_n0 0 0 vddl vddl captured sky130_fd_sc_hd__dfxtp_1
+
+.tran 20p 70n 0 50p uic
+.save v(sen) v(cb) v(match_n0) v(done_n) v(captured)
+* Time the second search, accepted at 35 ns, from the sen pin
+.meas tran t_sen when v(sen)='vdd/2' rise=1 td=34n
+.meas tran t_match when v(match_n0)='vdd/2' fall=1 td=34n
+.meas tran t_done when v(done_n)='vdd/2' fall=1 td=34n
 .meas tran delay_ns param='(t_match - t_sen)*1e9'
 .meas tran margin_ns param='(t_done - t_match)*1e9'
+* Time the macro's part of the self-timed loop, and its reset half from the cb pin
+.meas tran t_cb when v(cb)='vdd/2' rise=1 td=34n
+.meas tran t_ready when v(done_n)='vdd/2' rise=1 td=34n
+.meas tran reset_ns param='(t_ready - t_cb)*1e9'
+.meas tran loop_ns param='(t_ready - t_sen)*1e9'
+* Count flop captures that disagree: the complement misses at 34 ns, the key hits at 44 ns
+.meas tran captured_miss find v(captured) at=34n
+.meas tran captured_hit find v(captured) at=44n
+.meas tran capture_errors param='(captured_miss < vdd/2 ? 1 : 0) + (captured_hit > vdd/2 ? 1 : 0)'
 .end

@@ -9,9 +9,9 @@ Pulkey key-to-sen skew: stored 0001, searched 0001 then 0000, twice
 * Keys arrive this much after sen; negative is sen after the keys
 .param skew=0
 
-.tran 50p 80n uic
+.tran 50p 90n 0 200p uic
 * Save only what is measured
 .save v(xmacro.vddp)
 * Report the switched rail while searching
-.meas tran vddp_v avg v(xmacro.vddp) from=10n to=70n
+.meas tran vddp_v avg v(xmacro.vddp) from=30n to=80n
 .end

@@ -7,9 +7,9 @@ Pulkey smoke run: four writes and six searches through the sequencer
 .include preset_zero.spice
 .model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/smoke.vvp"] delay=10p
 
-.tran 50p 220n uic
+.tran 50p 230n 0 200p uic
 * Save only what is measured
 .save v(xmacro.vddp)
 * Report the switched rail while searching
-.meas tran vddp_v avg v(xmacro.vddp) from=10n to=200n
+.meas tran vddp_v avg v(xmacro.vddp) from=30n to=200n
 .end

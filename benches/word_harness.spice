@@ -42,90 +42,93 @@ xdrive_sen p_sen 0 0 vddl vddl sen sky130_fd_sc_hd__buf_2
 vcb p_cb 0 pwl(0n {vdd} 5n {vdd} 5.1n 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0 40n 0 40.1n {vdd} 45n {vdd} 45.1n 0 60n 0 60.1n {vdd} 65n {vdd} 65.1n 0 80n 0 80.1n {vdd} 85n {vdd} 85.1n 0 100n 0 100.1n {vdd} 105n {vdd} 105.1n 0 120n 0 120.1n {vdd} 125n {vdd} 125.1n 0 140n 0 140.1n {vdd})
 xdrive_cb p_cb 0 0 vddl vddl cb sky130_fd_sc_hd__buf_2
 * Search-line drivers, with the rest of each column as a load
-xsl0 key0 sl0 slb0 vddp 0 sl_driver
-cload_sl0 sl0 0 20f
-cload_slb0 slb0 0 20f
-xsl1 key1 sl1 slb1 vddp 0 sl_driver
-cload_sl1 sl1 0 20f
-cload_slb1 slb1 0 20f
-xsl2 key2 sl2 slb2 vddp 0 sl_driver
-cload_sl2 sl2 0 20f
-cload_slb2 slb2 0 20f
-xsl3 key3 sl3 slb3 vddp 0 sl_driver
-cload_sl3 sl3 0 20f
-cload_slb3 slb3 0 20f
-xsl4 key4 sl4 slb4 vddp 0 sl_driver
-cload_sl4 sl4 0 20f
-cload_slb4 slb4 0 20f
-xsl5 key5 sl5 slb5 vddp 0 sl_driver
-cload_sl5 sl5 0 20f
-cload_slb5 slb5 0 20f
-xsl6 key6 sl6 slb6 vddp 0 sl_driver
-cload_sl6 sl6 0 20f
-cload_slb6 slb6 0 20f
-xsl7 key7 sl7 slb7 vddp 0 sl_driver
-cload_sl7 sl7 0 20f
-cload_slb7 slb7 0 20f
-xsl8 key8 sl8 slb8 vddp 0 sl_driver
-cload_sl8 sl8 0 20f
-cload_slb8 slb8 0 20f
-xsl9 key9 sl9 slb9 vddp 0 sl_driver
-cload_sl9 sl9 0 20f
-cload_slb9 slb9 0 20f
-xsl10 key10 sl10 slb10 vddp 0 sl_driver
-cload_sl10 sl10 0 20f
-cload_slb10 slb10 0 20f
-xsl11 key11 sl11 slb11 vddp 0 sl_driver
-cload_sl11 sl11 0 20f
-cload_slb11 slb11 0 20f
-xsl12 key12 sl12 slb12 vddp 0 sl_driver
-cload_sl12 sl12 0 20f
-cload_slb12 slb12 0 20f
-xsl13 key13 sl13 slb13 vddp 0 sl_driver
-cload_sl13 sl13 0 20f
-cload_slb13 slb13 0 20f
-xsl14 key14 sl14 slb14 vddp 0 sl_driver
-cload_sl14 sl14 0 20f
-cload_slb14 slb14 0 20f
-xsl15 key15 sl15 slb15 vddp 0 sl_driver
-cload_sl15 sl15 0 20f
-cload_slb15 slb15 0 20f
-* Timer column and chain-head buffer
-xtimer sen tl tlb vddp 0 sl_driver
-cwire_tl tl 0 12.8f
-cwire_tlb tlb 0 12.8f
-xtimer_buffer tl sen_d vddp 0 timer_buffer
+xsl0 key0 0 sl0 slb0 vddp 0 sl_driver
+cload_sl0 sl0 0 32.9f
+cload_slb0 slb0 0 32.9f
+xsl1 key1 0 sl1 slb1 vddp 0 sl_driver
+cload_sl1 sl1 0 32.9f
+cload_slb1 slb1 0 32.9f
+xsl2 key2 0 sl2 slb2 vddp 0 sl_driver
+cload_sl2 sl2 0 32.9f
+cload_slb2 slb2 0 32.9f
+xsl3 key3 0 sl3 slb3 vddp 0 sl_driver
+cload_sl3 sl3 0 32.9f
+cload_slb3 slb3 0 32.9f
+xsl4 key4 0 sl4 slb4 vddp 0 sl_driver
+cload_sl4 sl4 0 32.9f
+cload_slb4 slb4 0 32.9f
+xsl5 key5 0 sl5 slb5 vddp 0 sl_driver
+cload_sl5 sl5 0 32.9f
+cload_slb5 slb5 0 32.9f
+xsl6 key6 0 sl6 slb6 vddp 0 sl_driver
+cload_sl6 sl6 0 32.9f
+cload_slb6 slb6 0 32.9f
+xsl7 key7 0 sl7 slb7 vddp 0 sl_driver
+cload_sl7 sl7 0 32.9f
+cload_slb7 slb7 0 32.9f
+xsl8 key8 0 sl8 slb8 vddp 0 sl_driver
+cload_sl8 sl8 0 32.9f
+cload_slb8 slb8 0 32.9f
+xsl9 key9 0 sl9 slb9 vddp 0 sl_driver
+cload_sl9 sl9 0 32.9f
+cload_slb9 slb9 0 32.9f
+xsl10 key10 0 sl10 slb10 vddp 0 sl_driver
+cload_sl10 sl10 0 32.9f
+cload_slb10 slb10 0 32.9f
+xsl11 key11 0 sl11 slb11 vddp 0 sl_driver
+cload_sl11 sl11 0 32.9f
+cload_slb11 slb11 0 32.9f
+xsl12 key12 0 sl12 slb12 vddp 0 sl_driver
+cload_sl12 sl12 0 32.9f
+cload_slb12 slb12 0 32.9f
+xsl13 key13 0 sl13 slb13 vddp 0 sl_driver
+cload_sl13 sl13 0 32.9f
+cload_slb13 slb13 0 32.9f
+xsl14 key14 0 sl14 slb14 vddp 0 sl_driver
+cload_sl14 sl14 0 32.9f
+cload_slb14 slb14 0 32.9f
+xsl15 key15 0 sl15 slb15 vddp 0 sl_driver
+cload_sl15 sl15 0 32.9f
+cload_slb15 slb15 0 32.9f
+* Timer column on the replica row, and the chain-head buffer
+xtimer sen 0 tl tlb vddp 0 sl_driver
+xtimer_buffer tl sen sen_d vddp 0 timer_buffer
+cload_tl tl 0 16.7f
+cload_head sen_d 0 46.3f
 * Segment reset, with the other words' reset gates as a load
-xcb cb cbi vdd 0 cb_driver
-cload_cb cbi 0 375f
+xcb cb sen_d cbi vdd 0 cb_driver
+cload_cb cbi 0 404.5f
 * Word, replica and sense; the bitlines rest low as the idle write drivers hold them
 xword 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 0 cbi sen_d match vdd 0 pulkey_word
 xreplica tl cbi sen_d replica_done vdd 0 pulkey_replica
 xsense match match_n vdd 0 match_sense
-xsense_done replica_done done_n vdd 0 match_sense
+xsense_done replica_done done_sense vdd 0 match_sense
+xdone_delay done_sense done_n vdd 0 done_delay
 xload_match match_n 0 0 vddl vddl l_match sky130_fd_sc_hd__buf_1
-xload_done done_n 0 0 vddl vddl l_done sky130_fd_sc_hd__buf_1
+* Capture the flag in a kit flop clocked by the inverted done_n, as the sequencer does
+xstrobe done_n 0 0 vddl vddl strobe sky130_fd_sc_hd__inv_1
+xcapture strobe match_n 0 0 vddl vddl captured sky130_fd_sc_hd__dfxtp_1
 * Stored word
 .ic v(xword.xcell0.d)={1*vdd} v(xword.xcell0.db)={0*vdd} v(xword.xcell1.d)={0*vdd} v(xword.xcell1.db)={1*vdd} v(xword.xcell2.d)={1*vdd} v(xword.xcell2.db)={0*vdd} v(xword.xcell3.d)={0*vdd} v(xword.xcell3.db)={1*vdd}
 .ic v(xword.xcell4.d)={0*vdd} v(xword.xcell4.db)={1*vdd} v(xword.xcell5.d)={1*vdd} v(xword.xcell5.db)={0*vdd} v(xword.xcell6.d)={0*vdd} v(xword.xcell6.db)={1*vdd} v(xword.xcell7.d)={1*vdd} v(xword.xcell7.db)={0*vdd}
 .ic v(xword.xcell8.d)={1*vdd} v(xword.xcell8.db)={0*vdd} v(xword.xcell9.d)={0*vdd} v(xword.xcell9.db)={1*vdd} v(xword.xcell10.d)={1*vdd} v(xword.xcell10.db)={0*vdd} v(xword.xcell11.d)={0*vdd} v(xword.xcell11.db)={1*vdd}
 .ic v(xword.xcell12.d)={0*vdd} v(xword.xcell12.db)={1*vdd} v(xword.xcell13.d)={1*vdd} v(xword.xcell13.db)={0*vdd} v(xword.xcell14.d)={0*vdd} v(xword.xcell14.db)={1*vdd} v(xword.xcell15.d)={1*vdd} v(xword.xcell15.db)={0*vdd}
-.tran 50p 145n
+.tran 50p 145n 0 50p
 .meas tran t_done1 when v(done_n)='vdd/2' fall=1
-.meas tran flag1 find v(match_n) when v(done_n)='vdd/2' fall=1
+.meas tran flag1 find v(captured) at=24n
 .meas tran t_done2 when v(done_n)='vdd/2' fall=2
-.meas tran flag2 find v(match_n) when v(done_n)='vdd/2' fall=2
+.meas tran flag2 find v(captured) at=44n
 .meas tran t_match1 when v(match_n)='vdd/2' fall=1
 .meas tran t_done3 when v(done_n)='vdd/2' fall=3
-.meas tran flag3 find v(match_n) when v(done_n)='vdd/2' fall=3
+.meas tran flag3 find v(captured) at=64n
 .meas tran t_done4 when v(done_n)='vdd/2' fall=4
-.meas tran flag4 find v(match_n) when v(done_n)='vdd/2' fall=4
+.meas tran flag4 find v(captured) at=84n
 .meas tran t_done5 when v(done_n)='vdd/2' fall=5
-.meas tran flag5 find v(match_n) when v(done_n)='vdd/2' fall=5
+.meas tran flag5 find v(captured) at=104n
 .meas tran t_done6 when v(done_n)='vdd/2' fall=6
-.meas tran flag6 find v(match_n) when v(done_n)='vdd/2' fall=6
+.meas tran flag6 find v(captured) at=124n
 .meas tran t_match2 when v(match_n)='vdd/2' fall=2
 .meas tran t_done7 when v(done_n)='vdd/2' fall=7
-.meas tran flag7 find v(match_n) when v(done_n)='vdd/2' fall=7
+.meas tran flag7 find v(captured) at=144n
 .meas tran errors param='(flag1 < vdd/2 ? 1 : 0) + (t_done1 > 20n ? 1 : 0) + (flag2 > vdd/2 ? 1 : 0) + (t_done2 > 40n ? 1 : 0) + (flag3 < vdd/2 ? 1 : 0) + (t_done3 > 60n ? 1 : 0) + (flag4 < vdd/2 ? 1 : 0) + (t_done4 > 80n ? 1 : 0) + (flag5 < vdd/2 ? 1 : 0) + (t_done5 > 100n ? 1 : 0) + (flag6 > vdd/2 ? 1 : 0) + (t_done6 > 120n ? 1 : 0) + (flag7 < vdd/2 ? 1 : 0) + (t_done7 > 140n ? 1 : 0)'
 .meas tran margin_ns param='min((t_done2 - t_match1), (t_done6 - t_match2))*1e9'

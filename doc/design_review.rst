@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work began, and each fault found is kept
 here with the test or run that covers it. The cases R1 to R9 came from the
-first review of the plan, and the cases C1 to C4 from a second one. Results
-name the bench and corner that produced them; a case whose run has not been
-made yet says so.
+first review of the plan, the cases C1 to C4 from a second one, the cases F1
+to F9 from the review of the first cut, and the cases P1 to P3 from one
+reviewer's reading of the second cut's plan (the compare moved into the
+pull-down of X) before it was designed. Results name the bench and corner
+that produced them; a case whose run has not been made yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -48,9 +50,9 @@ made yet says so.
      - Search lines change only while every segment is cleared; chain heads
        take ``sen_d`` from the timer column.
      - ``make skew``: stored 0x0001, searched 0x0001 then 0x0000, key-to-sen
-       skew from -0.3 to +0.3 ns. No false match at tt. At ff_hot two false
-       matches at +0.3 ns, fixed by a longer timer buffer; +0.2 and +0.3 ns
-       then gave none. The negative skews were not rerun after the fix.
+       skew from -0.3 to +0.3 ns. First cut: no false match at tt; at ff_hot
+       two false matches at +0.3 ns, fixed by a longer timer buffer. Second
+       cut, extracted array, ff_hot: SKEW_RESULT
    * - R5
      - A pMOS clamp on ``cb`` fed VDDP back through a VDDP driver.
      - serious
@@ -69,9 +71,9 @@ made yet says so.
      - Wake-up took 50 ns.
      - serious
      - Main header stage at edge 1, ``iso`` released and ``ready`` at edge 2.
-     - Wake-up bench: 21.1 to 22.4 ns. VDDP was still 380 to 420 mV below
-       VDD when ``hdr_main_n`` fell, not within 50 mV: the search-line
-       drivers fight the clamps until ``iso`` falls. Still open and listed.
+     - Wake-up bench, first cut: VDDP was 380 to 420 mV below VDD when
+       ``hdr_main_n`` fell, because the search-line drivers fought the
+       clamps. Closed by F5 below.
    * - R8
      - Replica only 15% longer than a word, under four sigma of mismatch.
      - serious
@@ -119,3 +121,144 @@ made yet says so.
        more cycle.
      - Built into ``rtl/pulkey_seq.sv``; the testbench case with ``done_n``
        at 9.5 ns is not built yet.
+   * - F1
+     - ``done_n`` trailed ``match_n0`` by 0.17 to 0.35 ns; a kit flop needs
+       0.35 ns of setup at ss_cold with sharp edges, and the co-simulated
+       flop has none.
+     - serious
+     - A strobe delay (``done_delay``, two stages, the first at L = 0.5 um)
+       after the replica's sense. The margin is paid from the loop of F7.
+     - A kit ``sky130_fd_sc_hd__dfxtp_1``, clocked by ``done_n`` through a
+       kit inverter, captures ``match_n0`` in the search bench at every
+       corner (``capture_errors``) and the word's flag in the 30-sample word
+       bench. Rows of the project's own: ``capture_margin`` at least 0.3 ns
+       at every corner, and at least 0.8 ns at ss_cold and sf_cold. RESULT_F1
+   * - F2
+     - ``sen_d`` fell 1 ns after ``cb`` rose, so fired words fought their
+       reset with the word switch open and emptied their pull-up rails.
+     - serious
+     - ``sen_d`` is the AND of the delayed timer line and ``sen``, so it
+       falls within two gates of ``sen``; ``cb_driver`` raises the array's
+       ``cb`` only while ``sen_d`` is low.
+     - Energy bench at tt, extracted array: split by block and the lowest
+       pull-up rail. RESULT_F2
+   * - F3
+     - Each transient took TSTEP as its largest step; CI took 46 to 52
+       minutes.
+     - moderate
+     - An explicit maximum step in every transient: 50 ps in the search,
+       energy, word and array benches, 200 ps in the smoke, pattern, skew and
+       wake-up benches, 500 ps in the retention bench.
+     - At tt on the extracted array, against a 20 ps step: RESULT_F3. In the
+       word bench 200 ps moved the match flag by 0.75 ns (Design failures,
+       Coarse time step in the word bench). Minutes of every run: ``make
+       minutes`` after the sign-off; RESULT_MINUTES
+   * - F4
+     - The wake-up bench slept 60 ns, so VDDP was half charged at the header
+       enable.
+     - moderate
+     - Every bench starts from reset, which is the power-down state, with
+       VDDP and the periphery at 0 V, and wakes through the staged sequence.
+     - Wake-up bench at every corner: the wake after reset from an empty
+       VDDP and a wake after 60 ns of power-down, each with VDDP at its weak
+       enable and its in-rush. RESULT_F4
+   * - F5
+     - The search-line drivers fought the power-down clamps while ``iso``
+       was high (R7).
+     - moderate
+     - Each ``sl_driver`` takes ``iso`` and drives both lines low while it
+       is high.
+     - Wake-up bench at every corner prints the droop of VDDP below VDD as
+       the main stage turns on. RESULT_F5
+   * - F6
+     - A plain ``make`` built only the cells.
+     - minor
+     - ``all`` is the default goal, and it builds the cells, the layout, the
+       sequencer and the bench programs.
+     - ``.ci/run`` on a clean clone runs ``make clean`` and ``make test``;
+       ``make`` alone was run in the work tree.
+   * - F7
+     - Nothing timed the self-timed loop of a cycle.
+     - critical
+     - F1 and the energy attempts are budgeted against the loop: the macro's
+       part may take 6.5 ns of the 10 ns cycle, which leaves 3.5 ns for the
+       sequencer's clock to ``sen``, ``done_n`` to ``cb``, ``ready`` and
+       setup.
+     - Search bench at every corner prints ``reset_ns`` (``cb`` pin rising
+       to ``done_n`` rising) and ``loop_ns`` (``sen`` pin rising to
+       ``done_n`` rising); row ``macro_loop``. RESULT_F7 The sequencer's
+       own part comes with the flow and stays listed.
+   * - F9
+     - Reset turned both header stages on, so a reset with VDDP empty
+       charged it through the main stage at once.
+     - moderate
+     - Reset enters the power-down state: ``iso`` high, both stages off,
+       ``cb`` high.
+     - ``make sequencer`` checks the four levels in reset; the wake-up bench
+       reports the in-rush of the wake after reset at every corner.
+       RESULT_F9
+   * - P1
+     - The second cut's energy budget multiplied its own terms wrongly;
+       recounted, about 4.1 pJ before extraction.
+     - critical
+     - None found within the cell; the row stands pending with three
+       recorded attempts (Design failures, Search energy above its limit).
+     - Energy bench at tt on the extracted array. RESULT_P1
+   * - P2
+     - At 1.45 V, ss, -40 C a search offered every 10 ns needs about
+       10.4 ns of loop.
+     - moderate
+     - The macro is specified from 1.62 V; at 1.45 V only the word bench's
+       20 ns cycle is claimed, and the sequencer refuses a request while a
+       search is outstanding.
+     - Word bench, 30 samples at ss_cold and 1.45 V, 20 ns cycle. The
+       sequencer case of a request while busy comes with its testbench.
+   * - P3
+     - A reset in the middle of a search turns the header off while
+       ``sen_d`` is high, so ``cb`` could never rise and fired segments would
+       leak from their pull-up rails.
+     - minor
+     - ``sen_d`` has its own nMOS clamp on the always-on rail, gated by
+       ``iso``, which reset raises; so ``sen_d`` falls and ``cb`` rises.
+     - Not run: no bench resets the macro during a search.
+
+Crossings
+---------
+
+Before the corners were taken as closed, the word bench (the schematic word
+with the extracted array's wire loads, its replica, drivers, reset and
+sense) ran once at each crossing of the specification's ranges, without
+mismatch. Every search was correct, judged by the kit flop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature, supply
+     - Errors
+     - Margin, ``done_n`` after the word's flag (ns)
+   * - ss, -40 C, 1.98 V
+     - 0
+     - 0.58
+   * - ss, 105 C, 1.62 V
+     - 0
+     - 0.74
+   * - ff, 105 C, 1.62 V
+     - 0
+     - 0.57
+   * - ff, -40 C, 1.98 V
+     - 0
+     - 0.39
+   * - tt, -40 C, 1.8 V
+     - 0
+     - 0.55
+   * - tt, 105 C, 1.8 V
+     - 0
+     - 0.58
+   * - sf, 105 C, 1.62 V
+     - 0
+     - 0.64
+   * - fs, -40 C, 1.98 V
+     - 0
+     - 0.41
+
+The array bench and the macro benches were not run at the crossings.

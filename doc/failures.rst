@@ -53,19 +53,46 @@ output is placed no earlier than the analog time at which it was computed.
 Search energy above its limit
 -----------------------------
 
-*Run:* energy bench at tt, ten searches for stored keys, first cut.
+*Runs:* energy bench at tt, ten searches for stored keys, split by block.
 
-The macro drew 4.54 pJ per search against a limit of 3 pJ. The split by
-supply branch gave about 2.0 pJ through the header into the switched
-periphery and about 2.5 pJ on the always-on rail. The ``cb`` line is the
-largest single load on the always-on rail: 17 rows of reset gates, word
-switch gates and wire come to about 430 fF, about 1.4 pJ a search where the
-plan had budgeted 250 fF and 0.9 pJ. The transmission-gate compare also adds
-a pMOS junction to every search-line load.
+*Attempt 1, first cut.* 4.65 pJ per search on the schematic with wire
+estimates of 0.2 fF/um, against a limit of 3 pJ: search-line drivers
+1.32 pJ, ``cb`` driver 1.31 pJ, array 0.95 pJ, replica 0.42 pJ, timer
+driver 0.41 pJ, timer buffer 0.21 pJ. Each compare node M of a column
+swung rail to rail with its search line, and ``sen_d`` fell about 1 ns
+after ``cb`` rose, so each word whose first stage had fired fought its
+reset with the word switch open (F2).
 
-*Status:* first attempt, the row stays pending. The next attempts are a
-smaller word switch and reset device load on ``cb``, and a search-line
-driver sized to the heavier column.
+*Floor of each term,* as capacitance times V squared at 1.8 V and
+activity per search, from the netlist of the second cut: a changing search
+line (8 of 16 per search) carries 16 compare gates of about 0.8 fF and
+about 21 fF of extracted wire, 0.11 pJ each with its driver, 0.9 pJ in all;
+the ``cb`` net carries 276 reset gates, 17 word switches and 185 fF of
+extracted wire, about 450 fF with its driver, 1.5 pJ; each stage that fires
+charges its segment and restores its X node, about 31 fJ, and about 51
+stages fire per search (16 in the hit word, 20 in the replica, about 15
+elsewhere), 1.6 pJ before the pull-up rails are counted; the timer column
+and chain-head buffer 0.3 pJ.
+
+*Attempt 2, second cut.* The compare moved into the pull-down of X
+(gates on the stored bit and the search line), so M and its swing are
+gone; ``sen_d`` falls within two gates of ``sen``, and ``cb`` reaches the
+array only after ``sen_d`` has fallen; word switches went from 2 um to
+1 um. On the schematic with the old wire estimates: 3.79 pJ. On the
+schematic without wires: 2.67 pJ, of which search lines 0.49 pJ, timer
+0.12 pJ, timer buffer 0.21 pJ, ``cb`` driver 0.69 pJ, sense 0.03 pJ and
+array 1.12 pJ. On the extracted array: EXTRACTED_ATTEMPT_2.
+
+The word and replica pull-up rails still fall to 0.82 V and 0.74 V in every
+search. A stage k above 0 keeps its pull-up on until segment k-1 is reset,
+so when the word switch opens the rail empties into the segments being
+reset, and it recharges at the next search, about 0.35 pJ over the words
+that fired two or more stages. Only a restore of every X at the start of
+the reset, which needs another row line, would stop it.
+
+*Attempt 3.* ATTEMPT_3
+
+*Status:* the row stays pending with its best figure, BEST_FIGURE.
 
 Operating point of the whole macro
 ----------------------------------
@@ -106,3 +133,32 @@ turned on one cycle later, so the main stage took most of the in-rush: 4.5 mA
 at tt and 6.0 mA at ff_hot, against the stretch limit of 5 mA.
 
 *Fix:* a 16 um weak stage, which charges VDDP within the cycle.
+
+Instance nodes past the 100th
+-----------------------------
+
+*Run:* search and energy benches at tt, after the replica moved into the
+array.
+
+No search finished: every X node and pull-up rail in the array sat near
+0.8 V and the replica never fired. The array had grown to 102 ports with
+``vdd`` and ``vss`` last. ngspice 45 reads a node past the 100th on an
+instance line as a parameter expression when a parameter of that name
+exists, and every deck has the parameter ``vdd``, so the array's supply
+became a new floating node. A two-resistor deck shows it at 101 ports
+and not at 100, and not with another parameter name.
+
+*Fix:* ``vdd`` and ``vss`` are the first ports of ``pulkey_array``.
+
+Coarse time step in the word bench
+----------------------------------
+
+*Run:* word bench at ss_cold, with the second-cut cell.
+
+With a maximum step of 200 ps the word's match flag came 0.75 ns later
+than with 50 ps, and the capture margin moved in steps of 0.2 ns. The
+word bench and the array bench have only source edges and no
+co-simulated events to hold the step down, unlike the macro benches.
+
+*Fix:* both benches cap the step at 50 ps. The macro benches keep 100 ps
+(search, energy) or 200 ps (the longer runs).

@@ -9,10 +9,14 @@ switches the periphery off and keeps the stored words.
 The matchline is precharge-free. Each bit drives its own segment of the
 word's matchline to the rail only when the bit matches and the segment before
 it is high, so a word that mismatches early stops charging at its first
-mismatching bit, and no line is precharged and then discharged. A control bit
-(`cb`) clears every segment between searches, and a `cb`-gated word switch
-cuts the pull-ups of a word while it does. An all-match replica word of 20
-stages times the capture of the match flags.
+mismatching bit, and no line is precharged and then discharged. Each cell has
+14 transistors: 6T storage, a compare network in the pull-down of the stage
+node X (one device gated by the stored bit over one gated by the search line,
+for each polarity), the chain nMOS on the previous segment, the restore and
+pull-up pMOS, and the reset nMOS. A control bit (`cb`) clears every segment
+between searches, and a `cb`-gated word switch cuts the pull-ups of a word
+while it does. An all-match replica row of 20 stages, drawn in the array,
+times the capture of the match flags.
 
 ## Block diagram
 
@@ -22,33 +26,44 @@ stages times the capture of the match flags.
         +-----v---+ +--v----------+ +----v----+ +---v---------+
  VDDP   |sl_driver| |timer column | |wl_driver| |write_driver |   switched periphery
         |   x16   | |sl_driver    | |   x16   | |    x16      |
-        |         | |timer_buffer | |         | |             |
+        |  (iso)  | |timer_buffer | |         | |             |
         +----+----+ +--+-------+--+ +----+----+ +---+---------+
              | sl/slb  | tl    | sen_d   | wl       | bl/blb
         +----v---------v-------v---------v----------v--------+
- VDD    | pulkey_array: 16 pulkey_word of 16 pfcam_cell       |--> match_sense x16 --> match_n[15:0]
-        | pulkey_replica: 20 pfcam_replica, M fed from tl     |--> match_sense     --> done_n
+ VDD    | pulkey_array (drawn): 16 words of 16 pfcam_cell     |--> match_sense x16 --> match_n[15:0]
+        |   and the replica row of 20 pfcam_replica on tl     |--> match_sense --> done_delay --> done_n
         +-------------------------^---------------------------+
-                                  | cb <-- cb_driver (VDD) <-- cb
+                                  | cb <-- cb_driver (VDD), held until sen_d is low <-- cb
  VDD --[header: weak + main pMOS]--> VDDP     pd_clamp: wl, sl, slb, tl, sen_d held low while iso
         +---------------------------------------------------+
         | pulkey_seq (SystemVerilog, sky130_fd_sc_hd)       |  clk rst_n search key write addr data pd
         +---------------------------------------------------+  --> match[15:0] hit valid late ready
 ```
 
+![The drawn array](doc/array_layout.png)
+
+The drawn array (`make layout`, from `cells/pulkey_array.tcl`; the picture is
+made by `doc/plot_layout.py`) is 84.3 um by 99.7 um. A cell is 4.00 um by
+5.93 um, rows are mirrored in pairs that share the `cb` wire on met3 and the
+substrate taps, the word switches sit at the left end, and the replica row
+lies below the words.
+
 ## Getting started
 
-You need the SKY130 kit under `$PDK_ROOT`, xschem, ngspice 45 with its
-Icarus co-simulation (`d_cosim`), Icarus Verilog, Verilator, Yosys, Python 3
-and the sign-off command `signoff`, which this project requires. Only a run
-whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-every failure is on the list in `signoff/pending`.
+You need the SKY130 kit under `$PDK_ROOT`, xschem, Magic, Netgen, KLayout,
+ngspice 45 with its Icarus co-simulation (`d_cosim`), Icarus Verilog,
+Verilator, Yosys, Python 3 and the sign-off command `signoff`, which this
+project requires. Only a run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make demo` | builds everything and runs a few writes and searches at tt through the sequencer, printing the error count |
-| `make test` | builds everything and runs `signoff run signoff/pulkey.toml` whole; this is what `.ci/run` calls |
+| `make test` | builds everything and runs `signoff run` whole on `signoff/pulkey_array.toml` (the drawn array: DRC, LVS and its search at every corner) and on `signoff/pulkey.toml` (the macro); this is what `.ci/run` calls |
+| `make` | builds the cell netlists, the layout, the sequencer and the bench programs |
+| `make layout` | draws the array into `build/layout/pulkey_array.gds` and writes its LVS schematic |
 | `make skew` | sweeps the key-to-`sen` skew at tt and ff_hot (design review case R4) |
+| `make minutes` | lists the minutes of every bench run of the last sign-off, and their total |
 
 ## Using the sequencer
 
@@ -58,6 +73,12 @@ priority write, then search, then power-down. A search's flags appear one
 cycle later with `valid` high, so you can search every cycle. A write takes
 two cycles. Power-down is left by dropping `pd`, and a waiting search is taken
 at the second edge after that.
+
+Reset puts the macro in power-down: `iso` high, both header stages off and
+`cb` high. If `pd` is low after reset, the macro wakes through the staged
+sequence (weak header stage at the first edge, main stage at the second) and
+`ready` rises for the third edge, so VDDP is never charged through the main
+stage at once.
 
 | port | direction | meaning |
 |---|---|---|
