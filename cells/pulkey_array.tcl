@@ -70,6 +70,17 @@ proc port {name layer x y} {
     label $name c $layer
 }
 
+# Label the ports that a cell and a replica stage share
+proc label_stage_ports {} {
+    global y_level_a cell_width y_pu_rail y_vdd_rail y_vss_rail
+    port prev li 0.1 [expr {$y_level_a + 0.085}]
+    port next li [expr {$cell_width - 0.1}] [expr {$y_level_a + 0.085}]
+    port cb m4 0.2 0
+    port pu m1 0.2 [expr {$y_pu_rail + 0.115}]
+    port vdd m1 0.2 [expr {$y_vdd_rail + 0.115}]
+    port vss m1 0.2 [expr {$y_vss_rail + 0.115}]
+}
+
 # Paint a poly contact with its poly pad (0.08 in y) and li pad (0.08 in x)
 proc polycontact {x y} {
     rect poly [expr {$x - 0.05}] [expr {$y - 0.08}] [expr {$x + 0.22}] [expr {$y + 0.25}]
@@ -445,12 +456,7 @@ port blb m2 $x_col_blb 2.0
 port sl m2 $x_col_sl 0.6
 port slb m2 $x_col_slb 0.6
 port wl m1 0.2 [expr {$y_wl_rail + 0.115}]
-port prev li 0.1 [expr {$y_level_a + 0.085}]
-port next li [expr {$cell_width - 0.1}] [expr {$y_level_a + 0.085}]
-port cb m4 0.2 0
-port pu m1 0.2 [expr {$y_pu_rail + 0.115}]
-port vdd m1 0.2 [expr {$y_vdd_rail + 0.115}]
-port vss m1 0.2 [expr {$y_vss_rail + 0.115}]
+label_stage_ports
 save pfcam_cell
 
 # Draw pfcam_replica from the same stage: MD1 on vdd, MD0 and MS0 on vss, MS1 on tl
@@ -483,12 +489,7 @@ rect m2 0 $y_tl $cell_width [expr {$y_tl + 0.14}]
 set replica_well_top 3.45
 rect nwell -0.1 $y_well_bottom [expr {$cell_width + 0.1}] $replica_well_top
 port tl m2 0.2 [expr {$y_tl + 0.07}]
-port prev li 0.1 [expr {$y_level_a + 0.085}]
-port next li [expr {$cell_width - 0.1}] [expr {$y_level_a + 0.085}]
-port cb m4 0.2 0
-port pu m1 0.2 [expr {$y_pu_rail + 0.115}]
-port vdd m1 0.2 [expr {$y_vdd_rail + 0.115}]
-port vss m1 0.2 [expr {$y_vss_rail + 0.115}]
+label_stage_ports
 save pfcam_replica
 
 # Spine centres (x) left of the word switches
