@@ -10,21 +10,22 @@ Pulkey wake-up: out of reset from an empty VDDP, then power-down, wake-up and ev
 .tran 50p 330n 0 200p uic
 .save i(vdd) v(vdd) v(xmacro.vddp) v(hdr_weak_n) v(hdr_main_n) v(match_n0)
 * Time each wake from the weak header enable to the first match flag of word 0
+* Skip the first nanosecond, where the pins can glitch from their initial conditions.
 * The first wake follows reset, with VDDP empty as after a long sleep; the second follows a 60 ns power-down.
-.meas tran t_wake1 when v(hdr_weak_n)='vdd/2' fall=1
-.meas tran t_main1 when v(hdr_main_n)='vdd/2' fall=1
-.meas tran t_match1 when v(match_n0)='vdd/2' fall=1
-.meas tran t_wake2 when v(hdr_weak_n)='vdd/2' fall=2
-.meas tran t_main2 when v(hdr_main_n)='vdd/2' fall=2
+.meas tran t_wake1 when v(hdr_weak_n)='vdd/2' fall=1 td=1n
+.meas tran t_main1 when v(hdr_main_n)='vdd/2' fall=1 td=1n
+.meas tran t_match1 when v(match_n0)='vdd/2' fall=1 td=1n
+.meas tran t_wake2 when v(hdr_weak_n)='vdd/2' fall=1 td=90n
+.meas tran t_main2 when v(hdr_main_n)='vdd/2' fall=1 td=90n
 .meas tran t_match2 when v(match_n0)='vdd/2' fall=1 td=100n
 .meas tran reset_wakeup_ns param='(t_match1 - t_wake1)*1e9'
 .meas tran sleep_wakeup_ns param='(t_match2 - t_wake2)*1e9'
 .meas tran wakeup_ns param='max(reset_wakeup_ns, sleep_wakeup_ns)'
 * Report VDDP at each weak enable, and its droop below VDD as the main stage turns on
-.meas tran vddp_reset_v find v(xmacro.vddp) when v(hdr_weak_n)='vdd/2' fall=1
-.meas tran vddp_asleep_v find v(xmacro.vddp) when v(hdr_weak_n)='vdd/2' fall=2
-.meas tran reset_drop_mv find par('(v(vdd) - v(xmacro.vddp))*1e3') when v(hdr_main_n)='vdd/2' fall=1
-.meas tran vddp_drop_mv find par('(v(vdd) - v(xmacro.vddp))*1e3') when v(hdr_main_n)='vdd/2' fall=2
+.meas tran vddp_reset_v find v(xmacro.vddp) when v(hdr_weak_n)='vdd/2' fall=1 td=1n
+.meas tran vddp_asleep_v find v(xmacro.vddp) when v(hdr_weak_n)='vdd/2' fall=1 td=90n
+.meas tran reset_drop_mv find par('(v(vdd) - v(xmacro.vddp))*1e3') when v(hdr_main_n)='vdd/2' fall=1 td=1n
+.meas tran vddp_drop_mv find par('(v(vdd) - v(xmacro.vddp))*1e3') when v(hdr_main_n)='vdd/2' fall=1 td=90n
 * Peak in-rush of each wake, before its first search is accepted at 25 ns and 125 ns
 * Skip the first nanosecond, where the pins settle from their initial conditions.
 .meas tran reset_peak max par('-i(vdd)') from=1n to=24n
