@@ -52,7 +52,7 @@ that produced them; a case whose run has not been made yet says so.
      - ``make skew``: stored 0x0001, searched 0x0001 then 0x0000, key-to-sen
        skew from -0.3 to +0.3 ns. First cut: no false match at tt; at ff_hot
        two false matches at +0.3 ns, fixed by a longer timer buffer. Second
-       cut, extracted array, ff_hot: SKEW_RESULT
+       cut, extracted array, ff_hot: no false match from -0.3 to +0.3 ns (design run).
    * - R5
      - A pMOS clamp on ``cb`` fed VDDP back through a VDDP driver.
      - serious
@@ -132,7 +132,7 @@ that produced them; a case whose run has not been made yet says so.
        kit inverter, captures ``match_n0`` in the search bench at every
        corner (``capture_errors``) and the word's flag in the 30-sample word
        bench. Rows of the project's own: ``capture_margin`` at least 0.3 ns
-       at every corner, and at least 0.8 ns at ss_cold and sf_cold. RESULT_F1
+       at every corner, and at least 0.8 ns at ss_cold and sf_cold. CI run of efda6b1: capture_errors 0 at every corner, margin 0.48 to 1.00 ns, 0 errors in 30 samples at 1.45 V.
    * - F2
      - ``sen_d`` fell 1 ns after ``cb`` rose, so fired words fought their
        reset with the word switch open and emptied their pull-up rails.
@@ -141,7 +141,7 @@ that produced them; a case whose run has not been made yet says so.
        falls within two gates of ``sen``; ``cb_driver`` raises the array's
        ``cb`` only while ``sen_d`` is low.
      - Energy bench at tt, extracted array: split by block and the lowest
-       pull-up rail. RESULT_F2
+       pull-up rail. CI run of efda6b1: 4.24 pJ; lowest rail 0.95 V (word), 0.78 V (replica), so the rail sag remains (Design failures).
    * - F3
      - Each transient took TSTEP as its largest step; CI took 46 to 52
        minutes.
@@ -149,10 +149,10 @@ that produced them; a case whose run has not been made yet says so.
      - An explicit maximum step in every transient: 50 ps in the search,
        energy, word and array benches, 200 ps in the smoke, pattern, skew and
        wake-up benches, 500 ps in the retention bench.
-     - At tt on the extracted array, against a 20 ps step: RESULT_F3. In the
+     - At tt on the extracted array, against a 20 ps step: delay 2.532 against 2.515 ns, margin 0.634 against 0.630 ns, loop 4.574 against 4.576 ns, energy 4.332 against 4.332 pJ (design runs). In the
        word bench 200 ps moved the match flag by 0.75 ns (Design failures,
        Coarse time step in the word bench). Minutes of every run: ``make
-       minutes`` after the sign-off; RESULT_MINUTES
+       minutes`` after the sign-off; pattern runs about 24 minutes each, wake-up 13, energy 9, search 3.
    * - F4
      - The wake-up bench slept 60 ns, so VDDP was half charged at the header
        enable.
@@ -161,7 +161,7 @@ that produced them; a case whose run has not been made yet says so.
        VDDP and the periphery at 0 V, and wakes through the staged sequence.
      - Wake-up bench at every corner: the wake after reset from an empty
        VDDP and a wake after 60 ns of power-down, each with VDDP at its weak
-       enable and its in-rush. RESULT_F4
+       enable and its in-rush. CI run of efda6b1: VDDP 0.48 to 0.58 V at the first enable (Design failures, VDDP at the start of a bench); wakeup rows pending.
    * - F5
      - The search-line drivers fought the power-down clamps while ``iso``
        was high (R7).
@@ -169,7 +169,7 @@ that produced them; a case whose run has not been made yet says so.
      - Each ``sl_driver`` takes ``iso`` and drives both lines low while it
        is high.
      - Wake-up bench at every corner prints the droop of VDDP below VDD as
-       the main stage turns on. RESULT_F5
+       the main stage turns on. CI run of efda6b1: droop 8 to 29 mV.
    * - F6
      - A plain ``make`` built only the cells.
      - minor
@@ -186,7 +186,7 @@ that produced them; a case whose run has not been made yet says so.
        setup.
      - Search bench at every corner prints ``reset_ns`` (``cb`` pin rising
        to ``done_n`` rising) and ``loop_ns`` (``sen`` pin rising to
-       ``done_n`` rising); row ``macro_loop``. RESULT_F7 The sequencer's
+       ``done_n`` rising); row ``macro_loop``. CI run of efda6b1: loop 3.47 to 6.75 ns, missed at ss_cold and sf_cold (pending). The sequencer's
        own part comes with the flow and stays listed.
    * - F9
      - Reset turned both header stages on, so a reset with VDDP empty
@@ -196,14 +196,14 @@ that produced them; a case whose run has not been made yet says so.
        ``cb`` high.
      - ``make sequencer`` checks the four levels in reset; the wake-up bench
        reports the in-rush of the wake after reset at every corner.
-       RESULT_F9
+       CI run of efda6b1: in-rush after reset 0.9 to 1.8 mA.
    * - P1
      - The second cut's energy budget multiplied its own terms wrongly;
        recounted, about 4.1 pJ before extraction.
      - critical
      - None found within the cell; the row stands pending with three
        recorded attempts (Design failures, Search energy above its limit).
-     - Energy bench at tt on the extracted array. RESULT_P1
+     - Energy bench at tt on the extracted array. CI run of efda6b1: 4.24 pJ.
    * - P2
      - At 1.45 V, ss, -40 C a search offered every 10 ns needs about
        10.4 ns of loop.

@@ -81,7 +81,7 @@ array only after ``sen_d`` has fallen; word switches went from 2 um to
 1 um. On the schematic with the old wire estimates: 3.79 pJ. On the
 schematic without wires: 2.67 pJ, of which search lines 0.49 pJ, timer
 0.12 pJ, timer buffer 0.21 pJ, ``cb`` driver 0.69 pJ, sense 0.03 pJ and
-array 1.12 pJ. On the extracted array: EXTRACTED_ATTEMPT_2.
+array 1.12 pJ. On the extracted array: 4.33 pJ (design run).
 
 The word and replica pull-up rails still fall to 0.82 V and 0.74 V in every
 search. A stage k above 0 keeps its pull-up on until segment k-1 is reset,
@@ -90,9 +90,26 @@ reset, and it recharges at the next search, about 0.35 pJ over the words
 that fired two or more stages. Only a restore of every X at the start of
 the reset, which needs another row line, would stop it.
 
-*Attempt 3.* ATTEMPT_3
+*Attempt 3, the drawn wires.* Extraction added most of the difference
+between 2.67 pJ and 4.33 pJ: 0.75 pJ on the search lines and 0.6 pJ on
+``cb``. ``cb`` moved from met3 to met4, where it no longer couples to the
+four met2 columns under it in every cell, the reset nMOS moved down to the
+row axis so that its gate crosses less field, and the bitlines moved away
+from the search lines. ``cb`` fell from 185.5 fF to 161.0 fF of wire and
+each search line from 20.9 fF to 18.8 fF. Energy in the CI run of efda6b1: 4.24 pJ.
 
-*Status:* the row stays pending with its best figure, BEST_FIGURE.
+A smaller chain stage was also simulated (pull-up and enable nMOS at
+0.42 um, smaller periphery drivers): 2.57 pJ against 2.67 pJ on the
+schematic without wires, with the match flag 0.7 ns later at ss_cold
+(4.31 ns against 3.60 ns from the ``sen`` pin in the word bench), which
+the loop of F7 cannot pay. It was not kept.
+
+What is left to try needs a new row line or a new circuit: a reset that
+reaches only the words whose first stage fired, a restore of every X at the
+start of the reset so that the pull-up rails keep their charge, and charge
+recycling between ``sl`` and ``slb`` of a changing bit.
+
+*Status:* the row stays pending with its best figure, 4.24 pJ on the extracted array.
 
 Operating point of the whole macro
 ----------------------------------
@@ -162,3 +179,20 @@ co-simulated events to hold the step down, unlike the macro benches.
 
 *Fix:* both benches cap the step at 50 ps. The macro benches keep 100 ps
 (search, energy) or 200 ps (the longer runs).
+
+VDDP at the start of a bench
+----------------------------
+
+*Run:* wake-up bench at ss_cold.
+
+Every bench now starts from reset, in power-down, with every node at 0 V
+but the stored bits. VDDP was still 0.48 V when the weak header stage first
+turned on at 5 ns: the supply's step at the start of the run couples VDDP
+up through the drain junctions of the 400 um main stage (0.72 V at ss_cold
+in the first nanosecond), and only leakage drains it. The in-rush of the
+wake after reset is therefore measured from VDDP near half the supply at
+ss_cold, not from 0 V, and the bench prints VDDP at each weak enable so
+you can see it.
+
+*Status:* not mended; a bench whose supply ramps up with the header held
+off would start VDDP lower.

@@ -97,53 +97,63 @@ sequencer; `spice/pulkey_macro.spice` lists them in order.
 
 ## Results
 
-Every figure below is from a run of the schematic, with estimated wire
-loads of 0.2 fF/um over a 6 um by 4 um cell. None is from an extracted layout,
-because the array is not drawn yet. Most come from the CI sign-off run
-(`.ci/run` on a clean clone of this version), whose
-`build/signoff/pulkey/spec/table.md` holds every figure. The table names the
-few that come from `signoff sim` design runs.
+The array is drawn, and every macro bench but the word bench simulates its
+extraction (capacitance only) with the periphery on the schematic. The word
+bench keeps the schematic word and replica, loaded with the extracted wire
+of the drawn array. Every figure below comes from the CI sign-off run
+(`.ci/run` on a clean clone of commit efda6b1, 8 cores), whose
+`build/signoff/pulkey/spec/table.md` and `build/signoff/pulkey_array/spec/table.md`
+hold every figure, unless the row names a design run.
 
-| row | limit | figure | corners | run |
+| row | limit | figure | corners | netlist and run |
 |---|---|---|---|---|
-| smoke_errors | 0 | 0 errors in 4 writes and 6 searches | tt | `smoke`, schematic, CI sign-off run |
-| pattern_errors | 0 | 0 false and 0 missed matches in 16 writes and 28 searches | all five | `pattern`, schematic, CI sign-off run |
-| search_delay | at most 6 ns at ss_cold | 2.90 ns | ss_cold | `search`, schematic, CI sign-off run |
-| search_delay_worst (stretch) | at most 4 ns | 1.45 ns (ff_hot) to 2.90 ns (ss_cold) | all five | `search`, schematic, the same run |
-| search_energy | at most 3 pJ at tt | 4.65 pJ, missed (pending); in a design run before the longer timer buffer, 4.54 pJ, of which 2.02 pJ went through the header and 2.52 pJ stayed on the always-on rail | tt | `energy`, schematic, CI sign-off run |
-| retention_leakage | at most 6 uA at ff_hot | 0.31 uA, VDDP at 0.00 V | ff_hot | `retention`, schematic, CI sign-off run |
-| wakeup_time | at most 50 ns | 21.4 to 22.8 ns (ss_cold) | all five | `wakeup`, schematic, CI sign-off run |
-| wakeup_errors | 0 | 0 errors in 16 searches after wake-up | all five | `wakeup`, schematic, CI sign-off run |
-| inrush_current (stretch) | at most 5 mA | 2.6 to 5.9 mA (ff_hot), missed at two corners | all five | `wakeup`, schematic, CI sign-off run |
-| low_voltage_yield | 0 errors in 30 samples | 0 errors; `done_n` trails the match flag by 0.39 to 0.52 ns | ss_cold at 1.45 V | `word`, schematic, 30 mismatch samples, CI sign-off run |
+| array_errors | 0 | 0 false and 0 missed matches in 12 searches over three stored words | all five | extracted array, `array` bench of `pulkey_array.toml` |
+| smoke_errors | 0 | 0 errors in 4 writes and 6 searches | tt | extracted array, `smoke` |
+| pattern_errors | 0 | 0 false and 0 missed matches at every corner | all five | extracted array, `pattern` |
+| search_delay | at most 6 ns at ss_cold | 4.01 ns | ss_cold | extracted array, `search` |
+| search_delay_worst (stretch) | at most 4 ns | 1.92 ns (ff_hot) to 4.01 ns (ss_cold), missed at ss_cold | all five | extracted array, `search` |
+| search_energy | at most 3 pJ at tt | 4.24 pJ, missed (pending after three attempts) | tt | extracted array, `energy` |
+| retention_leakage | at most 6 uA at ff_hot | 0.58 uA, VDDP at 0.31 V | ff_hot | extracted array, `retention` |
+| wakeup_time | at most 50 ns | 24.2 to 27.8 ns after reset; the second wake was timed from the start-up glitch (122 ns), fixed in the bench but not rerun (pending) | all five | extracted array, `wakeup` |
+| wakeup_errors | 0 | 0 at four corners, 2 at sf_cold from a start-up glitch (pending) | all five | extracted array, `wakeup` |
+| inrush_current (stretch) | at most 5 mA | 0.9 to 1.8 mA | all five | extracted array, `wakeup` |
+| low_voltage_yield | 0 errors in 30 samples | 0 errors; `done_n` trails the flag by at least 1.07 ns | ss_cold at 1.45 V | schematic word with extracted loads, `word`, 30 mismatch samples |
+| capture_errors (own) | 0 | 0 | all five | extracted array, `search` |
+| capture_margin (own) | at least 0.3 ns, 0.8 ns at ss_cold and sf_cold | 0.48 ns (ff_hot) to 1.00 ns (ss_cold) | all five | extracted array, `search` |
+| macro_loop (own) | at most 6.5 ns | 3.47 ns (ff_hot) to 6.75 ns (ss_cold), missed at ss_cold and sf_cold (pending) | all five | extracted array, `search` |
 | model_delay_error | at most 15% | not built yet (pending) | | |
 | logic_failures | 0 | not built yet (pending) | | |
 | flow rows | slack at least 0, no violation | not built yet (pending) | | |
 
 The search delay is timed from the `sen` pin to the `match_n` pin of a word
-that matches in all 16 bits, after a search for its complement, so every
-compare node rises from 0 V. The energy is the macro supply over ten
-back-to-back searches for stored keys, divided by ten. The wake-up bench
-sleeps for only 60 ns, so VDDP starts from 0.03 V at ff_hot but from about
-0.7 V at ss_cold.
+that matches in all 16 bits, after a search for its complement. The capture
+margin is the time by which `done_n` trails that flag at the pins, and a kit
+`sky130_fd_sc_hd__dfxtp_1` clocked by the inverted `done_n` captures the
+flag (`capture_errors`). The loop is timed from the `sen` pin rising to
+`done_n` rising again after the reset. The energy is the macro supply over
+ten back-to-back searches for stored keys, divided by ten, and the bench
+splits it by block: search lines 1.15 pJ, timer 0.18 pJ, timer buffer 0.29 pJ, cb driver 1.21 pJ, sense 0.07 pJ, array 1.33 pJ, lowest pull-up rail 0.95 V (word) and 0.78 V (replica). The wake-up figure is the longer of two
+wakes, one out of reset and one after 60 ns of power-down.
 
-The key-to-`sen` skew sweep of `make skew` (stored 0x0001, searched 0x0001
-and 0x0000 twice) gave no false match from -0.3 to +0.3 ns at tt. At ff_hot
-it gave two false matches at +0.3 ns with the first timer buffer, and none at
-+0.2 and +0.3 ns after the buffer was lengthened.
+The key-to-`sen` skew sweep of `make skew` at ff_hot (stored 0x0001, searched
+0x0001 and 0x0000 twice, on the extracted array, a design run) gave no false
+match from -0.3 to +0.3 ns.
 
-Each macro run takes 3.6 GB. The whole CI run (`.ci/run` on a clean clone, 8 cores, five runs at once) took 46 minutes, over the 30-minute aim; its pattern runs took 23 minutes each. Run alone on one core, the smoke bench took
-6 minutes; with four others running, a pattern run took 24 minutes, a
-wake-up run 10 minutes and a search run 3 to 5 minutes. `make minutes` reads
-each run's time from the logs of the last sign-off.
+Each macro run takes 3.6 GB, so at most five run at once. The CI run took
+about 75 minutes, over the 30-minute aim: the five pattern runs on the
+extracted array take about 25 minutes each. `make minutes` lists every run's
+minutes from the logs of the last sign-off.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `cells/*.sch` | leaf cells as xschem schematics, with the reason for each size beside the device |
+| `cells/pulkey_array.tcl` | the layout of the array, its cell and its replica row, as one Magic Tcl script |
+| `cells/cells.mk`, `cells/layout.mk` | the rules that netlist the cells, draw the layout and join the array's LVS schematic |
 | `spice/` | the word, replica, array and macro levels, typed out by `spice/make_levels.py` |
 | `rtl/pulkey_seq.sv` | the sequencer |
-| `benches/` | ngspice decks, the bench program that drives the sequencer, and `make_benches.py`, which types out the regular parts |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met |
+| `benches/` | ngspice decks, the bench program that drives the sequencer, and `make_benches.py` and `make_array_bench.py`, which type out the regular parts |
+| `signoff/` | the two sign-off configurations (`pulkey.toml` for the macro, `pulkey_array.toml` for the drawn array), the locked limits and the pending list |
+| `doc/` | the design review table, the design failures met, and the layout picture with the script that makes it |
+| `tests/` | the sequencer's co-simulation check, and the planted faults |
