@@ -161,7 +161,7 @@ that produced them; a case whose run has not been made yet says so.
        VDDP and the periphery at 0 V, and wakes through the staged sequence.
      - Wake-up bench at every corner: the wake after reset from an empty
        VDDP and a wake after 60 ns of power-down, each with VDDP at its weak
-       enable and its in-rush. CI run of efda6b1: VDDP 0.48 to 0.58 V at the first enable (Design failures, VDDP at the start of a bench); wakeup rows pending.
+       enable and its in-rush. CI run of efda6b1: VDDP 0.48 to 0.58 V at the first enable (Design failures, VDDP at the start of a bench); wakeup_time met in the CI run of 6b6a203, wakeup_errors pending (Design failures, Lost step in the co-simulation at sf_cold).
    * - F5
      - The search-line drivers fought the power-down clamps while ``iso``
        was high (R7).

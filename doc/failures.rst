@@ -196,3 +196,42 @@ you can see it.
 
 *Status:* not mended; a bench whose supply ramps up with the header held
 off would start VDDP lower.
+
+Self-timed loop at ss_cold
+--------------------------
+
+*Run:* search bench at ss_cold, on the extracted array (attempt 1 of 3).
+
+The macro's part of the loop, from the ``sen`` pin rising to ``done_n``
+rising again, was 6.75 ns in the CI run of efda6b1, against the 6.5 ns of
+the project's own row. A ``done_delay`` that delays only the falling edge
+(a fast and a slow inverter into a NAND, so the end of the reset skips the
+L = 0.5 um stage) gave 6.84 ns: the reset half fell only from 1.41 ns to
+1.38 ns, while the capture margin grew from 1.00 ns to 1.06 ns and the
+search delay did not move. The reset half is set by the slow rise of the
+replica's ``match_sense`` (a weak hvt pull-up at L = 0.5 um) and the
+``cb`` wire, not by the strobe delay.
+
+*Status:* not kept; the row stays open. A replica sense with a stronger
+pull-up, sized apart from the words' sense, is the next attempt.
+
+Lost step in the co-simulation at sf_cold
+-----------------------------------------
+
+*Run:* wake-up bench at sf_cold, on the extracted array (CI run of 6b6a203,
+and again in a run of its own).
+
+The bench gave 2 errors: the second search after power-down was reported
+late, and the lost cycle pushed the program past its 320 ns deadline. The
+error was first put down to the pins settling from their initial conditions
+in the first 0.2 ns; that was wrong. In the same run ngspice printed
+``XSPICE time is behind vtime`` at 50 ns: the analog solver stepped back
+behind a time that the co-simulated logic had already reached. The analog
+waveforms show ``done_n`` falling 4.7 ns after each search edge and rising
+2 ns later, within every cycle. A rerun of the same deck to 175 ns with
+debug prints in a copy of the bench program met the warning at 140 ns
+instead, and there every search was reported on time.
+
+*Status:* open, in the pending list. The next step is a bench whose logic
+takes no event closer to an analog step than the step itself (for example a
+larger ``delay`` on the ``d_cosim`` card), checked at all five corners.
