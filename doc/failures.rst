@@ -232,6 +232,15 @@ waveforms show ``done_n`` falling 4.7 ns after each search edge and rising
 debug prints in a copy of the bench program met the warning at 140 ns
 instead, and there every search was reported on time.
 
-*Status:* open, in the pending list. The next step is a bench whose logic
-takes no event closer to an analog step than the step itself (for example a
+ngspice's ``d_cosim`` code model prints this message when a step that the
+solver accepts does not lie past the time that the logic has already run to;
+the logic has no way back, so from there the two sides of the run disagree
+and its result is not a result of the circuit. In the CI run of eea331b
+the message stands in 11 macro run logs (energy at tt; pattern at sf_cold,
+ss_cold and tt; search at fs_hot, sf_cold and tt; smoke at tt; wake-up at
+sf_cold, ss_cold and tt); only the wake-up run at sf_cold gave errors.
+
+*Status:* open, in the pending list. The next steps are to make the benches
+fail on this message, like any other error line, and to find a step control
+that keeps the solver from backing up behind a logic event (for example a
 larger ``delay`` on the ``d_cosim`` card), checked at all five corners.

@@ -114,8 +114,8 @@ hold every figure, unless the row names a design run.
 | search_delay_worst (stretch) | at most 4 ns | 1.92 ns (ff_hot) to 4.01 ns (ss_cold), missed at ss_cold | all five | extracted array, `search` |
 | search_energy | at most 3 pJ at tt | 4.24 pJ, missed (pending after three attempts) | tt | extracted array, `energy` |
 | retention_leakage | at most 6 uA at ff_hot | 0.58 uA, VDDP at 0.31 V | ff_hot | extracted array, `retention` |
-| wakeup_time | at most 50 ns | 23.8 ns at sf_cold (wake-up bench at sf_cold on commit 6b6a203); met at all five corners in the CI run of 6b6a203 | all five | extracted array, `wakeup` |
-| wakeup_errors | 0 | 0 at four corners, 2 at sf_cold after a lost step of the co-simulation (pending) | all five | extracted array, `wakeup` |
+| wakeup_time | at most 50 ns | 22.1 to 24.3 ns (CI run of eea331b) | all five | extracted array, `wakeup` |
+| wakeup_errors | 0 | 0 at four corners, 2 at sf_cold after a lost step of the co-simulation (CI run of eea331b; pending) | all five | extracted array, `wakeup` |
 | inrush_current (stretch) | at most 5 mA | 0.9 to 1.8 mA | all five | extracted array, `wakeup` |
 | low_voltage_yield | 0 errors in 30 samples | 0 errors; `done_n` trails the flag by at least 1.07 ns | ss_cold at 1.45 V | schematic word with extracted loads, `word`, 30 mismatch samples |
 | capture_errors (own) | 0 | 0 | all five | extracted array, `search` |
