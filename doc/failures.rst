@@ -225,12 +225,15 @@ The bench gave 2 errors: the second search after power-down was reported
 late, and the lost cycle pushed the program past its 320 ns deadline. The
 error was first put down to the pins settling from their initial conditions
 in the first 0.2 ns; that was wrong. In the same run ngspice printed
-``XSPICE time is behind vtime`` at 50 ns: the analog solver stepped back
-behind a time that the co-simulated logic had already reached. The analog
-waveforms show ``done_n`` falling 4.7 ns after each search edge and rising
-2 ns later, within every cycle. A rerun of the same deck to 175 ns with
-debug prints in a copy of the bench program met the warning at 140 ns
-instead, and there every search was reported on time.
+``XSPICE time is behind vtime`` once, at 50 ns: the analog solver stepped
+back behind a time that the co-simulated logic had already reached. Word 0's
+flag fell at 129.1 ns, 4.1 ns after the search edge. Two reruns of the same
+deck to 175 ns, one saving more nodes and one with debug prints in a copy
+of the bench program, printed the message at 50 ns and again at 140 ns, and
+reported every search up to 155 ns on time; their waveforms show ``done_n``
+falling about 4.8 ns after each search edge and rising 2 ns later, within
+every cycle. Which lost step makes the late report in the full run is not
+found yet.
 
 ngspice's ``d_cosim`` code model prints this message when a step that the
 solver accepts does not lie past the time that the logic has already run to;
