@@ -4,8 +4,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CONFIG := signoff/pulkey.toml
 ARRAY_CONFIG := signoff/pulkey_array.toml
-# Each macro run takes about 3.6 GB, so five run at once on a 24 GB machine.
-JOBS ?= 5
+# Each macro run holds about 3.1 GB, so six run at once on a 24 GB machine.
+JOBS ?= 6
 
 # Build everything by default; the included makefiles bring targets of their own
 .DEFAULT_GOAL := all
@@ -45,8 +45,9 @@ build/benches/%.vvp: benches/pulkey_program.sv benches/presets.svh rtl/pulkey_se
 demo: all
 	signoff sim $(CONFIG) smoke --corner tt
 
-# Run the sign-off of the drawn array, then of the macro
+# Test the bench scripts, then sign off the drawn array and the macro
 test: all sequencer
+	python3 -m pytest -q tests
 	signoff run $(ARRAY_CONFIG) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 

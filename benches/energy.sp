@@ -5,7 +5,9 @@ Pulkey search energy: ten back-to-back searches for stored keys
 .include ../spice/pulkey_macro.spice
 .include harness.spice
 .include preset_scattered.spice
-.model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/energy.vvp"] delay=10p
+* Delay the logic's outputs by more than the largest step, so that d_cosim never cuts a step that the
+* solver may then back up behind the logic, which cannot follow it back
+.model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/energy.vvp"] delay=60p
 
 .tran 20p 160n 0 50p uic
 * Split the supply by block over the ten searches accepted from 25 ns

@@ -5,11 +5,11 @@
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 * Program with the sequencer, in Icarus; vectors are listed MSB first
-aprogram [d_match_n15 d_match_n14 d_match_n13 d_match_n12 d_match_n11 d_match_n10 d_match_n9 d_match_n8 d_match_n7 d_match_n6 d_match_n5 d_match_n4 d_match_n3 d_match_n2 d_match_n1 d_match_n0 d_done_n] [d_key15 d_key14 d_key13 d_key12 d_key11 d_key10 d_key9 d_key8 d_key7 d_key6 d_key5 d_key4 d_key3 d_key2 d_key1 d_key0 d_sen d_cb d_wl15 d_wl14 d_wl13 d_wl12 d_wl11 d_wl10 d_wl9 d_wl8 d_wl7 d_wl6 d_wl5 d_wl4 d_wl3 d_wl2 d_wl1 d_wl0 d_wdata15 d_wdata14 d_wdata13 d_wdata12 d_wdata11 d_wdata10 d_wdata9 d_wdata8 d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_wen d_hdr_weak_n d_hdr_main_n d_iso d_clk d_valid d_hit] null program
+aprogram [d_match_n15 d_match_n14 d_match_n13 d_match_n12 d_match_n11 d_match_n10 d_match_n9 d_match_n8 d_match_n7 d_match_n6 d_match_n5 d_match_n4 d_match_n3 d_match_n2 d_match_n1 d_match_n0 d_done_n] [d_key15 d_key14 d_key13 d_key12 d_key11 d_key10 d_key9 d_key8 d_key7 d_key6 d_key5 d_key4 d_key3 d_key2 d_key1 d_key0 d_sen d_cb_n d_wl15 d_wl14 d_wl13 d_wl12 d_wl11 d_wl10 d_wl9 d_wl8 d_wl7 d_wl6 d_wl5 d_wl4 d_wl3 d_wl2 d_wl1 d_wl0 d_wdata15 d_wdata14 d_wdata13 d_wdata12 d_wdata11 d_wdata10 d_wdata9 d_wdata8 d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_wen d_hdr_weak d_hdr_main d_iso_n d_clk d_valid d_hit] null program
 * Convert the program's outputs
-adac [d_key0 d_key1 d_key2 d_key3 d_key4 d_key5 d_key6 d_key7 d_key8 d_key9 d_key10 d_key11 d_key12 d_key13 d_key14 d_key15 d_sen d_cb d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_wdata0 d_wdata1 d_wdata2 d_wdata3 d_wdata4 d_wdata5 d_wdata6 d_wdata7 d_wdata8 d_wdata9 d_wdata10 d_wdata11 d_wdata12 d_wdata13 d_wdata14 d_wdata15 d_wen d_hdr_weak_n d_hdr_main_n d_iso d_clk d_valid d_hit] [p_key0 p_key1 p_key2 p_key3 p_key4 p_key5 p_key6 p_key7 p_key8 p_key9 p_key10 p_key11 p_key12 p_key13 p_key14 p_key15 p_sen p_cb p_wl0 p_wl1 p_wl2 p_wl3 p_wl4 p_wl5 p_wl6 p_wl7 p_wl8 p_wl9 p_wl10 p_wl11 p_wl12 p_wl13 p_wl14 p_wl15 p_wdata0 p_wdata1 p_wdata2 p_wdata3 p_wdata4 p_wdata5 p_wdata6 p_wdata7 p_wdata8 p_wdata9 p_wdata10 p_wdata11 p_wdata12 p_wdata13 p_wdata14 p_wdata15 p_wen p_hdr_weak_n p_hdr_main_n p_iso clk valid hit] output_bridge
+adac [d_key0 d_key1 d_key2 d_key3 d_key4 d_key5 d_key6 d_key7 d_key8 d_key9 d_key10 d_key11 d_key12 d_key13 d_key14 d_key15 d_sen d_cb_n d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_wdata0 d_wdata1 d_wdata2 d_wdata3 d_wdata4 d_wdata5 d_wdata6 d_wdata7 d_wdata8 d_wdata9 d_wdata10 d_wdata11 d_wdata12 d_wdata13 d_wdata14 d_wdata15 d_wen d_hdr_weak d_hdr_main d_iso_n d_clk d_valid d_hit] [p_key0 p_key1 p_key2 p_key3 p_key4 p_key5 p_key6 p_key7 p_key8 p_key9 p_key10 p_key11 p_key12 p_key13 p_key14 p_key15 p_sen p_cb_n p_wl0 p_wl1 p_wl2 p_wl3 p_wl4 p_wl5 p_wl6 p_wl7 p_wl8 p_wl9 p_wl10 p_wl11 p_wl12 p_wl13 p_wl14 p_wl15 p_wdata0 p_wdata1 p_wdata2 p_wdata3 p_wdata4 p_wdata5 p_wdata6 p_wdata7 p_wdata8 p_wdata9 p_wdata10 p_wdata11 p_wdata12 p_wdata13 p_wdata14 p_wdata15 p_wen p_hdr_weak p_hdr_main p_iso_n clk valid hit] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-* Drive every pin through a kit buffer on the logic supply
+* Drive every pin through a kit buffer on the logic supply, or a kit inverter where it rests high
 xdrive_key0 p_key0 0 0 vddl vddl key0 sky130_fd_sc_hd__buf_2
 xdrive_key1 p_key1 0 0 vddl vddl key1 sky130_fd_sc_hd__buf_2
 xdrive_key2 p_key2 0 0 vddl vddl key2 sky130_fd_sc_hd__buf_2
@@ -27,7 +27,7 @@ xdrive_key13 p_key13 0 0 vddl vddl key13 sky130_fd_sc_hd__buf_2
 xdrive_key14 p_key14 0 0 vddl vddl key14 sky130_fd_sc_hd__buf_2
 xdrive_key15 p_key15 0 0 vddl vddl key15 sky130_fd_sc_hd__buf_2
 xdrive_sen p_sen 0 0 vddl vddl sen sky130_fd_sc_hd__buf_2
-xdrive_cb p_cb 0 0 vddl vddl cb sky130_fd_sc_hd__buf_2
+xdrive_cb p_cb_n 0 0 vddl vddl cb sky130_fd_sc_hd__inv_2
 xdrive_wl0 p_wl0 0 0 vddl vddl wl0 sky130_fd_sc_hd__buf_2
 xdrive_wl1 p_wl1 0 0 vddl vddl wl1 sky130_fd_sc_hd__buf_2
 xdrive_wl2 p_wl2 0 0 vddl vddl wl2 sky130_fd_sc_hd__buf_2
@@ -61,9 +61,9 @@ xdrive_wdata13 p_wdata13 0 0 vddl vddl wdata13 sky130_fd_sc_hd__buf_2
 xdrive_wdata14 p_wdata14 0 0 vddl vddl wdata14 sky130_fd_sc_hd__buf_2
 xdrive_wdata15 p_wdata15 0 0 vddl vddl wdata15 sky130_fd_sc_hd__buf_2
 xdrive_wen p_wen 0 0 vddl vddl wen sky130_fd_sc_hd__buf_2
-xdrive_hdr_weak_n p_hdr_weak_n 0 0 vddl vddl hdr_weak_n sky130_fd_sc_hd__buf_2
-xdrive_hdr_main_n p_hdr_main_n 0 0 vddl vddl hdr_main_n sky130_fd_sc_hd__buf_2
-xdrive_iso p_iso 0 0 vddl vddl iso sky130_fd_sc_hd__buf_2
+xdrive_hdr_weak_n p_hdr_weak 0 0 vddl vddl hdr_weak_n sky130_fd_sc_hd__inv_2
+xdrive_hdr_main_n p_hdr_main 0 0 vddl vddl hdr_main_n sky130_fd_sc_hd__inv_2
+xdrive_iso p_iso_n 0 0 vddl vddl iso sky130_fd_sc_hd__inv_2
 * Macro
 xmacro key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 sen cb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 wen hdr_weak_n hdr_main_n iso match_n0 match_n1 match_n2 match_n3 match_n4 match_n5 match_n6 match_n7 match_n8 match_n9 match_n10 match_n11 match_n12 match_n13 match_n14 match_n15 done_n vdd 0 pulkey_macro
 * Load every flag with a kit buffer, and read it back

@@ -59,8 +59,11 @@ def harness(skewed=False):
     """
     driven = [*(f"key{i}" for i in range(BITS)), "sen", "cb", *(f"wl{w}" for w in range(WORDS)),
               *(f"wdata{i}" for i in range(BITS)), "wen", "hdr_weak_n", "hdr_main_n", "iso"]
-    program_out = (f"{bus('d_key', reverse=True)} d_sen d_cb {bus('d_wl', WORDS, True)} {bus('d_wdata', reverse=True)} "
-                   "d_wen d_hdr_weak_n d_hdr_main_n d_iso d_clk d_valid d_hit")
+    # Send the pins that rest high as their complements, so each starts at its reset level
+    resting_high = {"cb": "cb_n", "hdr_weak_n": "hdr_weak", "hdr_main_n": "hdr_main", "iso": "iso_n"}
+    sent = {name: resting_high.get(name, name) for name in driven}
+    program_out = (f"{bus('d_key', reverse=True)} d_sen d_cb_n {bus('d_wl', WORDS, True)} {bus('d_wdata', reverse=True)} "
+                   "d_wen d_hdr_weak d_hdr_main d_iso_n d_clk d_valid d_hit")
     program_in = f"{bus('d_match_n', WORDS, True)} d_done_n"
     lines = [HEADER.format(comment="*", title="Pulkey bench harness"),
              "* Supplies: the macro alone on vdd, the program's drivers and loads on vddl",
@@ -68,19 +71,20 @@ def harness(skewed=False):
              "* Program with the sequencer, in Icarus; vectors are listed MSB first",
              f"aprogram [{program_in}] [{program_out}] null program",
              "* Convert the program's outputs"]
-    bridged = [f"d_{name}" for name in driven]
+    bridged = [f"d_{sent[name]}" for name in driven]
     if skewed:
         delayed = [*(f"key{i}" for i in range(BITS)), "sen"]
         lines += ["* Delay the keys or sen by the skew parameter, 10 ps at the least",
                   *(f"adelay_{name} d_{name} s_{name} {'sen' if name == 'sen' else 'key'}_delay" for name in delayed),
                   ".model key_delay d_buffer rise_delay={10p + max(skew, 0)} fall_delay={10p + max(skew, 0)}",
                   ".model sen_delay d_buffer rise_delay={10p + max(-skew, 0)} fall_delay={10p + max(-skew, 0)}"]
-        bridged = [f"s_{name}" if name in delayed else f"d_{name}" for name in driven]
+        bridged = [f"s_{name}" if name in delayed else f"d_{sent[name]}" for name in driven]
     lines += [f"adac [{' '.join(bridged)} d_clk d_valid d_hit] "
-             f"[{' '.join('p_' + name for name in driven)} clk valid hit] output_bridge",
+             f"[{' '.join('p_' + sent[name] for name in driven)} clk valid hit] output_bridge",
              ".model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
-             "* Drive every pin through a kit buffer on the logic supply"]
-    lines += [f"xdrive_{name} p_{name} 0 0 vddl vddl {name} sky130_fd_sc_hd__buf_2" for name in driven]
+             "* Drive every pin through a kit buffer on the logic supply, or a kit inverter where it rests high"]
+    lines += [f"xdrive_{name} p_{sent[name]} 0 0 vddl vddl {name} "
+              f"sky130_fd_sc_hd__{'inv_2' if name in resting_high else 'buf_2'}" for name in driven]
     lines += ["* Macro",
               f"xmacro {bus('key')} sen cb {bus('wl', WORDS)} {bus('wdata')} wen hdr_weak_n hdr_main_n iso "
               f"{bus('match_n', WORDS)} done_n vdd 0 pulkey_macro",

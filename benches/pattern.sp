@@ -5,7 +5,9 @@ Pulkey pattern run: 16 words written, 28 searches through the sequencer
 .include ../spice/pulkey_macro.spice
 .include harness.spice
 .include preset_zero.spice
-.model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/pattern.vvp"] delay=10p
+* Delay the logic's outputs by more than the largest step, so that d_cosim never cuts a step that the
+* solver may then back up behind the logic, which cannot follow it back
+.model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/pattern.vvp"] delay=210p
 
 .tran 50p 710n 0 200p uic
 * Save only what is measured

@@ -8,13 +8,13 @@ module pulkey_program #(
     input  logic        done_n,
     output logic [15:0] mkey,
     output logic        sen,
-    output logic        cb,
+    output logic        cb_n,
     output logic [15:0] wl,
     output logic [15:0] wdata,
     output logic        wen,
-    output logic        hdr_weak_n,
-    output logic        hdr_main_n,
-    output logic        iso,
+    output logic        hdr_weak,
+    output logic        hdr_main,
+    output logic        iso_n,
     output logic        clk,
     output logic        valid,
     output logic        hit
@@ -33,7 +33,20 @@ module pulkey_program #(
     logic        late;
     logic        ready;
 
+    logic        cb;
+    logic        hdr_weak_n;
+    logic        hdr_main_n;
+    logic        iso;
+
     pulkey_seq sequencer (.*);
+
+    // Invert the pins that rest high; the harness inverts them back
+    // d_cosim starts every output low and sends the first values only after its delay, so a pin that
+    // rests high is sent as its complement, and starts at its reset level.
+    assign cb_n     = !cb;
+    assign hdr_weak = !hdr_weak_n;
+    assign hdr_main = !hdr_main_n;
+    assign iso_n    = !iso;
 
     // Stored contents as the bench expects them
     logic [15:0] expected_word [16];

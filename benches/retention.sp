@@ -5,7 +5,9 @@ Pulkey retention leakage: power-down, then the settled supply current
 .include ../spice/pulkey_macro.spice
 .include harness.spice
 .include preset_scattered.spice
-.model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/retention.vvp"] delay=10p
+* Delay the logic's outputs by more than the largest step, so that d_cosim never cuts a step that the
+* solver may then back up behind the logic, which cannot follow it back
+.model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/retention.vvp"] delay=510p
 
 .tran 100p 330n 0 500p uic
 .save i(vdd) v(xmacro.vddp)

@@ -5,7 +5,9 @@ Pulkey search delay: complement, then a key that matches word 0 in all 16 bits
 .include ../spice/pulkey_macro.spice
 .include harness.spice
 .include preset_scattered.spice
-.model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/search.vvp"] delay=10p
+* Delay the logic's outputs by more than the largest step, so that d_cosim never cuts a step that the
+* solver may then back up behind the logic, which cannot follow it back
+.model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/search.vvp"] delay=60p
 
 * Capture match_n0 in a kit flop clocked by the inverted done_n, as the sequencer does
 xstrobe done_n 0 0 vddl vddl strobe sky130_fd_sc_hd__inv_1

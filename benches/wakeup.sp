@@ -5,7 +5,9 @@ Pulkey wake-up: out of reset from an empty VDDP, then power-down, wake-up and ev
 .include ../spice/pulkey_macro.spice
 .include harness.spice
 .include preset_scattered.spice
-.model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/wakeup.vvp"] delay=10p
+* Delay the logic's outputs by more than the largest step, so that d_cosim never cuts a step that the
+* solver may then back up behind the logic, which cannot follow it back
+.model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/wakeup.vvp"] delay=210p
 
 .tran 50p 330n 0 200p uic
 .save i(vdd) v(vdd) v(xmacro.vddp) v(hdr_weak_n) v(hdr_main_n) v(match_n0)

@@ -243,7 +243,43 @@ the message stands in 11 macro run logs (energy at tt; pattern at sf_cold,
 ss_cold and tt; search at fs_hot, sf_cold and tt; smoke at tt; wake-up at
 sf_cold, ss_cold and tt); only the wake-up run at sf_cold gave errors.
 
-*Status:* open, in the pending list. The next steps are to make the benches
-fail on this message, like any other error line, and to find a step control
-that keeps the solver from backing up behind a logic event (for example a
-larger ``delay`` on the ``d_cosim`` card), checked at all five corners.
+*Cause:* the logic's outputs left ``d_cosim`` 10 ps after each logic event,
+and every step of the solver is up to 200 ps long. When the logic changed an
+output within a step, the model cut the step short at the event and
+dropped the input events queued for the rest of it. By the model's source,
+it prints the message above only when a step that ends at or before the
+logic's time is accepted, that is, when the solver shortened such a cut
+step again. How a dropped event
+turned into the late report was not traced: the reruns show that a change
+of the time points alone moves or hides it.
+
+*Fix:* each bench delays the logic's outputs by its largest step plus 10 ps
+(60 ps in the search and energy benches, 210 ps in the smoke, pattern, skew
+and wake-up benches, 510 ps in the retention bench). A step then always
+ends less than the delay after an output change, so the model never cuts a
+step, and the output still reaches the pins at the logic event plus the
+fixed delay, as a flop's clock-to-output would. A check after every
+co-simulated run (``benches/cosim_check.py``) counts the model's messages of
+a lost or shifted event in the run's log and prints ``cosim_faults``, which
+rows of the project's own hold to 0 for every bench. The wake-up deck at
+sf_cold with a 250 ps delay gave 0 errors and no message (design run).
+
+The longer delay brought a new fault at the start: ``d_cosim`` starts every
+output low and sends the program's first values only after its delay, so
+for the first 210 ps both header stages were on and ``iso`` and ``cb`` low.
+In the wake-up bench at sf_cold VDDP was already at 0.91 V at the first
+weak enable and the in-rush after reset rose from 0.93 to 1.73 mA (design
+run). The bench program now sends the four pins that rest high (``cb``,
+``hdr_weak_n``, ``hdr_main_n``, ``iso``) as their complements, and the
+harness drives them through kit inverters, so every pin starts at its
+reset level.
+
+A larger truncation tolerance (``set xtrtol=7``, ngspice's default for a
+circuit without XSPICE devices) was tried with it to shorten the runs: the
+pattern run at tt took 18 minutes instead of 29 with 0 errors, but the search
+delay at tt moved from 2.549 to 2.581 ns (1.3%) and the wake-up time at
+sf_cold from 23.82 to 24.28 ns (1.9%), against the 1% allowed for a change
+of step control (design runs). It was not kept.
+
+*Status:* mended; the CI run of the fix gives the figures at all five
+corners.
