@@ -112,7 +112,7 @@ def energy_probes(start=24.9, stop=124.9, searches=10):
     timer = [pfet(f"xtimer.{d}") for d in ("xmip", "xmap", "xmbp1", "xmbp2", "xmcp1", "xmcp2", "xmsp", "xmtp")]
     buffer = [pfet(f"xtimer_buffer.{d}") for d in ("xmap", "xmd1p", "xmgp1", "xmgp2", "xmbp")]
     cb = [pfet(f"xcb.{d}") for d in ("xmhp", "xmap1", "xmap2", "xmbp")]
-    sense = ([pfet(f"xsense{w}.xmp", "pfet_01v8_hvt") for w in range(WORDS)] + [pfet("xsense_done.xmp", "pfet_01v8_hvt")]
+    sense = ([pfet(f"xsense{w}.xmp", "pfet_01v8_hvt") for w in range(WORDS)] + [pfet("xsense_done.xmp")]
              + [pfet(f"xdone_delay.{d}") for d in ("xmap", "xmbp")])
     header = [pfet(f"xheader.{d}", "pfet_01v8_hvt") for d in ("xmw", "xmm")]
     lines = [HEADER.format(comment="*", title="Pulkey energy probes"),
@@ -216,7 +216,7 @@ def word_harness():
               f"xword {' '.join(['0'] * 32)} {bus('sl')} {bus('slb')} 0 cbi sen_d match vdd 0 pulkey_word",
               "xreplica tl cbi sen_d replica_done vdd 0 pulkey_replica",
               "xsense match match_n vdd 0 match_sense",
-              "xsense_done replica_done done_sense vdd 0 match_sense",
+              "xsense_done replica_done done_sense vdd 0 done_sense",
               "xdone_delay done_sense done_n vdd 0 done_delay",
               "xload_match match_n 0 0 vddl vddl l_match sky130_fd_sc_hd__buf_1",
               "* Capture the flag in a kit flop clocked by the inverted done_n, as the sequencer does",

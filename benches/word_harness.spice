@@ -102,7 +102,7 @@ cload_cb cbi 0 404.5f
 xword 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 0 cbi sen_d match vdd 0 pulkey_word
 xreplica tl cbi sen_d replica_done vdd 0 pulkey_replica
 xsense match match_n vdd 0 match_sense
-xsense_done replica_done done_sense vdd 0 match_sense
+xsense_done replica_done done_sense vdd 0 done_sense
 xdone_delay done_sense done_n vdd 0 done_delay
 xload_match match_n 0 0 vddl vddl l_match sky130_fd_sc_hd__buf_1
 * Capture the flag in a kit flop clocked by the inverted done_n, as the sequencer does

@@ -14,7 +14,7 @@ C {ipin.sym} -300 -60 0 0 {name=p2 lab=hold sim_pinnumber=2}
 C {opin.sym} -300 -20 0 0 {name=p3 lab=cb sim_pinnumber=3}
 C {iopin.sym} -300 20 0 0 {name=p4 lab=vdd sim_pinnumber=4}
 C {iopin.sym} -300 60 0 0 {name=p5 lab=vss sim_pinnumber=5}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MHP L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd='0.14/W' nrs='0.14/W' mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MHP L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd='0.14/W' nrs='0.14/W' mult=1 model=pfet_01v8 spiceprefix=X}
 N 20 -30 20 -50 {lab=vdd}
 N 20 30 20 50 {lab=holdb}
 N 20 0 130 0 {lab=vdd}
@@ -22,7 +22,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l0g lab=hold}
 C {lab_pin.sym} 20 -50 0 1 {name=l0t lab=vdd}
 C {lab_pin.sym} 20 50 0 1 {name=l0b lab=holdb}
 C {lab_pin.sym} 130 0 0 1 {name=l0k lab=vdd}
-T {Inverts sen_d, minimum.} -80 80 0 0 0.3 0.3 {layer=8}
+T {Inverts sen_d; wide, so the
+reset starts as sen_d falls.} -80 80 0 0 0.3 0.3 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MHN L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.14/W' nrs='0.14/W' mult=1 model=nfet_01v8 spiceprefix=X}
 N 20 270 20 250 {lab=holdb}
 N 20 330 20 350 {lab=vss}
@@ -52,25 +53,27 @@ C {lab_pin.sym} 360 -50 0 1 {name=l3t lab=vdd}
 C {lab_pin.sym} 360 50 0 1 {name=l3b lab=inb}
 C {lab_pin.sym} 470 0 0 1 {name=l3k lab=vdd}
 T {NAND, second input.} 260 80 0 0 0.3 0.3 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 340 300 0 0 {name=MAN1 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd='0.14/W' nrs='0.14/W' mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 300 0 0 {name=MAN1 L=0.15 W=3.0 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd='0.14/W' nrs='0.14/W' mult=1 model=nfet_01v8 spiceprefix=X}
 N 360 270 360 250 {lab=inb}
 N 360 330 360 350 {lab=stack}
 N 360 300 470 300 {lab=vss}
-C {lab_pin.sym} 320 300 0 0 {name=l4g lab=in}
+C {lab_pin.sym} 320 300 0 0 {name=l4g lab=holdb}
 C {lab_pin.sym} 360 250 0 1 {name=l4t lab=inb}
 C {lab_pin.sym} 360 350 0 1 {name=l4b lab=stack}
 C {lab_pin.sym} 470 300 0 1 {name=l4k lab=vss}
-T {NAND stack, sized for a
-fan-out of about 5.} 260 380 0 0 0.3 0.3 {layer=8}
+T {NAND stack, top: takes the late
+input, holdb, so only inb is left
+to discharge; twice as wide, with
+no load added on the cb pin.} 260 380 0 0 0.3 0.3 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 340 600 0 0 {name=MAN2 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd='0.14/W' nrs='0.14/W' mult=1 model=nfet_01v8 spiceprefix=X}
 N 360 570 360 550 {lab=stack}
 N 360 630 360 650 {lab=vss}
 N 360 600 470 600 {lab=vss}
-C {lab_pin.sym} 320 600 0 0 {name=l5g lab=holdb}
+C {lab_pin.sym} 320 600 0 0 {name=l5g lab=in}
 C {lab_pin.sym} 360 550 0 1 {name=l5t lab=stack}
 C {lab_pin.sym} 360 650 0 1 {name=l5b lab=vss}
 C {lab_pin.sym} 470 600 0 1 {name=l5k lab=vss}
-T {NAND stack.} 260 680 0 0 0.3 0.3 {layer=8}
+T {NAND stack, bottom: cb input.} 260 680 0 0 0.3 0.3 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 680 0 0 0 {name=MBP L=0.15 W=10.0 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd='0.14/W' nrs='0.14/W' mult=1 model=pfet_01v8 spiceprefix=X}
 N 700 -30 700 -50 {lab=vdd}
 N 700 30 700 50 {lab=cb}

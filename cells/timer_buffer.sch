@@ -64,7 +64,7 @@ C {lab_pin.sym} 470 300 0 1 {name=l4k lab=vddp}
 T {NAND, slow on the delayed
 input (L=0.5) as the second
 delay stage was.} 260 380 0 0 0.3 0.3 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 340 600 0 0 {name=MGP2 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd='0.14/W' nrs='0.14/W' mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 340 600 0 0 {name=MGP2 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd='0.14/W' nrs='0.14/W' mult=1 model=pfet_01v8 spiceprefix=X}
 N 360 570 360 550 {lab=vddp}
 N 360 630 360 650 {lab=gate}
 N 360 600 470 600 {lab=vddp}
@@ -74,7 +74,9 @@ C {lab_pin.sym} 360 650 0 1 {name=l5b lab=gate}
 C {lab_pin.sym} 470 600 0 1 {name=l5k lab=vddp}
 T {NAND, fast on sen, so sen_d
 falls within two gates of sen
-and before cb can rise.} 260 680 0 0 0.3 0.3 {layer=8}
+and before cb can rise; six
+times minimum, since the reset
+waits for this edge.} 260 680 0 0 0.3 0.3 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=MGN1 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd='0.14/W' nrs='0.14/W' mult=1 model=nfet_01v8 spiceprefix=X}
 N 700 -30 700 -50 {lab=gate}
 N 700 30 700 50 {lab=stack}

@@ -126,8 +126,8 @@ that produced them; a case whose run has not been made yet says so.
        0.35 ns of setup at ss_cold with sharp edges, and the co-simulated
        flop has none.
      - serious
-     - A strobe delay (``done_delay``, two stages, the first at L = 0.5 um)
-       after the replica's sense. The margin is paid from the loop of F7.
+     - A strobe delay (``done_delay``, two stages, the first with its
+       pMOS at L = 0.4 um) after the replica's sense. The margin is paid from the loop of F7.
      - A kit ``sky130_fd_sc_hd__dfxtp_1``, clocked by ``done_n`` through a
        kit inverter, captures ``match_n0`` in the search bench at every
        corner (``capture_errors``) and the word's flag in the 30-sample word
@@ -186,7 +186,7 @@ that produced them; a case whose run has not been made yet says so.
        setup.
      - Search bench at every corner prints ``reset_ns`` (``cb`` pin rising
        to ``done_n`` rising) and ``loop_ns`` (``sen`` pin rising to
-       ``done_n`` rising); row ``macro_loop``. CI run of efda6b1: loop 3.47 to 6.75 ns, missed at ss_cold and sf_cold (pending). The sequencer's
+       ``done_n`` rising); row ``macro_loop``. CI run of efda6b1: loop 3.47 to 6.75 ns, missed at ss_cold and sf_cold. Design runs of the replica's own sense (``done_sense``, Design failures): 3.09 to 6.41 ns. The sequencer's
        own part comes with the flow and stays listed.
    * - F9
      - Reset turned both header stages on, so a reset with VDDP empty

@@ -215,6 +215,69 @@ replica's ``match_sense`` (a weak hvt pull-up at L = 0.5 um) and the
 *Status:* not kept; the row stays open. A replica sense with a stronger
 pull-up, sized apart from the words' sense, is the next attempt.
 
+*Runs:* search bench at all five corners and energy bench at tt, on the
+extracted array (attempt 2 of 3; design runs of this change, against
+runs of 97418ea); word bench at ss_cold, 1.45 V, 30 samples.
+
+Saved waveforms of the search bench split the reset half. At ss_cold,
+from the ``cb`` pin rising: ``sen`` falls 0.07 ns later (the sequencer),
+``sen_d`` 0.30 ns after that, the hold inverter and NAND of ``cb_driver``
+take 0.19 ns, its last stage raises the array's ``cb`` in 0.30 ns, the
+replica's last segment falls 0.19 ns later, and the sense and strobe delay
+take 0.36 ns. The replica's sense was slow only at sf_cold, where the weak
+hvt pull-up took 0.58 ns against 0.13 ns at ss_cold. The changes:
+
+================  ======================  ======================  ==========================================
+cell              device                  before                  after
+================  ======================  ======================  ==========================================
+``done_sense``    pull-down               ``match_sense``'s       nMOS W = 0.84, L = 0.15 um, as before
+``done_sense``    pull-up                 hvt W = 0.42, L = 0.5   standard pMOS W = 1.26, L = 0.15 um
+``done_delay``    first stage, nMOS       L = 0.5 um              L = 0.15 um: the rising ``done_n`` is not held
+``done_delay``    first stage, pMOS       L = 0.5 um              L = 0.4 um: pays part of the loop from the margin
+``cb_driver``     hold inverter, pMOS     W = 0.84 um             W = 1.68 um
+``cb_driver``     NAND stack              ``cb`` on top, 1.5 um   ``holdb`` on top at 3.0 um, ``cb`` below at 1.5 um
+``timer_buffer``  NAND pMOS on ``sen``    W = 0.84 um             W = 2.52 um
+================  ======================  ======================  ==========================================
+
+The late input of the NAND, ``holdb``, now sits next to its output, so the
+stack below is already empty when it rises; the ``cb`` pin sees the same
+1.5 um as before. The last stage of ``cb_driver`` and the ``cb`` wire are
+unchanged.
+
+=======  ================  ===============  ===============  ===============  ==============
+corner   loop_ns           reset_ns         margin_ns        delay_ns         capture_errors
+=======  ================  ===============  ===============  ===============  ==============
+tt       4.68 to 4.06      1.19 to 0.67     0.63 to 0.59     2.55 to 2.57     0 and 0
+ss_cold  6.75 to 6.41      1.41 to 1.05     1.00 to 0.95     4.01 to 4.04     0 and 0
+sf_cold  6.61 to 5.74      1.75 to 0.90     0.96 to 0.90     3.61 to 3.64     0 and 0
+fs_hot   4.08 to 3.67      1.00 to 0.60     0.56 to 0.51     2.29 to 2.31     0 and 0
+ff_hot   3.47 to 3.09      0.88 to 0.52     0.48 to 0.45     1.92 to 1.93     0 and 0
+=======  ================  ===============  ===============  ===============  ==============
+
+The energy at tt is 4.25 pJ against 4.24 pJ in the CI run of efda6b1,
+whose cells are those of 97418ea: ``cb`` driver 1.21 to 1.25 pJ, timer
+buffer 0.29 to 0.30 pJ, sense 0.07 to 0.06 pJ. The word bench gave 0 errors
+in 30 samples, with ``done_n`` at least 0.96 ns behind the flag (1.07 ns in
+the CI run of efda6b1). The search delay grew by 0.01 to 0.03 ns, from the
+wider gates on the NAND output in ``timer_buffer`` and on ``sen_d``.
+
+Two things to know. The ``done_n``-to-``cb`` turnaround of the bench moved
+from 0.29 to 0.39 ns between runs at ss_cold with the co-simulation's time
+steps; the 6.41 ns run had 0.38 ns. ngspice printed ``XSPICE time is behind
+vtime`` in the ss_cold run (at 30.5 and 40.0 ns) and in the tt run (at
+38.4 ns, between ``done_n`` falling and ``cb`` rising). And at sf_cold
+``done_n`` now rises 0.29 ns before ``match_n0`` has risen again, since the
+words keep their weak sense; the sequencer reads the flags only at the
+falling ``done_n``, so this costs nothing, but ``ready`` no longer means
+that the flags are high.
+
+Not run with this change: the pattern, smoke, wake-up, retention and skew
+benches, and the array's own bench (``benches/array.sp``), which still
+senses the replica with ``match_sense``.
+
+*Status:* kept; ``macro_loop`` is met at every corner in these runs and
+leaves the pending list.
+
 Lost step in the co-simulation at sf_cold
 -----------------------------------------
 

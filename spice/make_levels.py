@@ -77,7 +77,8 @@ def macro():
               f"{bus('seg', WORDS)} replica_done pulkey_array"]
     lines.append("* Match sense")
     lines += [f"xsense{w} seg{w} match_n{w} vdd vss match_sense" for w in range(WORDS)]
-    lines.append("xsense_done replica_done done_sense vdd vss match_sense")
+    lines.append("* Replica sense with a pull-up of its own, so done_n rises soon after the reset")
+    lines.append("xsense_done replica_done done_sense vdd vss done_sense")
     lines.append("xdone_delay done_sense done_n vdd vss done_delay")
     lines.append("* Power-down clamps")
     clamped = [f"wli{w}" for w in range(WORDS)] + [f"sl{i}" for i in range(BITS)] + [f"slb{i}" for i in range(BITS)]

@@ -78,7 +78,8 @@ xsense12 seg12 match_n12 vdd vss match_sense
 xsense13 seg13 match_n13 vdd vss match_sense
 xsense14 seg14 match_n14 vdd vss match_sense
 xsense15 seg15 match_n15 vdd vss match_sense
-xsense_done replica_done done_sense vdd vss match_sense
+* Replica sense with a pull-up of its own, so done_n rises soon after the reset
+xsense_done replica_done done_sense vdd vss done_sense
 xdone_delay done_sense done_n vdd vss done_delay
 * Power-down clamps
 xclamp_wli0 iso wli0 vss pd_clamp

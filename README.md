@@ -31,7 +31,7 @@ times the capture of the match flags.
              | sl/slb  | tl    | sen_d   | wl       | bl/blb
         +----v---------v-------v---------v----------v--------+
  VDD    | pulkey_array (drawn): 16 words of 16 pfcam_cell     |--> match_sense x16 --> match_n[15:0]
-        |   and the replica row of 20 pfcam_replica on tl     |--> match_sense --> done_delay --> done_n
+        |   and the replica row of 20 pfcam_replica on tl     |--> done_sense --> done_delay --> done_n
         +-------------------------^---------------------------+
                                   | cb <-- cb_driver (VDD), held until sen_d is low <-- cb
  VDD --[header: weak + main pMOS]--> VDDP     pd_clamp: wl, sl, slb, tl, sen_d held low while iso
@@ -120,7 +120,7 @@ hold every figure, unless the row names a design run.
 | low_voltage_yield | 0 errors in 30 samples | 0 errors; `done_n` trails the flag by at least 1.07 ns | ss_cold at 1.45 V | schematic word with extracted loads, `word`, 30 mismatch samples |
 | capture_errors (own) | 0 | 0 | all five | extracted array, `search` |
 | capture_margin (own) | at least 0.3 ns, 0.8 ns at ss_cold and sf_cold | 0.48 ns (ff_hot) to 1.00 ns (ss_cold) | all five | extracted array, `search` |
-| macro_loop (own) | at most 6.5 ns | 3.47 ns (ff_hot) to 6.75 ns (ss_cold), missed at ss_cold and sf_cold (pending) | all five | extracted array, `search` |
+| macro_loop (own) | at most 6.5 ns | 3.47 ns (ff_hot) to 6.75 ns (ss_cold), missed at ss_cold and sf_cold; 3.09 ns (ff_hot) to 6.41 ns (ss_cold) in the design runs of the replica's own sense (Design failures, Self-timed loop at ss_cold) | all five | extracted array, `search` |
 | model_delay_error | at most 15% | not built yet (pending) | | |
 | logic_failures | 0 | not built yet (pending) | | |
 | flow rows | slack at least 0, no violation | not built yet (pending) | | |
