@@ -23,7 +23,7 @@ TEST_wakeup := 5
 TEST_skew := 6
 PROGRAMS := $(patsubst TEST_%,build/benches/%.vvp,$(filter TEST_%,$(.VARIABLES)))
 
-.PHONY: all rtl programs demo test sequencer skew minutes clean
+.PHONY: all rtl programs demo test sequencer logic skew minutes clean
 
 all: cells layout rtl programs
 
@@ -54,6 +54,10 @@ test: all sequencer
 # Check the sequencer against a stand-in macro
 sequencer: rtl
 	ngspice -b tests/cases/seq_cosim.cir
+
+# Run the sequencer testbench and reset test around the model
+logic:
+	bash tests/logic/run.sh
 
 # Sweep key-to-sen skew against the timer margin
 SKEWS := -0.3e-9,-0.2e-9,-0.1e-9,0,0.1e-9,0.2e-9,0.3e-9

@@ -66,7 +66,9 @@ that produced them; a case whose run has not been made yet says so.
      - serious
      - Requests are accepted only when the sequencer can take them; a late
        search asserts ``late``, resets and accepts nothing in between.
-     - Sequencer testbench: not built yet (listed in ``signoff/pending``).
+     - ``logic`` bench (``tests/logic/run.sh``, Icarus, sequencer around
+       the real-number model): power-down requested in every cycle of a
+       write and of a search, 0 failures.
    * - R7
      - Wake-up took 50 ns.
      - serious
@@ -110,8 +112,12 @@ that produced them; a case whose run has not been made yet says so.
      - ``ready`` is high only when a request will be taken at the next
        edge, requests are held until then, ``valid`` marks flags, and the
        priority is write, search, power-down.
-     - Bench programs hold each request until ``ready``; the sequencer
-       testbench is not built yet.
+     - Bench programs hold each request until ``ready``. ``logic`` bench:
+       400 cycles of random mixes of write, search and power-down, each held
+       until taken, with every flag predicted from the written words, 0
+       failures. While a search is outstanding ``ready`` is high for a search
+       alone, so a write or power-down after a search is taken one cycle
+       later than before F8.
    * - C4
      - A search finishing just before the edge is not flagged late and its
        reset is cut short.
@@ -119,8 +125,14 @@ that produced them; a case whose run has not been made yet says so.
      - A search is accepted only if ``done_n`` has fallen and risen again
        by the edge; otherwise ``late`` is raised and ``cb`` stays high one
        more cycle.
-     - Built into ``rtl/pulkey_seq.sv``; the testbench case with ``done_n``
-       at 9.5 ns is not built yet.
+     - Built into ``rtl/pulkey_seq.sv``; after F8 the next search is taken
+       into a key slot and launched at the first edge at which ``done_n``
+       has fallen and risen, so ``cb`` stays high until then. ``logic``
+       bench: eight back-to-back searches with the model's ``done_n``
+       falling 9.5, 10, 10.5 and 15 ns after ``sen``, 0 failures (flags,
+       ``late`` and the edge that shows them). The planted fault
+       ``search_before_reset`` (free once ``done_n`` fell) makes the bench
+       fail.
    * - F1
      - ``done_n`` trailed ``match_n0`` by 0.17 to 0.35 ns; a kit flop needs
        0.35 ns of setup at ss_cold with sharp edges, and the co-simulated
@@ -188,6 +200,25 @@ that produced them; a case whose run has not been made yet says so.
        to ``done_n`` rising) and ``loop_ns`` (``sen`` pin rising to
        ``done_n`` rising); row ``macro_loop``. CI run of efda6b1: loop 3.47 to 6.75 ns, missed at ss_cold and sf_cold. Design runs of the replica's own sense (``done_sense``, Design failures): 3.09 to 6.41 ns. The sequencer's
        own part comes with the flow and stays listed.
+   * - F8
+     - ``ready`` and the next state were decoded straight from ``done_n``,
+       which is asynchronous to ``clk``, into 12 registers (state, power
+       controls, key, flags, write data); a ``done_n`` edge near ``clk``
+       could split them.
+     - serious
+     - ``done_n`` reaches the D input of two flops, and at any edge only
+       one of them sees it: ``request_phase`` when a search waits to
+       launch, ``busy`` otherwise. ``ready``, the state, ``valid``,
+       ``late`` and ``match`` are decoded from flops only, and the key of
+       the launched phase is picked from a two-entry key slot. The loop
+       keeps its single cycle: the sampling flop is the launch flop.
+     - ``logic`` bench: ``done_n`` rising swept from 0.2 ns before to
+       0.2 ns after a ``clk`` edge in 10 ps steps, four back-to-back
+       searches at each step, 0 failures (no accepted search lost, flags in
+       order, ``late`` and the showing edge as predicted, no pending search
+       without ``busy``). Icarus has no metastability, so the split itself
+       is shown by the cone count of a generic Yosys synthesis, not by
+       simulation. Timing of the ``done_n`` path comes with the flow.
    * - F9
      - Reset turned both header stages on, so a reset with VDDP empty
        charged it through the main stage at once.

@@ -34,86 +34,82 @@ module pulkey_seq (
 );
 
     // Name the clk-domain states
-    typedef enum logic [3:0] {
-        IDLE        = 4'd0,  // powered, nothing outstanding
-        SEARCH      = 4'd1,  // search issued at the last edge
-        LATE_WAIT   = 4'd2,  // late search, done_n not fallen yet
-        LATE_RESET  = 4'd3,  // late search done, array reset cycle
-        WRITE_DRIVE = 4'd4,  // write cycle E0..E1, bitlines driven
-        WRITE_PULSE = 4'd5,  // write cycle E1..E2, wordline pulse
-        PD_ISO      = 4'd6,  // isolation on, headers still on
-        PD_OFF      = 4'd7,  // both headers off
-        WAKE_WEAK   = 4'd8,  // weak header on
-        WAKE_MAIN   = 4'd9   // main header on, ready for edge 2
+    typedef enum logic [2:0] {
+        IDLE        = 3'd0,  // powered; searches run beside this state
+        WRITE_DRIVE = 3'd1,  // write cycle E0..E1, bitlines driven
+        WRITE_PULSE = 3'd2,  // write cycle E1..E2, wordline pulse
+        PD_ISO      = 3'd3,  // isolation on, headers still on
+        PD_OFF      = 3'd4,  // both headers off
+        WAKE_WEAK   = 3'd5,  // weak header on
+        WAKE_MAIN   = 3'd6   // main header on, ready for edge 2
     } state_t;
 
     state_t      state;
     state_t      state_next;
 
-    logic        request_phase;    // clk domain, toggles per search
+    logic        request_phase;    // toggles at each search launch
+    logic        accept_phase;     // toggles at each search taken from the user
+    logic        busy;             // a launched search is not yet seen reset
     logic        done_phase;       // done_n domain, follows request_phase
     logic [15:0] captured_match_n; // match_n at the falling done_n
+    logic [15:0] key_slot [2];     // key of each search phase
+    logic [15:0] sampled_match_n;  // captured_match_n at the last edge
+    logic [15:0] held_match;       // flags shown before the last edge
+    logic        previous_phase;   // request_phase before the last edge
+    logic        previous_busy;    // busy before the last edge
+    logic        launched_early;   // a launch happened at the edge before
     logic [3:0]  write_address;
     logic [15:0] wordline_rise;    // rising-edge half of the pulse
     logic [15:0] wordline_fall;    // falling-edge half of the pulse
 
-    logic        search_done;      // done_n has fallen for the last search
-    logic        search_reset;     // ... and has returned high
+    logic        macro_free;       // asynchronous: the last search is reset
+    logic        pending;          // a search taken but not launched
+    logic        want_launch;
+    logic        launch;
+    logic        completed;        // a search was seen reset at the last edge
+    logic        state_ready;
     logic        accept_write;
     logic        accept_search;
     logic        accept_pd;
-    logic        report;           // flags of a search load at this edge
-    logic        report_late;
 
     // Track the outstanding search
-    assign search_done  = (request_phase == done_phase);
-    assign search_reset = search_done && done_n;
+    // macro_free moves with done_n, asynchronously to clk. At any edge it
+    // reaches the D input of one flop only: request_phase when a search
+    // waits to launch, busy otherwise. Everything else is decoded from
+    // those two flops, so a done_n edge near clk cannot split the state.
+    assign macro_free = (request_phase == done_phase) && done_n;
+    assign pending    = accept_phase ^ request_phase;
 
-    // Decide readiness
-    // Hazard: done_n is asynchronous to clk, so flops fed by ready may go metastable if done_n moves within a clk edge's setup window.
+    // Decide readiness from flops only
+    // While busy, only a search can be taken (into the key slot); a write
+    // or power-down waits until the last search is seen reset.
     always_comb begin
         case (state)
-            IDLE:        ready = done_n;
-            SEARCH:      ready = search_reset;
-            LATE_RESET:  ready = done_n;
-            // Accept at E2: only E1 of a write takes no request.
-            WRITE_PULSE: ready = done_n;
-            // Do not wait for done_n here: the macro is still isolated.
-            WAKE_MAIN:   ready = 1'b1;
-            default:     ready = 1'b0;
+            IDLE, WRITE_PULSE, WAKE_MAIN: state_ready = 1'b1;
+            default:                      state_ready = 1'b0;
         endcase
     end
+    assign ready = state_ready && !pending && (!busy || (search && !write));
 
     // Pick one request by priority
     assign accept_write  = ready && write;
     assign accept_search = ready && !write && search;
     assign accept_pd     = ready && !write && !search && pd;
 
-    // Decide which edges load search flags
-    assign report      = (state == SEARCH && search_reset) || (state == LATE_RESET);
-    assign report_late = (state == LATE_RESET);
+    // Launch when the macro is free
+    assign want_launch = accept_search || pending;
+    assign launch      = want_launch && (!busy || macro_free);
 
     // Compute the next state
     always_comb begin
         state_next = state;
         if (accept_write) begin
             state_next = WRITE_DRIVE;
-        end else if (accept_search) begin
-            state_next = SEARCH;
         end else if (accept_pd) begin
             state_next = PD_ISO;
         end else begin
             case (state)
                 IDLE:        state_next = IDLE;
-                SEARCH: begin
-                    if (search_reset)     state_next = IDLE;
-                    else if (search_done) state_next = LATE_RESET;
-                    else                  state_next = LATE_WAIT;
-                end
-                LATE_WAIT: begin
-                    if (search_done) state_next = LATE_RESET;
-                end
-                LATE_RESET:  state_next = IDLE;
                 WRITE_DRIVE: state_next = WRITE_PULSE;
                 WRITE_PULSE: state_next = IDLE;
                 PD_ISO:      state_next = PD_OFF;
@@ -144,16 +140,26 @@ module pulkey_seq (
         end
     end
 
-    // Issue searches
+    // Take searches and sample the macro
+    // busy takes want_launch as an OR term, so it does not see macro_free
+    // while a launch is wanted.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            accept_phase  <= 1'b0;
             request_phase <= 1'b0;
-            mkey          <= '0;
-        end else if (accept_search) begin
-            request_phase <= !request_phase;
-            mkey          <= key;
+            busy          <= 1'b0;
+            key_slot[0]   <= '0;
+            key_slot[1]   <= '0;
+        end else begin
+            accept_phase  <= accept_phase ^ accept_search;
+            request_phase <= request_phase ^ launch;
+            busy          <= want_launch || (busy && !macro_free);
+            if (accept_search) key_slot[!accept_phase] <= key;
         end
     end
+
+    // Present the key of the launched phase
+    assign mkey = key_slot[request_phase];
 
     // Capture match lines on falling done_n
     // Copying request_phase rather than toggling ignores a spurious fall,
@@ -173,22 +179,32 @@ module pulkey_seq (
     assign sen = request_phase ^ done_phase;
     assign cb  = !(request_phase ^ done_phase);
 
-    // Register the search flags
+    // Remember the last edge
+    // sampled_match_n is only shown when the search was seen reset, and
+    // then captured_match_n has been still since done_n fell.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            match <= '0;
-            hit   <= 1'b0;
-            valid <= 1'b0;
-            late  <= 1'b0;
+            previous_phase  <= 1'b0;
+            previous_busy   <= 1'b0;
+            launched_early  <= 1'b0;
+            sampled_match_n <= '1;
+            held_match      <= '0;
         end else begin
-            valid <= report;
-            late  <= report_late;
-            if (report) begin
-                match <= ~captured_match_n;
-                hit   <= |(~captured_match_n);
-            end
+            previous_phase  <= request_phase;
+            previous_busy   <= busy;
+            launched_early  <= request_phase ^ previous_phase;
+            held_match      <= match;
+            if (busy) sampled_match_n <= captured_match_n;
         end
     end
+
+    // Decode the search flags
+    // A search is complete when busy fell or a new launch replaced it.
+    assign completed = previous_busy && (!busy || (request_phase ^ previous_phase));
+    assign valid     = completed;
+    assign late      = completed && !launched_early;
+    assign match     = completed ? ~sampled_match_n : held_match;
+    assign hit       = |match;
 
     // Register write data and address
     always_ff @(posedge clk or negedge rst_n) begin

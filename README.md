@@ -62,6 +62,7 @@ project requires. Only a run whose last line is `SIGNOFF PASS` is signed off;
 | `make test` | builds everything and runs `signoff run` whole on `signoff/pulkey_array.toml` (the drawn array: DRC, LVS and its search at every corner) and on `signoff/pulkey.toml` (the macro); this is what `.ci/run` calls |
 | `make` | builds the cell netlists, the layout, the sequencer and the bench programs |
 | `make layout` | draws the array into `build/layout/pulkey_array.gds` and writes its LVS schematic |
+| `make logic` | runs the sequencer testbench and the reset test around the real-number model in Icarus, printing `failures = N` |
 | `make skew` | sweeps the key-to-`sen` skew at tt and ff_hot (design review case R4) |
 | `make minutes` | lists the minutes of every bench run of the last sign-off, and their total |
 
@@ -71,8 +72,15 @@ You hold a request (`search`, `write` or `pd`) with its operands until a
 rising `clk` edge at which `ready` is high; that edge takes one request, by
 priority write, then search, then power-down. A search's flags appear one
 cycle later with `valid` high, so you can search every cycle. A write takes
-two cycles. Power-down is left by dropping `pd`, and a waiting search is taken
-at the second edge after that.
+two cycles. While a search is outstanding, `ready` is high for a search alone,
+so a write or power-down that follows a search is taken one cycle after the
+search's flags are loaded. Power-down is left by dropping `pd`, and a waiting
+search is taken at the second edge after that.
+
+The sequencer samples the macro's `done_n` in one place. A search taken while
+the last one is still running waits in a key slot, and it is launched at the
+first edge at which `done_n` has fallen and risen again; the late search's
+flags then come with `late`.
 
 Reset puts the macro in power-down: `iso` high, both header stages off and
 `cb` high. If `pd` is low after reset, the macro wakes through the staged
@@ -122,7 +130,7 @@ hold every figure, unless the row names a design run.
 | capture_margin (own) | at least 0.3 ns, 0.8 ns at ss_cold and sf_cold | 0.48 ns (ff_hot) to 1.00 ns (ss_cold) | all five | extracted array, `search` |
 | macro_loop (own) | at most 6.5 ns | 3.47 ns (ff_hot) to 6.75 ns (ss_cold), missed at ss_cold and sf_cold; 3.09 ns (ff_hot) to 6.41 ns (ss_cold) in the design runs of the replica's own sense (Design failures, Self-timed loop at ss_cold) | all five | extracted array, `search` |
 | model_delay_error | at most 15% | not built yet (pending) | | |
-| logic_failures | 0 | not built yet (pending) | | |
+| logic_failures | 0 | 0 failures in the sequencer testbench and the reset test (design run of `signoff sim ... logic`) | tt | sequencer around the real-number model with hand-set tt parameters, `logic` |
 | flow rows | slack at least 0, no violation | not built yet (pending) | | |
 
 The search delay is timed from the `sen` pin to the `match_n` pin of a word
@@ -153,7 +161,8 @@ minutes from the logs of the last sign-off.
 | `cells/cells.mk`, `cells/layout.mk` | the rules that netlist the cells, draw the layout and join the array's LVS schematic |
 | `spice/` | the word, replica, array and macro levels, typed out by `spice/make_levels.py` |
 | `rtl/pulkey_seq.sv` | the sequencer |
+| `model/pulkey_model.sv` | the real-number model of the macro; its parameters are in `model/pulkey_model_params.svh` |
 | `benches/` | ngspice decks, the bench program that drives the sequencer, and `make_benches.py` and `make_array_bench.py`, which type out the regular parts |
 | `signoff/` | the two sign-off configurations (`pulkey.toml` for the macro, `pulkey_array.toml` for the drawn array), the locked limits and the pending list |
 | `doc/` | the design review table, the design failures met, and the layout picture with the script that makes it |
-| `tests/` | the sequencer's co-simulation check, and the planted faults |
+| `tests/` | the sequencer's co-simulation check, its testbench and reset test around the model (`tests/logic/run.sh`), and the planted faults |
