@@ -23,7 +23,7 @@ TEST_wakeup := 5
 TEST_skew := 6
 PROGRAMS := $(patsubst TEST_%,build/benches/%.vvp,$(filter TEST_%,$(.VARIABLES)))
 
-.PHONY: all rtl programs demo test sequencer skew minutes clean
+.PHONY: all rtl programs demo test sequencer skew flow minutes clean
 
 all: cells layout rtl programs
 
@@ -60,6 +60,10 @@ SKEWS := -0.3e-9,-0.2e-9,-0.1e-9,0,0.1e-9,0.2e-9,0.3e-9
 skew: all
 	signoff sim $(CONFIG) skew --corner tt --at skew=$(SKEWS) -j $(JOBS)
 	signoff sim $(CONFIG) skew --corner ff_hot --at skew=$(SKEWS) -j $(JOBS)
+
+# Take the sequencer through the stock OpenROAD flow on two threads and time it at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

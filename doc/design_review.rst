@@ -100,9 +100,15 @@ that produced them; a case whose run has not been made yet says so.
      - Nothing bounds the skew between ``key`` and ``sen`` out of the routed
        sequencer.
      - serious
-     - Not built yet: the sequencer flow must constrain every ``mkey`` bit to
-       arrive no later than ``sen``.
-     - Listed in ``signoff/pending`` until the flow exists.
+     - ``flow/constraint.sdc`` holds every ``mkey`` pin to settle no later
+       than ``sen`` rises from the same ``clk`` edge: a zero-cycle
+       ``set_data_check`` from ``sen`` to each ``mkey`` pin.
+     - Flow bench (``make flow``: stock ORFS on sky130hd, routed, timed with
+       OpenSTA and a 5% derate): slack +0.23 ns at ss_n40C_1v60, -0.06 ns at
+       ff_n40C_1v95 and -0.07 ns at ff_100C_1v95, with 0.2 ns of setup
+       uncertainty; missed at ff and listed in ``signoff/pending``. The
+       stock repair does not delay ``sen`` while its path misses the loop
+       budget of F7.
    * - C3
      - A user who searches every cycle cannot tell which requests were
        accepted or whose flags are shown.

@@ -63,6 +63,7 @@ project requires. Only a run whose last line is `SIGNOFF PASS` is signed off;
 | `make` | builds the cell netlists, the layout, the sequencer and the bench programs |
 | `make layout` | draws the array into `build/layout/pulkey_array.gds` and writes its LVS schematic |
 | `make skew` | sweeps the key-to-`sen` skew at tt and ff_hot (design review case R4) |
+| `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd (`flow/run.sh`, two threads, results under `build/flow`) and times the routed result at ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95 with a 5% derate |
 | `make minutes` | lists the minutes of every bench run of the last sign-off, and their total |
 
 ## Using the sequencer
