@@ -132,7 +132,7 @@ that produced them; a case whose run has not been made yet says so.
        kit inverter, captures ``match_n0`` in the search bench at every
        corner (``capture_errors``) and the word's flag in the 30-sample word
        bench. Rows of the project's own: ``capture_margin`` at least 0.3 ns
-       at every corner, and at least 0.8 ns at ss_cold and sf_cold. CI run of efda6b1: capture_errors 0 at every corner, margin 0.48 to 1.00 ns, 0 errors in 30 samples at 1.45 V.
+       at every corner, and at least 0.8 ns at ss_cold and sf_cold. CI run of 7b177d5: capture_errors 0 at every corner, margin 0.44 to 0.90 ns (0.87 ns at sf_cold), 0 errors in 30 samples at 1.45 V with the flag at least 0.96 ns ahead of ``done_n``.
    * - F2
      - ``sen_d`` fell 1 ns after ``cb`` rose, so fired words fought their
        reset with the word switch open and emptied their pull-up rails.
@@ -141,7 +141,7 @@ that produced them; a case whose run has not been made yet says so.
        falls within two gates of ``sen``; ``cb_driver`` raises the array's
        ``cb`` only while ``sen_d`` is low.
      - Energy bench at tt, extracted array: split by block and the lowest
-       pull-up rail. CI run of efda6b1: 4.24 pJ; lowest rail 0.95 V (word), 0.78 V (replica), so the rail sag remains (Design failures).
+       pull-up rail. CI run of 7b177d5: 4.25 pJ; lowest rail 0.95 V (word), 0.78 V (replica), so the rail sag remains (Design failures).
    * - F3
      - Each transient took TSTEP as its largest step; CI took 46 to 52
        minutes.
@@ -152,7 +152,7 @@ that produced them; a case whose run has not been made yet says so.
      - At tt on the extracted array, against a 20 ps step: delay 2.532 against 2.515 ns, margin 0.634 against 0.630 ns, loop 4.574 against 4.576 ns, energy 4.332 against 4.332 pJ (design runs). In the
        word bench 200 ps moved the match flag by 0.75 ns (Design failures,
        Coarse time step in the word bench). Minutes of every run: ``make
-       minutes`` after the sign-off; pattern runs about 24 minutes each, wake-up 13, energy 9, search 3.
+       minutes`` after the sign-off. CI run of 7b177d5: 62 minutes on 8 cores, six runs at once; pattern runs about 30 minutes each, wake-up 16, energy 12, search 4; 286 minutes of one core in all, so the 30-minute aim is missed. Each co-simulated bench now delays the logic's outputs by its largest step plus 10 ps, which removed the lost steps of the co-simulation but not the time; a looser truncation tolerance (``xtrtol=7``) made the pattern run 18 minutes instead of 29, but moved the search delay by 1.3% and the wake-up time by 1.9% at tt and sf_cold, and was not kept (Design failures, Lost step in the co-simulation at sf_cold).
    * - F4
      - The wake-up bench slept 60 ns, so VDDP was half charged at the header
        enable.
@@ -161,7 +161,7 @@ that produced them; a case whose run has not been made yet says so.
        VDDP and the periphery at 0 V, and wakes through the staged sequence.
      - Wake-up bench at every corner: the wake after reset from an empty
        VDDP and a wake after 60 ns of power-down, each with VDDP at its weak
-       enable and its in-rush. CI run of efda6b1: VDDP 0.48 to 0.58 V at the first enable (Design failures, VDDP at the start of a bench); wakeup_time met in the CI run of 6b6a203, wakeup_errors pending (Design failures, Lost step in the co-simulation at sf_cold).
+       enable and its in-rush. CI run of efda6b1: VDDP 0.48 to 0.58 V at the first enable (Design failures, VDDP at the start of a bench); CI run of 7b177d5: VDDP 0.40 to 0.49 V at the first enable, wake-up 22.1 to 24.3 ns, 0 errors at every corner, after the lost step of the co-simulation was mended (Design failures, Lost step in the co-simulation at sf_cold).
    * - F5
      - The search-line drivers fought the power-down clamps while ``iso``
        was high (R7).
@@ -169,7 +169,7 @@ that produced them; a case whose run has not been made yet says so.
      - Each ``sl_driver`` takes ``iso`` and drives both lines low while it
        is high.
      - Wake-up bench at every corner prints the droop of VDDP below VDD as
-       the main stage turns on. CI run of efda6b1: droop 8 to 29 mV.
+       the main stage turns on. CI run of 7b177d5: droop 8 to 30 mV.
    * - F6
      - A plain ``make`` built only the cells.
      - minor
@@ -186,7 +186,7 @@ that produced them; a case whose run has not been made yet says so.
        setup.
      - Search bench at every corner prints ``reset_ns`` (``cb`` pin rising
        to ``done_n`` rising) and ``loop_ns`` (``sen`` pin rising to
-       ``done_n`` rising); row ``macro_loop``. CI run of efda6b1: loop 3.47 to 6.75 ns, missed at ss_cold and sf_cold. Design runs of the replica's own sense (``done_sense``, Design failures): 3.09 to 6.41 ns. The sequencer's
+       ``done_n`` rising); row ``macro_loop``. CI run of efda6b1: loop 3.47 to 6.75 ns, missed at ss_cold and sf_cold. With the replica's own sense (``done_sense``, Design failures, Self-timed loop at ss_cold), CI run of 7b177d5: 3.19 to 6.33 ns, met at every corner. The sequencer's
        own part comes with the flow and stays listed.
    * - F9
      - Reset turned both header stages on, so a reset with VDDP empty
@@ -196,14 +196,14 @@ that produced them; a case whose run has not been made yet says so.
        ``cb`` high.
      - ``make sequencer`` checks the four levels in reset; the wake-up bench
        reports the in-rush of the wake after reset at every corner.
-       CI run of efda6b1: in-rush after reset 0.9 to 1.8 mA.
+       CI run of 7b177d5: in-rush 0.91 to 2.26 mA.
    * - P1
      - The second cut's energy budget multiplied its own terms wrongly;
        recounted, about 4.1 pJ before extraction.
      - critical
      - None found within the cell; the row stands pending with three
        recorded attempts (Design failures, Search energy above its limit).
-     - Energy bench at tt on the extracted array. CI run of efda6b1: 4.24 pJ.
+     - Energy bench at tt on the extracted array. CI run of 7b177d5: 4.25 pJ.
    * - P2
      - At 1.45 V, ss, -40 C a search offered every 10 ns needs about
        10.4 ns of loop.

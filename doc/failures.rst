@@ -275,8 +275,9 @@ Not run with this change: the pattern, smoke, wake-up, retention and skew
 benches, and the array's own bench (``benches/array.sp``), which still
 senses the replica with ``match_sense``.
 
-*Status:* kept; ``macro_loop`` is met at every corner in these runs and
-leaves the pending list.
+*Status:* kept. CI run of 7b177d5, with the bench's logic delayed past its
+largest step: loop 3.19 to 6.33 ns, margin 0.44 to 0.90 ns, so
+``macro_loop`` is met at every corner and has left the pending list.
 
 Lost step in the co-simulation at sf_cold
 -----------------------------------------
@@ -344,5 +345,5 @@ delay at tt moved from 2.549 to 2.581 ns (1.3%) and the wake-up time at
 sf_cold from 23.82 to 24.28 ns (1.9%), against the 1% allowed for a change
 of step control (design runs). It was not kept.
 
-*Status:* mended; the CI run of the fix gives the figures at all five
-corners.
+*Status:* mended. CI run of 7b177d5: 0 wake-up errors at every corner,
+and 0 ``d_cosim`` messages in every co-simulated run.

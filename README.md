@@ -101,7 +101,7 @@ The array is drawn, and every macro bench but the word bench simulates its
 extraction (capacitance only) with the periphery on the schematic. The word
 bench keeps the schematic word and replica, loaded with the extracted wire
 of the drawn array. Every figure below comes from the CI sign-off run
-(`.ci/run` on a clean clone of commit efda6b1, 8 cores), whose
+(`.ci/run` on a clean clone of commit 7b177d5, 8 cores), whose
 `build/signoff/pulkey/spec/table.md` and `build/signoff/pulkey_array/spec/table.md`
 hold every figure, unless the row names a design run.
 
@@ -110,17 +110,18 @@ hold every figure, unless the row names a design run.
 | array_errors | 0 | 0 false and 0 missed matches in 12 searches over three stored words | all five | extracted array, `array` bench of `pulkey_array.toml` |
 | smoke_errors | 0 | 0 errors in 4 writes and 6 searches | tt | extracted array, `smoke` |
 | pattern_errors | 0 | 0 false and 0 missed matches at every corner | all five | extracted array, `pattern` |
-| search_delay | at most 6 ns at ss_cold | 4.01 ns | ss_cold | extracted array, `search` |
-| search_delay_worst (stretch) | at most 4 ns | 1.92 ns (ff_hot) to 4.01 ns (ss_cold), missed at ss_cold | all five | extracted array, `search` |
-| search_energy | at most 3 pJ at tt | 4.24 pJ, missed (pending after three attempts) | tt | extracted array, `energy` |
-| retention_leakage | at most 6 uA at ff_hot | 0.58 uA, VDDP at 0.31 V | ff_hot | extracted array, `retention` |
-| wakeup_time | at most 50 ns | 22.1 to 24.3 ns (CI run of eea331b) | all five | extracted array, `wakeup` |
-| wakeup_errors | 0 | 0 at four corners, 2 at sf_cold after a lost step of the co-simulation (CI run of eea331b; pending) | all five | extracted array, `wakeup` |
-| inrush_current (stretch) | at most 5 mA | 0.9 to 1.8 mA | all five | extracted array, `wakeup` |
-| low_voltage_yield | 0 errors in 30 samples | 0 errors; `done_n` trails the flag by at least 1.07 ns | ss_cold at 1.45 V | schematic word with extracted loads, `word`, 30 mismatch samples |
+| search_delay | at most 6 ns at ss_cold | 4.03 ns | ss_cold | extracted array, `search` |
+| search_delay_worst (stretch) | at most 4 ns | 1.93 ns (ff_hot) to 4.03 ns (ss_cold), missed at ss_cold | all five | extracted array, `search` |
+| search_energy | at most 3 pJ at tt | 4.25 pJ, missed (pending after three attempts) | tt | extracted array, `energy` |
+| retention_leakage | at most 6 uA at ff_hot | 0.53 uA, VDDP at 0.18 V | ff_hot | extracted array, `retention` |
+| wakeup_time | at most 50 ns | 22.1 to 24.3 ns | all five | extracted array, `wakeup` |
+| wakeup_errors | 0 | 0 at every corner | all five | extracted array, `wakeup` |
+| inrush_current (stretch) | at most 5 mA | 0.91 to 2.26 mA | all five | extracted array, `wakeup` |
+| low_voltage_yield | 0 errors in 30 samples | 0 errors; `done_n` trails the flag by at least 0.96 ns | ss_cold at 1.45 V | schematic word with extracted loads, `word`, 30 mismatch samples |
 | capture_errors (own) | 0 | 0 | all five | extracted array, `search` |
-| capture_margin (own) | at least 0.3 ns, 0.8 ns at ss_cold and sf_cold | 0.48 ns (ff_hot) to 1.00 ns (ss_cold) | all five | extracted array, `search` |
-| macro_loop (own) | at most 6.5 ns | 3.47 ns (ff_hot) to 6.75 ns (ss_cold), missed at ss_cold and sf_cold; 3.09 ns (ff_hot) to 6.41 ns (ss_cold) in the design runs of the replica's own sense (Design failures, Self-timed loop at ss_cold) | all five | extracted array, `search` |
+| capture_margin (own) | at least 0.3 ns, 0.8 ns at ss_cold and sf_cold | 0.44 ns (ff_hot) to 0.90 ns (ss_cold), 0.87 ns at sf_cold | all five | extracted array, `search` |
+| macro_loop (own) | at most 6.5 ns | 3.19 ns (ff_hot) to 6.33 ns (ss_cold), 5.76 ns at sf_cold | all five | extracted array, `search` |
+| cosim_* (own) | 0 | 0 `d_cosim` messages in every co-simulated run | as each bench | extracted array, every co-simulated bench |
 | model_delay_error | at most 15% | not built yet (pending) | | |
 | logic_failures | 0 | not built yet (pending) | | |
 | flow rows | slack at least 0, no violation | not built yet (pending) | | |
@@ -132,17 +133,24 @@ margin is the time by which `done_n` trails that flag at the pins, and a kit
 flag (`capture_errors`). The loop is timed from the `sen` pin rising to
 `done_n` rising again after the reset. The energy is the macro supply over
 ten back-to-back searches for stored keys, divided by ten, and the bench
-splits it by block: search lines 1.15 pJ, timer 0.18 pJ, timer buffer 0.29 pJ, cb driver 1.21 pJ, sense 0.07 pJ, array 1.33 pJ, lowest pull-up rail 0.95 V (word) and 0.78 V (replica). The wake-up figure is the longer of two
+splits it by block: search lines 1.14 pJ, timer 0.18 pJ, timer buffer 0.30 pJ, cb driver 1.25 pJ, sense 0.06 pJ, array 1.31 pJ, lowest pull-up rail 0.95 V (word) and 0.78 V (replica). The wake-up figure is the longer of two
 wakes, one out of reset and one after 60 ns of power-down.
 
 The key-to-`sen` skew sweep of `make skew` at ff_hot (stored 0x0001, searched
 0x0001 and 0x0000 twice, on the extracted array, a design run) gave no false
 match from -0.3 to +0.3 ns.
 
-Each macro run takes 3.6 GB, so at most five run at once. The CI run took
-about 75 minutes, over the 30-minute aim: the five pattern runs on the
-extracted array take about 25 minutes each. `make minutes` lists every run's
-minutes from the logs of the last sign-off.
+Every co-simulated run is also held to the project's own `cosim_*` rows: a
+check after the run counts the messages of ngspice's `d_cosim` model that
+mean a lost or shifted logic event, and none may appear (Design failures,
+Lost step in the co-simulation at sf_cold). Every figure above comes from
+runs with 0 such messages.
+
+Each macro run holds about 3.1 GB, so at most six run at once. The CI run
+took 62 minutes, over the 30-minute aim: the five pattern runs on the
+extracted array take about 30 minutes each, the wake-up runs 16, the energy
+run 12, and the macro's runs add up to 286 minutes of one core (`make
+minutes`), so a 2-core machine needs about 2.4 hours.
 
 ## Files
 
