@@ -133,7 +133,10 @@ hold every figure, unless the row names a design run.
 | cosim_* (own) | 0 | 0 `d_cosim` messages in every co-simulated run | as each bench | extracted array, every co-simulated bench |
 | model_delay_error | at most 15% | not built yet (pending) | | |
 | logic_failures | 0 | 0 failures in the sequencer testbench and the reset test (design run of `signoff sim ... logic`) | tt | sequencer around the real-number model with hand-set tt parameters, `logic` |
-| flow rows | slack at least 0, no violation | not built yet (pending) | | |
+| flow_setup_slack | at least 0 | -1.79 ns (ss_n40C_1v60), -0.43 ns (fast corners), missed (pending) | flow corners | routed sequencer, `flow` (design run) |
+| flow_hold_slack | at least 0 | 0.22 ns (ff_n40C_1v95) | flow corners | routed sequencer, `flow` (design run) |
+| flow_violations | 0 | 0 DRC, 0 antenna, 0 unrouted nets | | routed sequencer, `flow` (design run) |
+| key_sen_skew_flow (own) | at least 0 | -1.07 ns (ss_n40C_1v60), missed (pending) | flow corners | routed sequencer, `flow` (design run) |
 
 The search delay is timed from the `sen` pin to the `match_n` pin of a word
 that matches in all 16 bits, after a search for its complement. The capture
@@ -171,6 +174,7 @@ minutes`), so a 2-core machine needs about 2.4 hours.
 | `spice/` | the word, replica, array and macro levels, typed out by `spice/make_levels.py` |
 | `rtl/pulkey_seq.sv` | the sequencer |
 | `model/pulkey_model.sv` | the real-number model of the macro; its parameters are in `model/pulkey_model_params.svh` |
+| `flow/` | the OpenROAD flow script, its configuration and constraints, and the timing of the routed sequencer |
 | `benches/` | ngspice decks, the bench program that drives the sequencer, and `make_benches.py` and `make_array_bench.py`, which type out the regular parts |
 | `signoff/` | the two sign-off configurations (`pulkey.toml` for the macro, `pulkey_array.toml` for the drawn array), the locked limits and the pending list |
 | `doc/` | the design review table, the design failures met, and the layout picture with the script that makes it |
