@@ -106,11 +106,13 @@ that produced them; a case whose run has not been made yet says so.
        than ``sen`` rises from the same ``clk`` edge: a zero-cycle
        ``set_data_check`` from ``sen`` to each ``mkey`` pin.
      - Flow bench (``make flow``: stock ORFS on sky130hd, routed, timed with
-       OpenSTA and a 5% derate): slack +0.23 ns at ss_n40C_1v60, -0.06 ns at
-       ff_n40C_1v95 and -0.07 ns at ff_100C_1v95, with 0.2 ns of setup
-       uncertainty; missed at ff and listed in ``signoff/pending``. The
-       stock repair does not delay ``sen`` while its path misses the loop
-       budget of F7.
+       OpenSTA and a 5% derate), design runs. On the sequencer before F8:
+       slack +0.23 ns at ss_n40C_1v60, -0.06 ns at ff_n40C_1v95 and
+       -0.07 ns at ff_100C_1v95, with 0.2 ns of setup uncertainty. After
+       F8 each ``mkey`` bit passes the 2:1 key slot mux that ``sen`` does
+       not: -1.07 ns at ss_n40C_1v60 and -0.43 ns at the fast corners.
+       Missed and listed in ``signoff/pending``. The stock repair does not
+       delay ``sen`` while its path misses the loop budget of F7.
    * - C3
      - A user who searches every cycle cannot tell which requests were
        accepted or whose flags are shown.
@@ -224,7 +226,9 @@ that produced them; a case whose run has not been made yet says so.
        order, ``late`` and the showing edge as predicted, no pending search
        without ``busy``). Icarus has no metastability, so the split itself
        is shown by the cone count of a generic Yosys synthesis, not by
-       simulation. Timing of the ``done_n`` path comes with the flow.
+       simulation. Flow bench after F8 (design run): loop slack -2.48 ns
+       at ss_n40C_1v60 against -4.68 ns before, worst setup slack
+       -1.79 ns, hold slack 0.22 ns; the loop and setup rows stay pending.
    * - F9
      - Reset turned both header stages on, so a reset with VDDP empty
        charged it through the main stage at once.
