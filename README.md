@@ -132,11 +132,11 @@ hold every figure, unless the row names a design run.
 | macro_loop (own) | at most 6.5 ns | 3.19 ns (ff_hot) to 6.33 ns (ss_cold), 5.76 ns at sf_cold | all five | extracted array, `search` |
 | cosim_* (own) | 0 | 0 `d_cosim` messages in every co-simulated run | as each bench | extracted array, every co-simulated bench |
 | model_delay_error | at most 15% | not built yet (pending) | | |
-| logic_failures | 0 | 0 failures in the sequencer testbench and the reset test (design run of `signoff sim ... logic`) | tt | sequencer around the real-number model with hand-set tt parameters, `logic` |
-| flow_setup_slack | at least 0 | -1.79 ns (ss_n40C_1v60), -0.43 ns (fast corners), missed (pending) | flow corners | routed sequencer, `flow` (design run) |
-| flow_hold_slack | at least 0 | 0.22 ns (ff_n40C_1v95) | flow corners | routed sequencer, `flow` (design run) |
-| flow_violations | 0 | 0 DRC, 0 antenna, 0 unrouted nets | | routed sequencer, `flow` (design run) |
-| key_sen_skew_flow (own) | at least 0 | -1.07 ns (ss_n40C_1v60), missed (pending) | flow corners | routed sequencer, `flow` (design run) |
+| logic_failures | 0 | 0 failures in the sequencer testbench and the reset test (CI run of 08ccd3a) | tt | sequencer around the real-number model with hand-set tt parameters, `logic` |
+| flow_setup_slack | at least 0 | -1.79 ns (ss_n40C_1v60), -0.43 ns (fast corners), missed (pending) | flow corners | routed sequencer, `flow` (CI run of 08ccd3a) |
+| flow_hold_slack | at least 0 | 0.22 ns (ff_n40C_1v95) | flow corners | routed sequencer, `flow` (CI run of 08ccd3a) |
+| flow_violations | 0 | 0 DRC, 0 antenna, 0 unrouted nets | | routed sequencer, `flow` (CI run of 08ccd3a) |
+| key_sen_skew_flow (own) | at least 0 | -1.07 ns (ss_n40C_1v60), missed (pending) | flow corners | routed sequencer, `flow` (CI run of 08ccd3a) |
 
 The search delay is timed from the `sen` pin to the `match_n` pin of a word
 that matches in all 16 bits, after a search for its complement. The capture
