@@ -62,8 +62,9 @@ def harness(skewed=False):
     # Send the pins that rest high as their complements, so each starts at its reset level
     resting_high = {"cb": "cb_n", "hdr_weak_n": "hdr_weak", "hdr_main_n": "hdr_main", "iso": "iso_n"}
     sent = {name: resting_high.get(name, name) for name in driven}
-    program_out = (f"{bus('d_key', reverse=True)} d_sen d_cb_n {bus('d_wl', WORDS, True)} {bus('d_wdata', reverse=True)} "
-                   "d_wen d_hdr_weak d_hdr_main d_iso_n d_clk d_valid d_hit")
+    program_out = (f"{bus('d_key', reverse=True)} d_sen d_{sent['cb']} {bus('d_wl', WORDS, True)} "
+                   f"{bus('d_wdata', reverse=True)} d_wen d_{sent['hdr_weak_n']} d_{sent['hdr_main_n']} d_{sent['iso']} "
+                   "d_clk d_valid d_hit")
     program_in = f"{bus('d_match_n', WORDS, True)} d_done_n"
     lines = [HEADER.format(comment="*", title="Pulkey bench harness"),
              "* Supplies: the macro alone on vdd, the program's drivers and loads on vddl",

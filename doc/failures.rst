@@ -347,3 +347,26 @@ of step control (design runs). It was not kept.
 
 *Status:* mended. CI run of 7b177d5: 0 wake-up errors at every corner,
 and 0 ``d_cosim`` messages in every co-simulated run.
+
+Sequencer timing in the stock flow
+----------------------------------
+
+*Run:* flow bench (``flow/run.sh``), routed sequencer timed at
+ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95 with a 5% derate (CI run of
+08ccd3a, and a design run on the sequencer before F8).
+
+Before F8, ``ready`` was decoded straight from ``done_n``, so its path
+arrived about 9.9 ns into the cycle and the worst setup slack was -2.86 ns
+at the slow corner. The loop of F7 missed by 4.68 ns there: clock to
+``sen`` 2.55 ns, ``done_n`` falling to ``cb`` 2.70 ns and ``done_n``
+rising to the clock flops 2.90 ns, with the macro's 6.33 ns. Sampling
+``done_n`` in one flop (F8) brought the loop slack to -2.48 ns and the worst
+setup slack to -1.79 ns, and met hold (0.22 ns). It made the C2 check worse,
+from +0.23 to -1.07 ns at the slow corner and from -0.07 to -0.43 ns at the
+fast corners, because each ``mkey`` bit now passes the 2:1 key slot mux
+that ``sen`` does not. The stock repair does not add delay to ``sen`` while
+that path misses its loop budget.
+
+*Status:* open, in the pending list (flow_setup_slack, key_sen_skew_flow).
+The next steps are to launch ``mkey`` and ``sen`` from flops of the same
+stage at the pins, and to shorten the loop's three sequencer paths.

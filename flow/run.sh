@@ -75,8 +75,8 @@ grep -E '^(violations:|unrouted:)' "$work/violations.log" | sed 's/^/flow: /'
 # Each figure must be in its log; a missing one fails the bench rather than reading as zero.
 status=0
 figure() {
-    local name=$1 pattern=$2 pick=$3
-    shift 3
+    local name=$1 pattern=$2
+    shift 2
     local values
     values=$(grep -hE "^$pattern = " "$@" | awk '{print $3}')
     if [[ $(wc -w <<<"$values") -ne $# ]]; then
@@ -84,12 +84,12 @@ figure() {
         status=1
         return
     fi
-    echo "$name = $(tr ' ' '\n' <<<"$values" | sort -g | $pick -n 1)"
+    echo "$name = $(tr ' ' '\n' <<<"$values" | sort -g | head -n 1)"
 }
-figure setup_slack_ns corner_setup_slack_ns head "$work"/sta_{slow,fast,fast_hot}.log
-figure hold_slack_ns corner_hold_slack_ns head "$work"/sta_{slow,fast,fast_hot}.log
-figure key_sen_slack_ns corner_key_sen_slack_ns head "$work"/sta_{slow,fast,fast_hot}.log
-figure violations violations head "$work/violations.log"
-figure loop_slack_ns loop_slack_ns head "$work/sta_slow.log"
+figure setup_slack_ns corner_setup_slack_ns "$work"/sta_{slow,fast,fast_hot}.log
+figure hold_slack_ns corner_hold_slack_ns "$work"/sta_{slow,fast,fast_hot}.log
+figure key_sen_slack_ns corner_key_sen_slack_ns "$work"/sta_{slow,fast,fast_hot}.log
+figure violations violations "$work/violations.log"
+figure loop_slack_ns loop_slack_ns "$work/sta_slow.log"
 echo "flow: done in $(( $(date +%s) - start )) s"
 exit $status

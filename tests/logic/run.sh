@@ -12,7 +12,7 @@ sources=(model/pulkey_model.sv rtl/pulkey_seq.sv)
 # Compile both benches
 for bench in sequencer_tb reset_tb; do
     echo "logic: compile $bench"
-    iverilog -g2012 -I model -s "$bench" -o "$work/$bench.vvp" "tests/logic/$bench.sv" "${sources[@]}"
+    iverilog -g2012 -I model -I tests/logic -s "$bench" -o "$work/$bench.vvp" "tests/logic/$bench.sv" "${sources[@]}"
 done
 
 # Run each and read its failure count
