@@ -23,7 +23,7 @@ TEST_wakeup := 5
 TEST_skew := 6
 PROGRAMS := $(patsubst TEST_%,build/benches/%.vvp,$(filter TEST_%,$(.VARIABLES)))
 
-.PHONY: all rtl programs demo test sequencer logic skew flow minutes clean
+.PHONY: all rtl programs demo test sequencer logic model skew flow minutes clean
 
 all: cells layout rtl programs
 
@@ -58,6 +58,12 @@ sequencer: rtl
 # Run the sequencer testbench and reset test around the model
 logic:
 	bash tests/logic/run.sh
+
+# Characterise the model's blocks at typical, compare the model with the extracted transistors,
+# and keep the parameters that the run wrote
+model: all
+	signoff sim $(CONFIG) model --corner tt --out build/model
+	cp build/model/spec/model/tt/pulkey_model_params.svh model/pulkey_model_params.svh
 
 # Sweep key-to-sen skew against the timer margin
 SKEWS := -0.3e-9,-0.2e-9,-0.1e-9,0,0.1e-9,0.2e-9,0.3e-9

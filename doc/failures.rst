@@ -348,6 +348,28 @@ of step control (design runs). It was not kept.
 *Status:* mended. CI run of 7b177d5: 0 wake-up errors at every corner,
 and 0 ``d_cosim`` messages in every co-simulated run.
 
+Model stage delay without the drawn wires
+-----------------------------------------
+
+*Run:* model bench at tt, design runs, against the transistor search on the
+extracted array in the same bench.
+
+The first block deck took the schematic word and replica with only the
+lines' loads from the extracted array (search lines, ``cb``, chain head,
+timer line). Its chain was 25% faster than the drawn one: 16 stages took
+1.47 ns against 1.83 ns, and the 20 replica stages 1.73 ns against
+2.26 ns. The model's search delay came to 2.17 ns against the transistors'
+2.56 ns (15% low), and its ``done_n`` to 2.59 ns against 3.12 ns. The word's
+own nets carry drawn wire that the schematic has not: about 1.0 fF on each
+X, 0.5 fF on each S, 0.6 fF on each segment and 17 fF on the ``pu`` rail,
+beside a few fF of gates and junctions on each of them.
+
+*Fix:* the bench copies the schematic cell and replica stage with each inner
+net's mean wire load from the extraction (word 0 and the replica row) as a
+capacitor to ground, and the word and replica rows onto those copies. The
+model's search delay is now 2.577 ns against 2.558 ns (0.7%), and its
+``done_n`` 3.078 ns against 3.125 ns (1.5%).
+
 Sequencer timing in the stock flow
 ----------------------------------
 

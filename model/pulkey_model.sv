@@ -53,7 +53,7 @@ module pulkey_model #(
 
     // Compute the replica delay
     function automatic real done_delay();
-        return search_scale * (TIMER_NS + 20 * STAGE_NS + SENSE_NS + STROBE_NS);
+        return search_scale * (TIMER_NS + 20 * REPLICA_STAGE_NS + STROBE_NS);
     endfunction
 
     // Count the matching bits from the chain head
@@ -166,6 +166,7 @@ module pulkey_model #(
             energy_pj  += SEGMENT_PJ * chain_length(word[index], searched);
         end
         last_key = searched;
+        energy_pj += FLAG_PJ * $countones(hits);
 
         // Lower the flags of full matches
         #(match_delay() - search_scale * TIMER_NS);

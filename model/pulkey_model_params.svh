@@ -1,22 +1,25 @@
 // Pulkey model parameters
-// Hand-set tt defaults from the README figures, not yet written by a
-// generator; a later step writes this file from the block benches.
+// Written by model/characterise.py from the model bench's block deck at tt and kept by
+// make model; edit the script, not this file. WAKE_NS and RETENTION_UA are carried from the
+// wake-up and retention benches of the sign-off run of 08ccd3a.
 
 // Delays (ns)
-parameter real TIMER_NS  = 0.45,  // sen pin to the chain heads (timer column and buffer)
-parameter real STAGE_NS  = 0.10,  // one matching bit of a chain
-parameter real SENSE_NS  = 0.50,  // last segment to the match_n pin
-parameter real STROBE_NS = 0.20,  // replica sense to done_n (done_delay)
-parameter real RESET_NS  = 0.70,  // cb pin rising to done_n rising
-parameter real WAKE_NS   = 22.7,  // header enable to the first correct flag
+parameter real TIMER_NS         = 0.6829,  // sen pin to the chain heads (timer column and buffer)
+parameter real STAGE_NS         = 0.1167,  // one matching bit of a word's chain
+parameter real SENSE_NS         = 0.0266,  // last segment to the match_n pin
+parameter real REPLICA_STAGE_NS = 0.1109,  // one stage of the replica chain
+parameter real STROBE_NS        = 0.1765,  // replica end to done_n falling (done_sense and done_delay)
+parameter real RESET_NS         = 0.7312,  // cb pin rising to done_n rising
+parameter real WAKE_NS          = 22.77,  // header enable to the first correct flag
 
 // Energies (pJ)
-parameter real SEARCH_LINE_PJ = 0.144,  // one search line pair that changes
-parameter real CB_PJ          = 1.21,   // one cb pulse
-parameter real SEGMENT_PJ     = 0.043,  // one matchline segment charged
-parameter real TIMER_PJ       = 0.47,   // timer column and its buffer
-parameter real REPLICA_PJ     = 0.07,   // replica row and its sense
+parameter real SEARCH_LINE_PJ   = 0.1344,  // one search line pair that changes
+parameter real CB_PJ            = 1.4686,  // one cb pulse
+parameter real SEGMENT_PJ       = 0.0308,  // one matchline segment charged
+parameter real TIMER_PJ         = 0.4208,  // timer column and its buffer
+parameter real REPLICA_PJ       = 0.6384,  // replica row and its sense
+parameter real FLAG_PJ          = 0.0098,  // one match flag lowered
 
 // Currents (uA)
 // The retention figure is the ff_hot one, the corner where its limit is set.
-parameter real RETENTION_UA = 0.58
+parameter real RETENTION_UA     = 0.53
