@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work began, and each fault found is kept
 here with the test or run that covers it. The cases R1 to R9 came from the
 first review of the plan, the cases C1 to C4 from a second one, the cases F1
-to F9 from the review of the first cut, and the cases P1 to P3 from one
+to F10 from the review of the first cut, and the cases P1 to P3 from one
 reviewer's reading of the second cut's plan (the compare moved into the
 pull-down of X) before it was designed. Results name the bench and corner
 that produced them; a case whose run has not been made yet says so.
@@ -238,6 +238,27 @@ that produced them; a case whose run has not been made yet says so.
      - ``make sequencer`` checks the four levels in reset; the wake-up bench
        reports the in-rush of the wake after reset at every corner.
        CI run of 7b177d5: in-rush 0.91 to 2.26 mA.
+   * - F10
+     - A planted fault that slows a block shared by the word and the
+       replica moves both and fails no row; one timer stage left out only
+       inverts ``sen_d``. Neither would test the model.
+     - moderate
+     - The planted fault ``word_chain_long`` slows the chain nMOS at the
+       foot of the word's cell (MEP in ``pfcam_cell``, L=0.50 instead of
+       0.15) and leaves the replica's stage as it is. It is entered twice,
+       once against ``low_voltage_yield`` and once against
+       ``model_delay_error``, since the model takes its stage delay from
+       the schematic word. At twice the length (L=0.30) the yield row still
+       passed: word bench, 30 samples at ss_cold and 1.45 V, 0 errors with
+       the margin down to 0.24 to 0.63 ns (design run), so the slip planted
+       is the one-digit one.
+     - Design runs on a patched copy. Word bench, 30 samples at ss_cold and
+       1.45 V: 2 errors in every sample, margin -0.76 to -0.34 ns. Model
+       bench at tt: ``stage_ns`` 0.1167 ns before and 0.1783 ns after, the
+       model's search delay 2.577 ns before and 3.565 ns after against the
+       extracted transistors' 2.558 ns, so ``delay_error_pct`` (the worse of
+       the flag's and ``done_n``'s errors) goes from 1.5% to 39.4%; the
+       model's search program misses the hit (1 error).
    * - P1
      - The second cut's energy budget multiplied its own terms wrongly;
        recounted, about 4.1 pJ before extraction.

@@ -328,7 +328,10 @@ def compare(folder, vdd, corner, blocks, search):
                     "-o", str(folder / "model.vvp"), str(ROOT / "model/search_tb.sv"), str(ROOT / "model/pulkey_model.sv"),
                     str(ROOT / "benches/pulkey_program.sv"), str(ROOT / "rtl/pulkey_seq.sv")], check=True)
     model_text = finished(run(["vvp", "-n", "model.vvp"], "model.log", folder), folder, "model.log")
-    model = measure.read_figures(model_text, ["model_delay_ns", "model_done_ns", "model_energy_pj", "errors"])
+    model = measure.read_figures(model_text, ["model_delay_ns", "model_done_ns", "model_energy_pj", "errors",
+                                              "pin_disagreements"])
+    if model["pin_disagreements"]:
+        raise measure.MeasureError("model.log: the model's pins disagree with its own delays")
     say(f"model search: {model['model_delay_ns']:.3f} ns, {model['errors']:.0f} errors")
 
     # Measure the transistor search

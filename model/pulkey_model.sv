@@ -168,15 +168,28 @@ module pulkey_model #(
         last_key = searched;
         energy_pj += FLAG_PJ * $countones(hits);
 
-        // Lower the flags of full matches
-        #(match_delay() - search_scale * TIMER_NS);
-        if (id == search_id && !unknown && sen === 1'b1) match_n = ~hits;
-        #(done_delay() - match_delay());
-        if (id == search_id && !unknown && sen === 1'b1) begin
+        // Lower the flags and done_n, each after its own chain
+        // A word slower than its replica lowers its flag after done_n, if cb has not cleared it first.
+        fork
+            lower_flags(id, hits, match_delay() - search_scale * TIMER_NS);
+            lower_done(id, done_delay() - search_scale * TIMER_NS);
+        join_none
+    end
+
+    // Lower the flags of full matches
+    task automatic lower_flags(int search, logic [15:0] found, real wait_ns);
+        #(wait_ns);
+        if (search == search_id && !unknown && searching && sen === 1'b1) match_n = ~found;
+    endtask
+
+    // Lower done_n when the replica's chain ends
+    task automatic lower_done(int search, real wait_ns);
+        #(wait_ns);
+        if (search == search_id && !unknown && sen === 1'b1) begin
             done_n    = 1'b0;
             in_flight = 1'b0;
         end
-    end
+    endtask
 
     // Cut a search short
     always @(negedge sen) begin
