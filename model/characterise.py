@@ -42,7 +42,8 @@ RETENTION_UA = 0.53   # retention bench at ff_hot, where its limit is set
 # Read the model and the transistors over the cycle of the second search
 WINDOW_NS = (34.9, 44.9)
 SEARCH_STOP_NS = 70
-# Time each ngspice run out by count of steps, not by seconds
+# Step the block deck finely; a coarse step delays the word's flag (Design failures, Coarse time
+# step in the word bench)
 BLOCK_STEP = "10p"
 BLOCK_MAX_STEP = "20p"
 
