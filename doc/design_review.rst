@@ -290,7 +290,10 @@ Crossings
 Before the corners were taken as closed, the word bench (the schematic word
 with the extracted array's wire loads, its replica, drivers, reset and
 sense) ran once at each crossing of the specification's ranges, without
-mismatch. Every search was correct, judged by the kit flop.
+mismatch. Every search was correct, judged by the kit flop. The figures are
+from design runs on the cells of 7b177d5 (the replica's own sense, the
+resized ``cb_driver`` and timer buffer); each margin is 0.01 to 0.06 ns
+below the run before those changes.
 
 .. list-table::
    :header-rows: 1
@@ -300,27 +303,27 @@ mismatch. Every search was correct, judged by the kit flop.
      - Margin, ``done_n`` after the word's flag (ns)
    * - ss, -40 C, 1.98 V
      - 0
-     - 0.58
+     - 0.54
    * - ss, 105 C, 1.62 V
      - 0
-     - 0.74
+     - 0.68
    * - ff, 105 C, 1.62 V
      - 0
-     - 0.57
+     - 0.51
    * - ff, -40 C, 1.98 V
      - 0
-     - 0.39
+     - 0.36
    * - tt, -40 C, 1.8 V
      - 0
-     - 0.55
+     - 0.52
    * - tt, 105 C, 1.8 V
      - 0
-     - 0.58
+     - 0.54
    * - sf, 105 C, 1.62 V
      - 0
-     - 0.64
+     - 0.58
    * - fs, -40 C, 1.98 V
      - 0
-     - 0.41
+     - 0.40
 
 The array bench and the macro benches were not run at the crossings.
