@@ -9,8 +9,13 @@ Pulkey wake-up: out of reset from an empty VDDP, then power-down, wake-up and ev
 * solver may then back up behind the logic, which cannot follow it back
 .model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/wakeup.vvp"] delay=210p
 
-.tran 50p 330n 0 200p uic
-.save i(vdd) v(vdd) v(xmacro.vddp) v(hdr_weak_n) v(hdr_main_n) v(match_n0)
+.save i(vdd) v(vdd) v(xmacro.vddp) v(hdr_weak_n) v(hdr_main_n) v(iso) v(match_n0)
+* Run the transient from a control block, so its waveform can be written into the run folder after it
+* The datasheet's wake-up plot reads wakeup_wave.txt; the measures below still apply to this run.
+.control
+tran 50p 330n 0 200p uic
+wrdata wakeup_wave.txt v(xmacro.vddp) v(hdr_weak_n) v(hdr_main_n) v(iso) v(match_n0) i(vdd)
+.endc
 * Time each wake from the weak header enable to the first match flag of word 0
 * Skip the first nanosecond, where the pins can glitch from their initial conditions.
 * The first wake follows reset, with VDDP empty as after a long sleep; the second follows a 60 ns power-down.
