@@ -10,11 +10,14 @@ Pulkey wake-up: out of reset from an empty VDDP, then power-down, wake-up and ev
 .model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/wakeup.vvp"] delay=210p
 
 .save i(vdd) v(vdd) v(xmacro.vddp) v(hdr_weak_n) v(hdr_main_n) v(iso) v(match_n0)
-* Run the transient from a control block, so its waveform can be written into the run folder after it
-* The datasheet's wake-up plot reads wakeup_wave.txt; the measures below still apply to this run.
+* Run the transient from a control block, so that its waveform can be written into the run folder for the datasheet
+* Quit at the end of the block, since ngspice in batch mode would then evaluate every measure a second time and
+* fail on those that take parameters. rusage prints the run's time, as the acct option does at a normal end.
 .control
 tran 50p 330n 0 200p uic
 wrdata wakeup_wave.txt v(xmacro.vddp) v(hdr_weak_n) v(hdr_main_n) v(iso) v(match_n0) i(vdd)
+rusage all
+quit
 .endc
 * Time each wake from the weak header enable to the first match flag of word 0
 * Skip the first nanosecond, where the pins can glitch from their initial conditions.
@@ -31,13 +34,17 @@ wrdata wakeup_wave.txt v(xmacro.vddp) v(hdr_weak_n) v(hdr_main_n) v(iso) v(match
 * Report VDDP at each weak enable, and its droop below VDD as the main stage turns on
 .meas tran vddp_reset_v find v(xmacro.vddp) when v(hdr_weak_n)='vdd/2' fall=1 td=1n
 .meas tran vddp_asleep_v find v(xmacro.vddp) when v(hdr_weak_n)='vdd/2' fall=1 td=90n
-.meas tran reset_drop_mv find par('(v(vdd) - v(xmacro.vddp))*1e3') when v(hdr_main_n)='vdd/2' fall=1 td=1n
-.meas tran vddp_drop_mv find par('(v(vdd) - v(xmacro.vddp))*1e3') when v(hdr_main_n)='vdd/2' fall=1 td=90n
+* Measure no par() expression: its vector is not saved when the transient runs from the control block.
+.meas tran vddp_reset_main_v find v(xmacro.vddp) when v(hdr_main_n)='vdd/2' fall=1 td=1n
+.meas tran vddp_asleep_main_v find v(xmacro.vddp) when v(hdr_main_n)='vdd/2' fall=1 td=90n
+.meas tran reset_drop_mv param='(vdd - vddp_reset_main_v)*1e3'
+.meas tran vddp_drop_mv param='(vdd - vddp_asleep_main_v)*1e3'
 * Peak in-rush of each wake, before its first search is accepted at 25 ns and 125 ns
 * Skip the first nanosecond, where the pins settle from their initial conditions.
-.meas tran reset_peak max par('-i(vdd)') from=1n to=24n
-.meas tran sleep_peak max par('-i(vdd)') from=100n to=124n
-.meas tran reset_inrush_ma param='reset_peak*1e3'
-.meas tran sleep_inrush_ma param='sleep_peak*1e3'
+* The supply's current is negative while it delivers, so its peak is the least value.
+.meas tran reset_least min i(vdd) from=1n to=24n
+.meas tran sleep_least min i(vdd) from=100n to=124n
+.meas tran reset_inrush_ma param='-reset_least*1e3'
+.meas tran sleep_inrush_ma param='-sleep_least*1e3'
 .meas tran inrush_ma param='max(reset_inrush_ma, sleep_inrush_ma)'
 .end
