@@ -23,7 +23,7 @@ TEST_wakeup := 5
 TEST_skew := 6
 PROGRAMS := $(patsubst TEST_%,build/benches/%.vvp,$(filter TEST_%,$(.VARIABLES)))
 
-.PHONY: all rtl programs demo test sequencer logic skew flow minutes clean
+.PHONY: all rtl programs demo test sequencer logic skew flow minutes datasheet datasheet_runs clean
 
 all: cells layout rtl programs
 
@@ -68,6 +68,29 @@ skew: all
 # Take the sequencer through the stock OpenROAD flow on two threads and time it at the slow and fast corners
 flow:
 	bash flow/run.sh
+
+# Regenerate the datasheet's results table, the README's table and the plots from a sign-off run
+# The supply sweep and the wake-up waveform come from design runs of their own (make datasheet_runs).
+VALUES ?= build/signoff/pulkey/spec/values.csv
+ARRAY_VALUES ?= $(subst /pulkey/spec/,/pulkey_array/spec/,$(VALUES))
+SUPPLY_VALUES ?= build/datasheet/supply/spec/values.csv
+WAKEUP_WAVE ?= build/datasheet/wakeup/spec/wakeup/tt/wakeup_wave.txt
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)
+RUN ?= sign-off run of $(COMMIT)
+DESIGN_RUN ?= design run of $(COMMIT)
+datasheet:
+	@python3 -c "import matplotlib" 2>/dev/null || { echo "datasheet: needs matplotlib (python3 -m pip install matplotlib)"; exit 1; }
+	python3 doc/plots/results_table.py $(VALUES) $(ARRAY_VALUES) --run "$(RUN)" --readme README.md
+	python3 doc/plots/delay_corners.py $(VALUES) --run "$(RUN)"
+	python3 doc/plots/energy_split.py $(VALUES) --run "$(RUN)"
+	python3 doc/plots/delay_supply.py $(SUPPLY_VALUES) --run "$(DESIGN_RUN)"
+	python3 doc/plots/wakeup_wave.py $(WAKEUP_WAVE) --run "$(DESIGN_RUN)"
+
+# Sweep the search over the specified supply at tt, and save a wake-up waveform at tt
+# Each run holds about 3.1 GB, so the sweep runs two at once.
+datasheet_runs: all
+	signoff sim $(CONFIG) search --corner tt --at vdd=1.62,1.71,1.8,1.89,1.98 -j 2 --out build/datasheet/supply
+	signoff sim $(CONFIG) wakeup --corner tt --out build/datasheet/wakeup
 
 clean:
 	rm -rf build
