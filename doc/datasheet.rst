@@ -1,0 +1,551 @@
+Pulkey datasheet
+================
+
+Pulkey is a 16-word by 16-bit binary content-addressable memory (CAM) hard
+macro on SKY130 (sky130A, 1.8 V devices), with a SystemVerilog sequencer on
+sky130_fd_sc_hd that runs it. You write a 16-bit word into any of the 16
+words, and a search compares a 16-bit key with every stored word in one
+10 ns clock cycle and returns a match flag for each word. A power-down mode
+switches the periphery off and keeps the stored words.
+
+The matchline is precharge-free. Each bit drives its own segment of the
+word's matchline to the rail only when the bit matches and the segment before
+it is high, so a word stops charging at its first mismatching bit and no line
+is precharged and then discharged. Each cell has 14 transistors: 6T storage,
+a compare network in the pull-down of the stage node, the chain nMOS on the
+previous segment, the restore and pull-up pMOS, and the reset nMOS. Between
+searches the control bit ``cb`` clears every segment, and a ``cb``-gated word
+switch cuts the pull-ups of each word while it does. An all-match replica row
+of 20 stages, drawn in the array, raises ``done_n`` after the slowest word
+can have finished, and its falling edge captures the match flags.
+
+The periphery (search-line, wordline and write drivers, and the timer column)
+runs on VDDP, which a two-stage pMOS header (16 um weak stage, 400 um main
+stage) switches from VDD. The bitcells, the ``cb`` driver and the match sense
+stay on VDD. In power-down, clamps on VDD hold the wordlines, search lines,
+the timer line and ``sen_d`` low.
+
+Block diagram
+-------------
+
+::
+
+            key[15:0]   sen            wl[15:0]   wdata[15:0] wen
+                |        |                 |          |
+          +-----v---+ +--v----------+ +----v----+ +---v---------+
+   VDDP   |sl_driver| |timer column | |wl_driver| |write_driver |   switched periphery
+          |   x16   | |sl_driver    | |   x16   | |    x16      |
+          |  (iso)  | |timer_buffer | |         | |             |
+          +----+----+ +--+-------+--+ +----+----+ +---+---------+
+               | sl/slb  | tl    | sen_d   | wl       | bl/blb
+          +----v---------v-------v---------v----------v--------+
+   VDD    | pulkey_array (drawn): 16 words of 16 pfcam_cell     |--> match_sense x16 --> match_n[15:0]
+          |   and the replica row of 20 pfcam_replica on tl     |--> done_sense --> done_delay --> done_n
+          +-------------------------^---------------------------+
+                                    | cb <-- cb_driver (VDD), held until sen_d is low <-- cb
+   VDD --[header: weak + main pMOS]--> VDDP     pd_clamp: wl, sl, slb, tl, sen_d held low while iso
+          +---------------------------------------------------+
+          | pulkey_seq (SystemVerilog, sky130_fd_sc_hd)       |  clk rst_n search key write addr data pd
+          +---------------------------------------------------+  --> match[15:0] hit valid late ready
+
+Pins
+----
+
+The macro's pins are driven and read by the sequencer. You use the
+sequencer's ports (next section) unless you drive the macro yourself, in
+which case you must keep the edge order of the timing tables below.
+
+.. list-table:: Macro pins
+   :header-rows: 1
+   :widths: 18 8 22 52
+
+   * - Pin
+     - Dir
+     - Received by, rail
+     - Function
+   * - ``key[15:0]``
+     - in
+     - ``sl_driver``, VDDP
+     - Search key. Must settle no later than ``sen`` rises and hold until
+       ``cb`` rises.
+   * - ``sen``
+     - in
+     - timer column and ``timer_buffer``, VDDP
+     - Search enable. Rising starts a search; it must stay high until
+       ``done_n`` falls.
+   * - ``cb``
+     - in
+     - ``cb_driver``, VDD
+     - Segment reset, high between searches and in power-down. The driver
+       raises the array's ``cb`` only once ``sen_d`` has fallen.
+   * - ``wl[15:0]``
+     - in
+     - ``wl_driver``, VDDP
+     - Wordline of each word. At most one is high, for the write pulse.
+   * - ``wdata[15:0]``
+     - in
+     - ``write_driver``, VDDP
+     - Write data.
+   * - ``wen``
+     - in
+     - ``write_driver``, VDDP
+     - Drives the bitlines from ``wdata`` while high.
+   * - ``hdr_weak_n``
+     - in
+     - header weak stage gate, VDD
+     - Low turns the 16 um weak stage on.
+   * - ``hdr_main_n``
+     - in
+     - header main stage gate, VDD
+     - Low turns the 400 um main stage on. Must fall only after
+       ``hdr_weak_n``.
+   * - ``iso``
+     - in
+     - ``sl_driver`` and ``pd_clamp``
+     - High drives the search lines low and clamps every line that crosses
+       into the array. High before the header turns off and until the main
+       stage is on.
+   * - ``match_n[15:0]``
+     - out
+     - ``match_sense``, VDD
+     - Low when the word matches the key in all 16 bits. Valid when
+       ``done_n`` falls, high again after the reset.
+   * - ``done_n``
+     - out
+     - replica, ``done_sense`` and ``done_delay``, VDD
+     - Falls when the replica word has finished, after every word's flag;
+       rises when the segments are reset.
+   * - ``vdd``, ``vss``
+     - supply
+     -
+     - Always-on supply and ground. VDDP is internal.
+
+Sequencer
+---------
+
+You hold a request (``search``, ``write`` or ``pd``) with its operands until
+a rising ``clk`` edge at which ``ready`` is high. That edge takes one
+request, by priority write, then search, then power-down. A search's flags
+appear one cycle later with ``valid`` high, so you can search every cycle. A
+write takes two cycles. While a search is outstanding, ``ready`` is high for
+a search alone, so a write or power-down that follows a search is taken one
+cycle after the search's flags are loaded. Reset puts the macro in
+power-down, and a low ``pd`` wakes it.
+
+.. list-table:: Sequencer ports
+   :header-rows: 1
+   :widths: 25 10 65
+
+   * - Port
+     - Dir
+     - Meaning
+   * - ``clk``, ``rst_n``
+     - in
+     - 10 ns clock, asynchronous reset (low)
+   * - ``search``, ``key[15:0]``
+     - in
+     - Search request and key
+   * - ``write``, ``addr[3:0]``, ``data[15:0]``
+     - in
+     - Write request, word address and data
+   * - ``pd``
+     - in
+     - Power-down request, held high while asleep
+   * - ``match[15:0]``, ``hit``
+     - out
+     - Match flags of the last search, and their OR
+   * - ``valid``
+     - out
+     - High for the cycle whose flags belong to a search
+   * - ``late``
+     - out
+     - The replica finished after the clock edge; the flags come a cycle
+       later, with ``valid``
+   * - ``ready``
+     - out
+     - A request present now is taken at the next edge
+
+Timing
+------
+
+E0 is the rising ``clk`` edge that takes the request, and E1 and E2 are the
+edges after it. The clock period is 10 ns. The times in the search and
+wake-up tables come from the CI run of 08ccd3a (extracted array, schematic
+periphery), at tt and at ss_cold, the slowest corner.
+
+Write
+~~~~~
+
+.. list-table:: Write of word ``addr``
+   :header-rows: 1
+   :widths: 22 30 18 30
+
+   * - When
+     - Edge
+     - Driven by
+     - Effect
+   * - E0
+     - ``wdata`` takes ``data``, ``wen`` rises
+     - sequencer
+     - The write drivers drive every bitline pair.
+   * - E1
+     - ``wl[addr]`` rises
+     - sequencer
+     - The word's cells take the bitlines.
+   * - falling ``clk`` after E1
+     - ``wl[addr]`` falls
+     - sequencer
+     - The word holds its new value.
+   * - E2
+     - ``wen`` falls, unless another write is taken
+     - sequencer
+     - ``ready`` was high for E2, so the next request is taken here.
+
+The bitlines settle a full cycle before the wordline rises and are held half
+a cycle after it falls, so the write needs the clock's high phase to be at
+least as long as the cell's write time. No bench times the write alone. The
+pattern bench writes 16 words and reads every one back at every corner.
+
+Search
+~~~~~~
+
+.. list-table:: Search, times from the ``sen`` pin rising
+   :header-rows: 1
+   :widths: 26 18 14 14 28
+
+   * - Edge
+     - Driven by
+     - tt
+     - ss_cold
+     - Row
+   * - ``key`` settles, ``sen`` rises, ``cb`` falls
+     - sequencer, after E0
+     - 0
+     - 0
+     -
+   * - ``sen_d`` rises after the search lines settle
+     - timer column and ``timer_buffer``
+     - not timed
+     - not timed
+     -
+   * - ``match_n`` of a full match falls
+     - match sense
+     - 2.56 ns
+     - 4.03 ns
+     - ``search_delay``
+   * - ``done_n`` falls, the sequencer captures ``match_n``
+     - replica, ``done_delay``
+     - 3.13 ns
+     - 4.93 ns
+     - ``capture_margin`` after the flag, 0.57 and 0.90 ns
+   * - ``sen`` falls, ``cb`` rises
+     - sequencer, from ``done_n``
+     - not timed
+     - not timed
+     -
+   * - ``done_n`` rises, ``match_n`` high again
+     - replica, after the reset
+     - 4.15 ns
+     - 6.33 ns
+     - ``macro_loop``
+   * - ``match``, ``hit`` and ``valid`` shown
+     - sequencer
+     - at E1
+     - at E1
+     -
+
+The key must settle no later than ``sen`` rises. On the extracted array at
+ff_hot, a key up to 0.3 ns late or early gave no false match (``make skew``,
+design run). The routed sequencer does not meet this yet. Its ``key`` pins
+settle up to 1.07 ns after ``sen`` at ss_n40C_1v60 (``key_sen_skew_flow``,
+pending). A search whose ``done_n`` has not fallen and risen again by the
+next edge is reported with ``late`` and its flags come one cycle later.
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+A power-down request raises ``iso`` at E0 and turns both header stages off
+at E1. The stored words stay on VDD. When you drop ``pd``, the sequencer
+wakes the macro through the staged sequence below, so VDDP is never charged
+through the main stage at once. Reset starts from the same power-down state.
+
+.. list-table:: Wake-up, from the first edge with ``pd`` low
+   :header-rows: 1
+   :widths: 22 30 18 30
+
+   * - When
+     - Edge
+     - Driven by
+     - Effect
+   * - E0
+     - ``hdr_weak_n`` falls
+     - sequencer
+     - The weak stage charges VDDP (peak in-rush 0.91 to 2.26 mA).
+   * - E1
+     - ``hdr_main_n`` falls
+     - sequencer
+     - The main stage closes the last 8 to 30 mV of VDDP.
+   * - E2
+     - ``iso`` falls, ``ready`` was high
+     - sequencer
+     - A waiting search is taken and launched.
+   * - E2 + search delay
+     - first ``match_n`` falls
+     - macro
+     - Wake-up time, 22.1 to 24.3 ns from ``hdr_weak_n`` falling
+       (``wakeup_time``).
+
+The wake-up time is set by the two cycles of the staged sequence and the
+search delay. The bench wakes twice, once out of reset and once after 60 ns of
+power-down, and takes the longer. The in-rush and the VDDP droop at the main
+stage's enable are printed by the wake-up bench at every corner.
+
+Operating conditions
+--------------------
+
+The macro is specified for a supply of 1.62 to 1.98 V and a temperature of
+-40 to 105 C, with no trimmed figure. Every row is held at the five corners
+below, except where its limit names one. The low-voltage row is run at
+1.45 V, below the specified supply, at ss_cold. The process corners are the
+kit's, and ss_cold and ff_hot also take the kit's high and low resistor and
+capacitor corners.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 105 C
+   * - sf_cold
+     - sf
+     - 1.62 V
+     - -40 C
+   * - fs_hot
+     - fs
+     - 1.98 V
+     - 105 C
+
+Results
+-------
+
+The drawn array is simulated from its extraction (capacitance only) in every
+macro bench, with the periphery, the sense and the header on the schematic.
+The word bench keeps the schematic word and replica, loaded with the
+extracted wire of the drawn array. The sequencer's logic rows run around the
+real-number model, and its flow rows time the routed sequencer with its
+extracted wires at the flow's own corners. Each row names the run that made
+its figure. A row that is missed stands with its figure, and ``pending``
+marks a row on the sign-off's list of open items.
+
+The table is generated by ``doc/plots/results_table.py`` from the sign-off's
+``values.csv`` (``make datasheet``).
+
+.. include:: plots/results_table.rst
+
+The search delay is timed from the ``sen`` pin to the ``match_n`` pin of a
+word that matches in all 16 bits, after a search for its complement. The
+capture margin is the time by which ``done_n`` trails that flag at the pins,
+and a kit ``sky130_fd_sc_hd__dfxtp_1`` clocked by the inverted ``done_n``
+captures the flag (``capture_errors``). The loop runs from the ``sen`` pin
+rising to ``done_n`` rising again after the reset. The energy is the macro's
+supply over ten back-to-back searches for stored keys, divided by ten. The
+retention leakage is the supply current in power-down at ff_hot, with VDDP at
+0.18 V. In the word bench's 30 samples at 1.45 V, ``done_n`` trails the
+word's flag by 0.96 to 1.32 ns. Each flow row gives the worst of the flow's
+corners. The setup slack is -1.79 ns at ss_n40C_1v60 and -0.43 ns at the two
+fast corners, and the hold slack 0.22 ns at ff_n40C_1v95.
+
+Three things were not run. No bench compares the model's search delay with
+the extracted transistors yet (``model_delay_error``), no bench times a write
+alone, and the search has been run at supplies other than the corners' only
+in the sweep at tt below.
+
+Search delay over corners
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: plots/delay_corners.png
+
+   Search delay and macro loop at each corner, extracted array with the
+   schematic periphery, from the CI run of 08ccd3a. Generated by
+   ``doc/plots/delay_corners.py`` from the run's ``values.csv``.
+
+The delay limit of 6 ns holds at ss_cold. The stretch limit of 4 ns is missed
+at ss_cold by 0.03 ns.
+
+Search delay over supply
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: plots/delay_supply.png
+
+   Search delay and macro loop at tt against supply, 1.62 to 1.98 V,
+   extracted array with the schematic periphery, from a design run of
+   3c0a4cc (``make datasheet_runs``). Generated by
+   ``doc/plots/delay_supply.py`` from the sweep's ``values.csv``.
+
+Across the specified supply at tt, the search delay falls from 3.18 ns at
+1.62 V to 2.17 ns at 1.98 V, and the macro's loop from 5.07 ns to 3.56 ns.
+At 1.80 V the sweep gives the CI run's figures exactly.
+
+Search energy by block
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: plots/energy_split.png
+
+   Search energy at tt by block, extracted array with the schematic
+   periphery, from the energy bench of the CI run of 08ccd3a. Generated by
+   ``doc/plots/energy_split.py`` from the bench's log.
+
+The energy bench integrates the supply current of each block's pMOS devices.
+Two bars are remainders. The search lines are the header's charge less the
+timer column and its buffer, so they also hold the idle wordline and write
+drivers. The array is the VDD charge less the header, the ``cb`` driver and
+the sense, so it holds the replica and the clamps. The total, 4.25 pJ,
+misses the 3 pJ limit of the specification. Three attempts to reach it are
+recorded in Design failures, Search energy above its limit, and the row is
+pending.
+
+Wake-up waveform
+~~~~~~~~~~~~~~~~
+
+.. figure:: plots/wakeup_wave.png
+
+   VDDP, the header enables, ``iso`` and word 0's match flag in the wake
+   after reset at tt, with the macro's supply current, extracted array with
+   the schematic periphery, from a design run of 3c0a4cc (``make
+   datasheet_runs``). Generated by ``doc/plots/wakeup_wave.py`` from the
+   run's ``wakeup_wave.txt``.
+
+The design run's wake-up time (22.8 ns) and in-rush (1.60 mA) at tt are
+those of the CI run. The current peaks at 25.5 ns and 29.5 ns belong to the
+first search and its reset. VDDP is not empty at the first weak enable. The supply's step at the start of
+the run couples it up through the main stage's drain junctions, so the wake
+after reset starts from about 0.48 V at tt (Design failures, VDDP at the start
+of a bench).
+
+Drawn array
+~~~~~~~~~~~
+
+.. figure:: array_layout.png
+
+   The drawn array, 84.8 um by 99.8 um, with a mirrored pair of cells enlarged.
+   Generated by ``doc/plot_layout.py`` from ``build/layout/pulkey_array.gds``
+   (``make layout``).
+
+A cell is 4.00 um by 5.93 um. Rows are mirrored in pairs that share the
+``cb`` wire and the substrate taps, the word switches sit at the left end,
+and the replica row lies below the words. The array passes DRC and LVS in
+the CI run of 08ccd3a (3761 devices and 102 ports match), and its extraction
+holds 2689 fF of wire.
+
+Commands
+--------
+
+.. list-table:: Make targets
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Command
+     - What it does
+   * - ``make``
+     - Builds the cell netlists, the layout, the sequencer and the bench
+       programs.
+   * - ``make demo``
+     - Builds everything and runs a few writes and searches at tt through
+       the sequencer, printing the error count.
+   * - ``make test``
+     - Builds everything, tests the scripts, and runs ``signoff run`` whole
+       on the drawn array's configuration and on the macro's. This is what
+       CI calls.
+   * - ``make layout``
+     - Draws the array into ``build/layout/pulkey_array.gds`` and writes its
+       LVS schematic.
+   * - ``make logic``
+     - Runs the sequencer testbench and the reset test around the
+       real-number model in Icarus, printing ``failures = N``.
+   * - ``make skew``
+     - Sweeps the key-to-``sen`` skew at tt and ff_hot (design review case
+       R4).
+   * - ``make flow``
+     - Takes the sequencer through the stock OpenROAD flow on sky130hd and
+       times the routed result at ss_n40C_1v60, ff_n40C_1v95 and
+       ff_100C_1v95 with a 5% derate.
+   * - ``make minutes``
+     - Lists the minutes of every bench run of the last sign-off, and their
+       total.
+   * - ``make datasheet_runs``
+     - Sweeps the search over supply at tt and saves a wake-up waveform at
+       tt, two ngspice runs at a time.
+   * - ``make datasheet``
+     - Rewrites this datasheet's results table, the README's results table
+       and the four plots from a sign-off run. It needs matplotlib.
+
+By default ``make datasheet`` reads the last sign-off in ``build/signoff``
+and names it as a sign-off run of the current commit. To take the figures of
+a CI run, point it at that run's folder and name the runs:
+
+.. code-block:: sh
+
+   make datasheet VALUES=/path/to/build/signoff/pulkey/spec/values.csv \
+       RUN="CI run of 08ccd3a" DESIGN_RUN="design run of 3c0a4cc"
+
+Each macro run of ngspice holds about 3.1 GB. The CI run of 08ccd3a took
+68 minutes on 8 cores, six runs at once, and its macro benches add up to
+294 minutes of one core. A pattern run takes about 31 minutes, a wake-up run
+16, the energy run 12 and a search run 4.
+
+Sources
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Path
+     - Contents
+   * - ``cells/*.sch``
+     - Leaf cells as xschem schematics, with the reason for each size beside
+       the device
+   * - ``cells/pulkey_array.tcl``
+     - The layout of the array, its cell and its replica row, as one Magic
+       Tcl script
+   * - ``cells/cells.mk``, ``cells/layout.mk``
+     - The rules that netlist the cells, draw the layout and join the
+       array's LVS schematic
+   * - ``spice/``
+     - The word, replica, array and macro levels, typed out by
+       ``spice/make_levels.py``
+   * - ``rtl/pulkey_seq.sv``
+     - The sequencer
+   * - ``model/``
+     - The real-number model of the macro and its parameters
+   * - ``flow/``
+     - The OpenROAD flow script, its configuration and constraints, and the
+       timing of the routed sequencer
+   * - ``benches/``
+     - ngspice decks, the bench program that drives the sequencer, and the
+       scripts that type out their regular parts
+   * - ``signoff/``
+     - The two sign-off configurations, the locked limits and the list of
+       open items
+   * - ``doc/``
+     - This datasheet, the design review, the design failures, and the
+       layout picture with its script
+   * - ``doc/plots/``
+     - The scripts of the results table and the plots, and what they made
+   * - ``tests/``
+     - The tests of the bench and datasheet scripts, the sequencer's
+       co-simulation check, its testbench and reset test, and the planted
+       faults
