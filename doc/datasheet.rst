@@ -368,10 +368,8 @@ word's flag by 0.96 to 1.32 ns. Each flow row gives the worst of the flow's
 corners. The setup slack is -1.79 ns at ss_n40C_1v60 and -0.43 ns at the two
 fast corners, and the hold slack 0.22 ns at ff_n40C_1v95.
 
-Three things were not run. No bench compares the model's search delay with
-the extracted transistors yet (``model_delay_error``), no bench times a write
-alone, and the search has been run at supplies other than the corners' only
-in the sweep at tt below.
+Two things were not run. No bench times a write alone, and the search has
+been run at supplies other than the corners' only in the sweep at tt below.
 
 Search delay over corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -450,6 +448,73 @@ and the replica row lies below the words. The array passes DRC and LVS in
 the CI run of 08ccd3a (3761 devices and 102 ports match), and its extraction
 holds 2689 fF of wire.
 
+Real-number model
+-----------------
+
+``model/pulkey_model.sv`` is a SystemVerilog model of the macro with its
+pins, for your system simulations and for the sequencer's testbench. It reads
+like its equations:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Equation
+   * - Flag of a full match
+     - ``sen`` + TIMER_NS + 16 STAGE_NS + SENSE_NS
+   * - ``done_n`` falling
+     - ``sen`` + TIMER_NS + 20 REPLICA_STAGE_NS + STROBE_NS
+   * - ``done_n`` rising
+     - ``cb`` rising + RESET_NS
+   * - Energy of a search
+     - TIMER_PJ + REPLICA_PJ + SEARCH_LINE_PJ for each line pair that
+       changes + SEGMENT_PJ for each segment charged (each word's matching
+       bits from the chain head) + FLAG_PJ for each flag + CB_PJ for the
+       ``cb`` pulse
+   * - Power-down
+     - RETENTION_UA; a search before WAKE_NS after the weak enable gives X
+
+An unknown or out-of-range input (X on a pin, two wordlines, a write while
+asleep or searching, ``cb`` high when ``sen`` reaches the chain, a broken
+header sequence, the key changing during a search) makes the outputs X.
+A word slower than its replica lowers its flag after ``done_n``, if ``cb``
+has not cleared it first.
+
+The parameters in ``model/pulkey_model_params.svh`` are written by the model
+bench (``make model``), which simulates the blocks at tt: one schematic word
+and its replica row, with the extracted array's wire on each line and inside
+each cell (X, S, segments, ``pu``), the timer column, the match and replica
+senses, the search-line drivers through the header, and the ``cb`` driver,
+each block on a supply of its own. The same bench runs the search bench's
+program through the sequencer around the model in Icarus, and on the
+transistors of the extracted array in ngspice, and compares them.
+
+.. list-table:: Model against the extracted transistors at tt (design run of b0f4061)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Model
+     - Transistors
+     - Error
+   * - ``sen`` to ``match_n0``
+     - 2.577 ns
+     - 2.558 ns
+     - 0.7%
+   * - ``sen`` to ``done_n``
+     - 3.077 ns
+     - 3.125 ns
+     - 1.5%
+   * - Energy of the search's cycle
+     - 5.52 pJ
+     - 5.33 pJ
+     - 3.5%
+
+``delay_error_pct`` is the worse of the two delay errors. The energy is read
+over the 10 ns cycle of the second search, whose key differs from the first
+in all 16 bits, so it is above the energy bench's average.
+
 Commands
 --------
 
@@ -475,6 +540,10 @@ Commands
    * - ``make logic``
      - Runs the sequencer testbench and the reset test around the
        real-number model in Icarus, printing ``failures = N``.
+   * - ``make model``
+     - Runs the model bench at tt: characterises the blocks, compares the
+       model with the transistor search on the extracted array, and keeps the
+       parameters it wrote in ``model/pulkey_model_params.svh``.
    * - ``make skew``
      - Sweeps the key-to-``sen`` skew at tt and ff_hot (design review case
        R4).
@@ -530,7 +599,8 @@ Sources
    * - ``rtl/pulkey_seq.sv``
      - The sequencer
    * - ``model/``
-     - The real-number model of the macro and its parameters
+     - The real-number model of the macro, its parameters, the model bench
+       that writes them and its measurement code
    * - ``flow/``
      - The OpenROAD flow script, its configuration and constraints, and the
        timing of the routed sequencer
