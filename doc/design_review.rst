@@ -86,9 +86,10 @@ that produced them; a case whose run has not been made yet says so.
      - CI beyond its 30-minute aim.
      - moderate
      - Five-corner pattern only in ``signoff/pulkey.toml``.
-     - Bench times in the README. A whole ``signoff run`` takes longer than
-       30 minutes, because each macro run holds 3.6 GB and only five fit at
-       once.
+     - Bench times in the datasheet. A whole ``signoff run`` takes longer
+       than 30 minutes, because each macro run holds about 3.1 GB and at
+       most six run at once on 8 cores: the CI run of 08ccd3a took 68
+       minutes, and its macro benches 294 minutes of one core.
    * - C1
      - Replica M nodes never discharge, so the replica runs ahead of a word
        whose M has just risen from 0 V.

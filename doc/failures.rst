@@ -109,7 +109,9 @@ reaches only the words whose first stage fired, a restore of every X at the
 start of the reset so that the pull-up rails keep their charge, and charge
 recycling between ``sl`` and ``slb`` of a changing bit.
 
-*Status:* the row stays pending with its best figure, 4.24 pJ on the extracted array.
+*Status:* the row stays pending with its best figure, 4.24 pJ on the
+extracted array (CI run of efda6b1); the cells of 7b177d5, with the replica's
+own sense, give 4.25 pJ (CI runs of 7b177d5 and 08ccd3a).
 
 Operating point of the whole macro
 ----------------------------------
@@ -177,8 +179,9 @@ than with 50 ps, and the capture margin moved in steps of 0.2 ns. The
 word bench and the array bench have only source edges and no
 co-simulated events to hold the step down, unlike the macro benches.
 
-*Fix:* both benches cap the step at 50 ps. The macro benches keep 100 ps
-(search, energy) or 200 ps (the longer runs).
+*Fix:* both benches cap the step at 50 ps. The macro benches keep 50 ps
+(search, energy), 200 ps (smoke, pattern, skew, wake-up) or 500 ps
+(retention).
 
 VDDP at the start of a bench
 ----------------------------
