@@ -1,10 +1,9 @@
 """Search delay over corners."""
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sheet_data import ROOT, corner_values, read_values, run_main, save_png, shown  # noqa: E402
+from sheet_data import plot_arguments, corner_values, read_values, run_main, save_png, shown  # noqa: E402
 
 SCRIPT = "doc/plots/delay_corners.py"
 DELAY_LIMIT_NS = 6.0
@@ -13,11 +12,8 @@ LOOP_LIMIT_NS = 6.5
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the search delay and the macro loop at each corner.")
-    parser.add_argument("values", help="values.csv of the macro's sign-off run")
-    parser.add_argument("--run", required=True, help='name of the run, e.g. "CI run of 08ccd3a"')
-    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "delay_corners.png"))
-    arguments = parser.parse_args()
+    arguments = plot_arguments("Plot the search delay and the macro loop at each corner.", "values",
+                               "values.csv of the macro's sign-off run", "delay_corners.png")
 
     # Read the delay and loop at each corner
     rows = read_values(arguments.values)

@@ -1,11 +1,10 @@
 """Search delay over supply."""
-import argparse
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sheet_data import ROOT, SheetError, read_values, run_main, save_png, shown  # noqa: E402
+from sheet_data import plot_arguments, SheetError, read_values, run_main, save_png, shown  # noqa: E402
 
 SCRIPT = "doc/plots/delay_supply.py"
 WHERE = re.compile(r"^(\w+) vdd=([0-9.]+)$")
@@ -33,11 +32,8 @@ def sweep_of(rows, name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the search delay and the macro loop against supply.")
-    parser.add_argument("values", help="values.csv of a search sweep over vdd at one corner")
-    parser.add_argument("--run", required=True, help='name of the run, e.g. "design run of 39a0f07"')
-    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "delay_supply.png"))
-    arguments = parser.parse_args()
+    arguments = plot_arguments("Plot the search delay and the macro loop against supply.", "values",
+                               "values.csv of a search sweep over vdd at one corner", "delay_supply.png")
 
     # Read the sweep
     rows = read_values(arguments.values)

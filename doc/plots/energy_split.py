@@ -1,10 +1,9 @@
 """Search energy by block."""
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sheet_data import (ROOT, SheetError, corner_values, read_measures, read_values, require,  # noqa: E402
+from sheet_data import (plot_arguments, SheetError, corner_values, read_measures, read_values, require,  # noqa: E402
                         run_main, save_png, shown)
 
 SCRIPT = "doc/plots/energy_split.py"
@@ -25,11 +24,8 @@ BLOCKS = [
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the search energy at tt by block.")
-    parser.add_argument("values", help="values.csv of the macro's sign-off run; its energy/tt/run.log is read")
-    parser.add_argument("--run", required=True, help='name of the run, e.g. "CI run of 08ccd3a"')
-    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "energy_split.png"))
-    arguments = parser.parse_args()
+    arguments = plot_arguments("Plot the search energy at tt by block.", "values",
+                               "values.csv of the macro's sign-off run; its energy/tt/run.log is read", "energy_split.png")
 
     # Read the split from the energy run's log
     log = Path(arguments.values).parent / "energy" / "tt" / "run.log"

@@ -1,4 +1,5 @@
 """Datasheet inputs."""
+import argparse
 import csv
 import re
 import sys
@@ -14,6 +15,15 @@ PNG_LIMIT_BYTES = 100_000
 
 class SheetError(Exception):
     """An input that the datasheet cannot use."""
+
+
+def plot_arguments(description, source, source_help, png):
+    """The command line of a plot script: its input, the name of the run that made it, and the PNG to write."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument(source, help=source_help)
+    parser.add_argument("--run", required=True, help='name of the run, e.g. "CI run of 08ccd3a"')
+    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / png))
+    return parser.parse_args()
 
 
 def shown(path):

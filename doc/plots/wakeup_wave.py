@@ -1,10 +1,9 @@
 """Wake-up waveform."""
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sheet_data import ROOT, SheetError, read_measures, read_wave, require, run_main, save_png, shown  # noqa: E402
+from sheet_data import plot_arguments, SheetError, read_measures, read_wave, require, run_main, save_png, shown  # noqa: E402
 
 SCRIPT = "doc/plots/wakeup_wave.py"
 COLUMNS = ["vddp", "hdr_weak_n", "hdr_main_n", "iso", "match_n0", "supply_current"]
@@ -13,11 +12,8 @@ WINDOW_NS = (1.0, 34.0)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot VDDP and the header enables of the wake after reset.")
-    parser.add_argument("wave", help="wakeup_wave.txt of a wake-up run; its run.log beside it is read too")
-    parser.add_argument("--run", required=True, help='name of the run, e.g. "design run of 39a0f07"')
-    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "wakeup_wave.png"))
-    arguments = parser.parse_args()
+    arguments = plot_arguments("Plot VDDP and the header enables of the wake after reset.", "wave",
+                               "wakeup_wave.txt of a wake-up run; its run.log beside it is read too", "wakeup_wave.png")
 
     # Read the waveform and the run's measures
     time, columns = read_wave(arguments.wave, len(COLUMNS))
