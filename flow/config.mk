@@ -19,6 +19,12 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.1
 
+# Buffer the inputs only
+# The stock flow puts a buffer on every port; on sen, cb and mkey each costs about 0.3 ns at the
+# slow corner, and the 0.01 pF pin load needs none. Without its input buffer, rst_n reaches the
+# flops so soon that hold repair delays it past the falling-edge flops' recovery.
+export BUFFER_PORTS_ARGS = -inputs
+
 # Size the floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55

@@ -32,7 +32,7 @@ set hold_uncertainty 0.05
 # Stop done_n's clock where it enters logic as data
 # done_n also feeds ready's logic. Without this, the clock spreads through that logic and the data
 # paths through it are timed as clock paths. The tree builder ignores set_sense, so flow/pre_cts.tcl
-# disables these pins while it runs.
+# disables these pins while it runs, and flow/post_cts.tcl moves them onto done_n's port net.
 proc clock_logic_pins {net} {
     set found {}
     foreach pin [get_pins -quiet -of_objects $net] {
@@ -93,8 +93,9 @@ set_output_delay -clock done_n -clock_fall -min 0.0 -add_delay [get_ports {sen c
 set_false_path -from [get_clocks clk] -to [get_clocks done_n] -through [get_ports {sen cb}]
 set_false_path -from [get_clocks done_n] -to [get_clocks clk] -through [get_ports {sen cb}]
 # Hold match_n until cb resets the array
-# match_n moves no sooner than the sequencer's own shortest done_n-to-cb path, which runs through the
-# same done_n tree as the capture, plus the macro's shortest reset (reset_ns, 0.52 ns at ff_hot).
+# match_n moves no sooner than the sequencer's own shortest done_n-to-cb path plus the macro's
+# shortest reset (reset_ns, 0.52 ns at ff_hot). That path starts at cb's phase flop on done_n's port
+# net, ahead of the capture flops' tree, so its arrival is taken from the built design.
 # Before the tree the clocks are ideal and the macro's part alone is kept.
 set macro_reset_min 0.52
 set match_hold $macro_reset_min
@@ -112,8 +113,8 @@ set_input_delay -clock clk -max [expr {$period - $ready_budget}] [get_ports done
 set_input_delay -clock clk -min 1.0 [get_ports done_n]
 
 # Bound the crossings between clk and done_n
-# request_phase must reach done_phase before done_n falls, which is at least 2.37 ns after sen rises
-# (search bench at ff_hot: delay_ns plus margin_ns); 2 ns keeps inside that.
+# request_phase must reach done_phase and cb's copy of it before done_n falls, which is at least
+# 2.37 ns after sen rises (search bench at ff_hot: delay_ns plus margin_ns); 2 ns keeps inside that.
 set_max_delay 2.0 -ignore_clock_latency -from [all_registers -clock clk -clock_pins] -to [all_registers -clock done_n -data_pins]
 set_false_path -hold -from [all_registers -clock clk -clock_pins] -to [all_registers -clock done_n -data_pins]
 # done_phase and the captured flags move on the falling done_n and are taken at the clk edge after done_n
@@ -131,5 +132,7 @@ set_false_path -from [get_clocks done_n] -through [get_ports done_n] -to [get_cl
 foreach bit [get_ports {mkey[*]}] {
     set_data_check -rise_from [get_ports sen] -to $bit -setup 0.0
 }
-# The XOR of sen is non-unate, so STA lets done_phase raise sen too; in operation its edge lowers sen.
+# flow/post_cts.tcl holds sen's rise behind every mkey pin with buffers on request_phase's way into
+# sen's select, which sen shares with no other output.
+# sen's select is non-unate, so STA lets done_phase raise sen too; in operation its edge lowers sen.
 set_false_path -from [get_clocks clk] -through [get_ports {mkey[*]}] -to [get_clocks done_n]

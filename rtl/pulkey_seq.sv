@@ -51,9 +51,10 @@ module pulkey_seq (
     logic        accept_phase;     // toggles at each search taken from the user
     logic        busy;             // a launched search is not yet seen reset
     logic        done_phase;       // done_n domain, follows request_phase
-    logic [15:0] captured_match_n; // match_n at the falling done_n
+    logic        reset_phase;      // copy of done_phase that drives cb alone
+    logic [15:0] captured_match;   // match flags at the falling done_n
     logic [15:0] key_slot [2];     // key of each search phase
-    logic [15:0] sampled_match_n;  // captured_match_n at the last edge
+    logic [15:0] sampled_match;    // captured_match at the last edge
     logic [15:0] held_match;       // flags shown before the last edge
     logic        previous_phase;   // request_phase before the last edge
     logic        previous_busy;    // busy before the last edge
@@ -159,42 +160,69 @@ module pulkey_seq (
     end
 
     // Present the key of the launched phase
-    assign mkey = key_slot[request_phase];
+    for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : key_pick
+        pulkey_seq_select bit_select (
+            .select(request_phase),
+            .low   (key_slot[0][bit_index]),
+            .high  (key_slot[1][bit_index]),
+            .picked(mkey[bit_index])
+        );
+    end
 
     // Capture match lines on falling done_n
     // Copying request_phase rather than toggling ignores a spurious fall,
-    // e.g. while the macro is powered down.
+    // e.g. while the macro is powered down. The flags are stored high for a
+    // match, so every flop here resets to 0: the kit has no falling-edge flop
+    // with a set, and an inverter in done_n's tree would stand in the loop.
     always_ff @(negedge done_n or negedge rst_n) begin
         if (!rst_n) begin
-            done_phase       <= 1'b0;
-            captured_match_n <= '1;
+            done_phase     <= 1'b0;
+            captured_match <= '0;
         end else begin
-            done_phase       <= request_phase;
-            captured_match_n <= match_n;
+            done_phase     <= request_phase;
+            captured_match <= ~match_n;
         end
     end
 
+    // Copy done_phase for cb
+    // A flop of its own, which synthesis keeps apart from done_phase, so the
+    // falling done_n reaches cb through one lightly loaded flop and one gate.
+    pulkey_seq_phase cb_phase (
+        .clock_n(done_n),
+        .reset_n(rst_n),
+        .phase  (request_phase),
+        .copy   (reset_phase)
+    );
+
     // Derive search controls
-    // Only one phase bit changes at a time, so each XOR is glitch-free.
-    assign sen = request_phase ^ done_phase;
-    assign cb  = !(request_phase ^ done_phase);
+    // Only one phase bit changes at a time, so neither output glitches. sen
+    // has a select of its own, the same as each mkey bit's and apart from
+    // cb's gate, so the flow can hold its rise behind mkey (design review C2)
+    // without slowing cb.
+    pulkey_seq_select sen_pick (
+        .select(request_phase),
+        .low   (done_phase),
+        .high  (!done_phase),
+        .picked(sen)
+    );
+    assign cb = !(request_phase ^ reset_phase);
 
     // Remember the last edge
-    // sampled_match_n is only shown when the search was seen reset, and
-    // then captured_match_n has been still since done_n fell.
+    // sampled_match is only shown when the search was seen reset, and
+    // then captured_match has been still since done_n fell.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             previous_phase  <= 1'b0;
             previous_busy   <= 1'b0;
             launched_early  <= 1'b0;
-            sampled_match_n <= '1;
+            sampled_match   <= '0;
             held_match      <= '0;
         end else begin
             previous_phase  <= request_phase;
             previous_busy   <= busy;
             launched_early  <= request_phase ^ previous_phase;
             held_match      <= match;
-            if (busy) sampled_match_n <= captured_match_n;
+            if (busy) sampled_match <= captured_match;
         end
     end
 
@@ -203,7 +231,7 @@ module pulkey_seq (
     assign completed = previous_busy && (!busy || (request_phase ^ previous_phase));
     assign valid     = completed;
     assign late      = completed && !launched_early;
-    assign match     = completed ? ~sampled_match_n : held_match;
+    assign match     = completed ? sampled_match : held_match;
     assign hit       = |match;
 
     // Register write data and address
@@ -248,3 +276,39 @@ module pulkey_seq (
     assign wl = wordline_rise & ~wordline_fall;
 
 endmodule
+
+// Pulkey sequencer select
+// One 2:1 select, kept whole by synthesis, so that sen and every mkey bit
+// leave request_phase through the same kind of cell and sen shares no gate.
+/* verilator lint_off DECLFILENAME */
+(* keep_hierarchy *)
+module pulkey_seq_select (
+    input  logic select,
+    input  logic low,
+    input  logic high,
+    output logic picked
+);
+
+    assign picked = select ? high : low;
+
+endmodule
+
+// Pulkey sequencer phase copy
+// One flop on the falling done_n, kept whole by synthesis so that it is not
+// merged with done_phase, which has the same input.
+(* keep_hierarchy *)
+module pulkey_seq_phase (
+    input  logic clock_n,
+    input  logic reset_n,
+    input  logic phase,
+    output logic copy
+);
+
+    // Copy the phase on the falling clock_n
+    always_ff @(negedge clock_n or negedge reset_n) begin
+        if (!reset_n) copy <= 1'b0;
+        else          copy <= phase;
+    end
+
+endmodule
+/* verilator lint_on DECLFILENAME */
