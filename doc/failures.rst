@@ -367,6 +367,78 @@ fast corners, because each ``mkey`` bit now passes the 2:1 key slot mux
 that ``sen`` does not. The stock repair does not add delay to ``sen`` while
 that path misses its loop budget.
 
-*Status:* open, in the pending list (flow_setup_slack, key_sen_skew_flow).
-The next steps are to launch ``mkey`` and ``sen`` from flops of the same
-stage at the pins, and to shorten the loop's three sequencer paths.
+*Attempt 1, sen held behind mkey.* After its repair, the flow's CTS
+step puts buffers on ``request_phase``'s way into ``sen``'s gate until the
+C2 check has 0.1 ns at both corners, and keeps them from later repair; the
+output ports lose their buffers (design run of the flow bench on flow2).
+Ten ``buf_1`` closed C2, but each costs about three times as much at the
+slow corner as at the fast one, where the gap is widest:
+
+==============  =========  =========  =========  ==========  =========
+figure          before     attempt 1  attempt 2  attempt 3   unit
+==============  =========  =========  =========  ==========  =========
+setup slack     -1.79      -3.82      -1.16      -2.60       ns
+hold slack      0.22       0.21       0.24       0.24        ns
+C2 slack        -1.07      +0.12      -1.16      +0.05       ns
+violations      0          0          0          0
+loop slack      -2.48      -4.55      -1.08      -2.63       ns
+clk to sen      2.84       5.02       1.93       3.48        ns
+done_n to cb    2.22       2.13       1.38       1.38        ns
+done_n to regs  0.89       0.87       1.24       1.24        ns
+==============  =========  =========  =========  ==========  =========
+
+Slacks are the worst of the three corners, the loop and its parts are at
+ss_n40C_1v60 (each part with the 0.2 ns setup uncertainty). Not kept.
+
+*Attempt 2, the loop's paths shortened.* The tree builder balanced every
+sink, 0.8 ns after the ``clk`` port and 0.6 ns after ``done_n``'s port at
+the slow corner, and hung the logic that takes ``done_n`` as data below its
+buffers. After the tree, the flow now moves ``done_phase``, a copy of it
+that drives ``cb`` alone and ``done_n``'s logic pins onto ``done_n``'s port
+net, and ``request_phase`` onto the ``clk`` port's net. The match flags are
+captured high for a match, so every ``done_n`` flop resets to 0 and the tree
+needs no inverter. ``sen`` has a select of its own, the same cell as each
+``mkey`` bit's, and ``cb`` an XNOR of its own; only the inputs keep their
+port buffers, as ``rst_n`` without one was delayed by hold repair past the
+falling-edge flops' recovery. Without the delay of attempt 1 (design run
+on flow2), the loop missed by 1.08 ns, but C2 by 1.16 ns: ``sen`` now
+rises from ``request_phase`` at the ``clk`` port, while a key slot flop on
+the tree changes its ``mkey`` pin 1.6 ns after its own clock. Not kept, as C2
+guards against false matches (R4) while any loop miss only makes searches
+at ss_cold late.
+
+*Attempt 3, both.* Attempt 2 with the delay of attempt 1, a
+``clkdlybuf4s50_1`` first and then ``buf_1`` cells (design run of 4a580d6,
+``flow/run.sh``). C2 is met by 0.05 ns at ff_n40C_1v95, 0.09 ns at
+ss_n40C_1v60 and 0.13 ns at ff_100C_1v95. ``sen`` now waits on the key
+slot flops, whose ``mkey`` paths run 2.4 ns after the ``clk`` port at the
+slow corner; the 0.2 ns uncertainty and the 5% derate of the check add
+0.6 to 1.0 ns there. The worst setup paths are ``sen`` and ``cb`` against
+their loop budgets: ``sen`` from ``clk`` -2.60 ns, ``cb`` from
+``request_phase`` -1.11 ns, ``sen`` from ``done_phase`` -0.99 ns, ``cb``
+from its copy -0.68 ns, ``done_n`` to ``request_phase`` -0.21 ns and
+``request_phase`` to ``done_phase`` (2 ns bound) -0.18 ns. Kept.
+
+Between the attempts, a dozen more design runs of the flow bench tried
+variants of attempt 3, none kept: ``request_phase`` left on the tree
+(loop -3.19 ns), an inverting select (its set flops for the key slots are
+0.55 ns slower), ``sen``'s select on the buffer of the latest ``mkey``
+select, the repair run with ``sen``'s and ``cb``'s ``clk`` budgets set
+aside, and no repair after global routing; with C2 met the loop missed
+by 2.6 to 3.4 ns.
+
+Two budgets of F7 are below what the kit's cells can do at
+ss_n40C_1v60 with the derate. ``cb``'s 0.90 ns, less the 0.2 ns
+uncertainty, is shorter than one flop's clock to output (0.72 to 0.82 ns
+unloaded and with an ideal clock, OpenSTA on the Liberty file), and ``cb``
+rises on a ``done_n`` flop and one gate. ``sen``'s 1.40 ns cannot hold
+both the ``mkey`` paths and the C2 margin. Registering ``mkey`` after the
+slot select, as proposed, would make sixteen more flops sample the launch,
+which depends on ``done_n``: the split that F8 removed.
+
+*Status:* C2 met (attempt 3); flow_setup_slack still missed, -2.60 ns at
+ss_n40C_1v60 (-0.04 ns at ff_n40C_1v95, -0.12 ns at ff_100C_1v95), and
+the loop misses by 2.63 ns against 2.48 ns before. Attempt 2 shows the
+price of C2: the loop would miss by 1.08 ns without it. Closing the setup
+row needs a different split of the loop's budgets or a faster way from
+``done_n`` to ``cb``.
