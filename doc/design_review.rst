@@ -105,15 +105,22 @@ that produced them; a case whose run has not been made yet says so.
      - serious
      - ``flow/constraint.sdc`` holds every ``mkey`` pin to settle no later
        than ``sen`` rises from the same ``clk`` edge: a zero-cycle
-       ``set_data_check`` from ``sen`` to each ``mkey`` pin.
+       ``set_data_check`` from ``sen`` to each ``mkey`` pin. ``sen`` has a
+       select of its own, the same cell as each ``mkey`` bit's; after its
+       repair the flow delays ``sen``'s rise with buffers on
+       ``request_phase``'s way in, until the check has 0.1 ns at both
+       corners.
      - Flow bench (``make flow``: stock ORFS on sky130hd, routed, timed with
        OpenSTA and a 5% derate), design runs. On the sequencer before F8:
        slack +0.23 ns at ss_n40C_1v60, -0.06 ns at ff_n40C_1v95 and
        -0.07 ns at ff_100C_1v95, with 0.2 ns of setup uncertainty. After
        F8 each ``mkey`` bit passes the 2:1 key slot mux that ``sen`` does
        not: -1.07 ns at ss_n40C_1v60 and -0.43 ns at the fast corners.
-       Missed and listed in ``signoff/pending``. The stock repair does not
-       delay ``sen`` while its path misses the loop budget of F7.
+       The stock repair does not delay ``sen`` while its path misses the
+       loop budget of F7. With the delay on ``sen`` (design run of
+       5f94b9f): +0.05 ns at ff_n40C_1v95, +0.09 ns at ss_n40C_1v60 and
+       +0.13 ns at ff_100C_1v95, met. It costs the loop of F7 about 1.5 ns
+       at the slow corner.
    * - C3
      - A user who searches every cycle cannot tell which requests were
        accepted or whose flags are shown.
@@ -207,8 +214,15 @@ that produced them; a case whose run has not been made yet says so.
        setup.
      - Search bench at every corner prints ``reset_ns`` (``cb`` pin rising
        to ``done_n`` rising) and ``loop_ns`` (``sen`` pin rising to
-       ``done_n`` rising); row ``macro_loop``. CI run of efda6b1: loop 3.47 to 6.75 ns, missed at ss_cold and sf_cold. With the replica's own sense (``done_sense``, Design failures, Self-timed loop at ss_cold), CI run of 7b177d5: 3.19 to 6.33 ns, met at every corner. The sequencer's
-       own part comes with the flow and stays listed.
+       ``done_n`` rising); row ``macro_loop``. CI run of efda6b1: loop 3.47 to 6.75 ns, missed at ss_cold and sf_cold. With the replica's own sense (``done_sense``, Design failures, Self-timed loop at ss_cold), CI run of 7b177d5: 3.19 to 6.33 ns, met at every corner.
+       Flow bench, design run of 5f94b9f: loop slack -2.63 ns at
+       ss_n40C_1v60 (``clk`` to ``sen`` 3.48 ns, ``done_n`` to ``cb``
+       1.38 ns, ``done_n`` rising to the ``clk`` registers 1.24 ns), and
+       -1.08 ns without C2's delay on ``sen``. ``cb``'s 0.90 ns and
+       ``sen``'s 1.40 ns budgets are below one kit flop and the C2 margin at
+       that corner; missed, with ``flow_setup_slack`` pending after three
+       recorded attempts (Design failures, Sequencer timing in the stock
+       flow).
    * - F8
      - ``ready`` and the next state were decoded straight from ``done_n``,
        which is asynchronous to ``clk``, into 12 registers (state, power
@@ -221,6 +235,8 @@ that produced them; a case whose run has not been made yet says so.
        ``late`` and ``match`` are decoded from flops only, and the key of
        the launched phase is picked from a two-entry key slot. The loop
        keeps its single cycle: the sampling flop is the launch flop.
+       ``mkey`` stays a select from ``request_phase``; registering it would
+       add sixteen flops that sample the launch.
      - ``logic`` bench: ``done_n`` rising swept from 0.2 ns before to
        0.2 ns after a ``clk`` edge in 10 ps steps, four back-to-back
        searches at each step, 0 failures (no accepted search lost, flags in
@@ -229,7 +245,10 @@ that produced them; a case whose run has not been made yet says so.
        is shown by the cone count of a generic Yosys synthesis, not by
        simulation. Flow bench after F8 (design run): loop slack -2.48 ns
        at ss_n40C_1v60 against -4.68 ns before, worst setup slack
-       -1.79 ns, hold slack 0.22 ns; the loop and setup rows stay pending.
+       -1.79 ns, hold slack 0.22 ns. With ``done_n``'s loop paths on its
+       port net and ``sen`` held behind ``mkey`` (design run of 5f94b9f):
+       setup -2.60 ns, hold 0.24 ns, loop -2.63 ns; the setup row stays
+       pending.
    * - F9
      - Reset turned both header stages on, so a reset with VDDP empty
        charged it through the main stage at once.
