@@ -365,8 +365,10 @@ supply over ten back-to-back searches for stored keys, divided by ten. The
 retention leakage is the supply current in power-down at ff_hot, with VDDP at
 0.18 V. In the word bench's 30 samples at 1.45 V, ``done_n`` trails the
 word's flag by 0.96 to 1.32 ns. Each flow row gives the worst of the flow's
-corners. The setup slack is -1.79 ns at ss_n40C_1v60 and -0.43 ns at the two
-fast corners, and the hold slack 0.22 ns at ff_n40C_1v95.
+corners. On the sequencer that holds ``sen`` behind ``mkey`` (design run of
+5f94b9f), the setup slack is -2.60 ns at ss_n40C_1v60, -0.04 ns at
+ff_n40C_1v95 and -0.12 ns at ff_100C_1v95, the hold slack 0.24 ns, and the
+C2 check +0.05 ns at its worst corner.
 
 Two things were not run. No bench times a write alone, and the search has
 been run at supplies other than the corners' only in the sweep at tt below.

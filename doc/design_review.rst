@@ -53,6 +53,10 @@ that produced them; a case whose run has not been made yet says so.
        skew from -0.3 to +0.3 ns. First cut: no false match at tt; at ff_hot
        two false matches at +0.3 ns, fixed by a longer timer buffer. Second
        cut, extracted array, ff_hot: no false match from -0.3 to +0.3 ns (design run).
+       With the replica's own sense and the resized ``cb_driver`` and timer
+       buffer (cells of 7b177d5), extracted array: no false match and no
+       other error from -0.3 to +0.3 ns at tt and at ff_hot, 0 ``d_cosim``
+       messages (design runs).
    * - R5
      - A pMOS clamp on ``cb`` fed VDDP back through a VDDP driver.
      - serious
