@@ -173,6 +173,8 @@ def main():
     control += ["echo \"errors = $&errors\"",
                 "echo \"margin = $&margin\"",
                 "echo \"done_delay = $&late\"",
+                "* Print the run's time, which a control block does not print at its end",
+                "rusage all",
                 ".endc",
                 ".end"]
     may_fail = [f"done{k}" for k in range(count)] + [f"match{k}_{w}" for k, key in enumerate(keys)

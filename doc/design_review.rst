@@ -121,8 +121,8 @@ that produced them; a case whose run has not been made yet says so.
        F8 each ``mkey`` bit passes the 2:1 key slot mux that ``sen`` does
        not: -1.07 ns at ss_n40C_1v60 and -0.43 ns at the fast corners.
        The stock repair does not delay ``sen`` while its path misses the
-       loop budget of F7. With the delay on ``sen`` (design run of
-       5f94b9f): +0.05 ns at ff_n40C_1v95, +0.09 ns at ss_n40C_1v60 and
+       loop budget of F7. With the delay on ``sen`` (CI run of
+       0018f82): +0.05 ns at ff_n40C_1v95, +0.09 ns at ss_n40C_1v60 and
        +0.13 ns at ff_100C_1v95, met. It costs the loop of F7 about 1.5 ns
        at the slow corner.
    * - C3
@@ -219,7 +219,7 @@ that produced them; a case whose run has not been made yet says so.
      - Search bench at every corner prints ``reset_ns`` (``cb`` pin rising
        to ``done_n`` rising) and ``loop_ns`` (``sen`` pin rising to
        ``done_n`` rising); row ``macro_loop``. CI run of efda6b1: loop 3.47 to 6.75 ns, missed at ss_cold and sf_cold. With the replica's own sense (``done_sense``, Design failures, Self-timed loop at ss_cold), CI run of 7b177d5: 3.19 to 6.33 ns, met at every corner.
-       Flow bench, design run of 5f94b9f: loop slack -2.63 ns at
+       Flow bench, CI run of 0018f82: loop slack -2.63 ns at
        ss_n40C_1v60 (``clk`` to ``sen`` 3.48 ns, ``done_n`` to ``cb``
        1.38 ns, ``done_n`` rising to the ``clk`` registers 1.24 ns), and
        -1.08 ns without C2's delay on ``sen``. ``cb``'s 0.90 ns and
@@ -250,7 +250,7 @@ that produced them; a case whose run has not been made yet says so.
        simulation. Flow bench after F8 (design run): loop slack -2.48 ns
        at ss_n40C_1v60 against -4.68 ns before, worst setup slack
        -1.79 ns, hold slack 0.22 ns. With ``done_n``'s loop paths on its
-       port net and ``sen`` held behind ``mkey`` (design run of 5f94b9f):
+       port net and ``sen`` held behind ``mkey`` (CI run of 0018f82):
        setup -2.60 ns, hold 0.24 ns, loop -2.63 ns; the setup row stays
        pending.
    * - F9
@@ -282,7 +282,9 @@ that produced them; a case whose run has not been made yet says so.
        model's search delay 2.577 ns before and 3.565 ns after against the
        extracted transistors' 2.558 ns, so ``delay_error_pct`` (the worse of
        the flag's and ``done_n``'s errors) goes from 1.5% to 39.4%; the
-       model's search program misses the hit (1 error).
+       model's search program misses the hit (1 error). CI run of
+       0018f82: both entries caught, ``low_voltage_yield`` with 2 errors in
+       each of 30 samples and ``model_delay_error`` at 39.4%.
    * - P1
      - The second cut's energy budget multiplied its own terms wrongly;
        recounted, about 4.1 pJ before extraction.

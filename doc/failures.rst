@@ -461,8 +461,9 @@ both the ``mkey`` paths and the C2 margin. Registering ``mkey`` after the
 slot select, as proposed, would make sixteen more flops sample the launch,
 which depends on ``done_n``: the split that F8 removed.
 
-*Status:* C2 met (attempt 3); flow_setup_slack still missed, -2.60 ns at
-ss_n40C_1v60 (-0.04 ns at ff_n40C_1v95, -0.12 ns at ff_100C_1v95), and
+*Status:* C2 met (attempt 3, +0.05 ns at its worst corner); flow_setup_slack
+still missed, -2.60 ns at ss_n40C_1v60 (-0.04 ns at ff_n40C_1v95, -0.12 ns
+at ff_100C_1v95; the same in the CI run of 0018f82), and
 the loop misses by 2.63 ns against 2.48 ns before. Attempt 2 shows the
 price of C2: the loop would miss by 1.08 ns without it. Closing the setup
 row needs a different split of the loop's budgets or a faster way from
