@@ -572,10 +572,10 @@ a CI run, point it at that run's folder and name the runs:
    make datasheet VALUES=/path/to/build/signoff/pulkey/spec/values.csv \
        RUN="CI run of 08ccd3a" DESIGN_RUN="design run of 3c0a4cc"
 
-Each macro run of ngspice holds about 3.1 GB. The CI run of 0018f82 took
-76 minutes on 8 cores, six runs at once, and the ngspice runs of its macro
-configuration add up to 267 minutes of one core, besides the model, logic
-and flow commands and the planted faults. A pattern run takes about
+Each macro run of ngspice holds about 3.1 GB. The CI run of 20dc5bf took
+72 minutes on 8 cores, six runs at once, and the bench runs of ngspice in
+both configurations add up to 305 minutes of one core (``make minutes``),
+besides the model, logic and flow commands and the planted faults. A pattern run takes about
 28 minutes, a wake-up run 15, the energy run 11 and a search run 4.
 
 Sources
