@@ -41,7 +41,7 @@ WAKE_NS = 22.77       # wake-up bench at tt
 RETENTION_UA = 0.53   # retention bench at ff_hot, where its limit is set
 # Read the model and the transistors over the cycle of the second search
 WINDOW_NS = (34.9, 44.9)
-SEARCH_STOP_NS = 70
+SEARCH_BENCH = ROOT / "benches/search.sp"
 # Step the block deck finely; a coarse step delays the word's flag (Design failures, Coarse time
 # step in the word bench)
 BLOCK_STEP = "10p"
@@ -175,17 +175,25 @@ def block_deck(header, netlist, loads, blocks):
 
 
 def search_deck(header, netlist):
-    """The search bench's deck on the extracted array, writing the pins and the supply current."""
-    program = ROOT / "build/benches/search.vvp"
-    lines = ["Pulkey model bench: the search bench on the extracted array",
-             f'.include "{header}"', f'.include "{netlist}"', f'.include "{stdcells()}"',
-             f'.include "{ROOT}/spice/pulkey_macro.spice"', f'.include "{ROOT}/benches/harness.spice"',
-             f'.include "{ROOT}/benches/preset_scattered.spice"',
-             "* Delay the logic's outputs by more than the largest step, as the search bench does",
-             f'.model program d_cosim simulation="ivlng" sim_args=["{program}"] delay=60p',
-             f".tran 20p {SEARCH_STOP_NS}n 0 50p uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata search.txt v(sen) v(match_n0) v(done_n) v(cb) i(vdd)", "quit", ".endc", ".end"]
+    """The search bench's own deck on the extracted array, writing the pins and the supply current.
+
+    The schematic word, replica and array that the bench includes give way to the
+    extracted array of the netlist, as the sign-off does for a deck; its other
+    files are read where they lie.
+    """
+    bench = SEARCH_BENCH.read_text().splitlines()
+    lines = [bench[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{stdcells()}"']
+    for line in bench[1:]:
+        words = line.split()
+        if words[:1] == [".include"]:
+            if Path(words[1]).stem in ("pulkey_word", "pulkey_replica", "pulkey_array"):
+                continue
+            line = f'.include "{(SEARCH_BENCH.parent / words[1]).resolve()}"'
+        elif words[:1] == [".end"]:
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    lines += [".save i(vdd)", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata search.txt v(sen) v(match_n0) v(done_n) v(cb) i(vdd)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -340,7 +348,7 @@ def compare(folder, vdd, corner, blocks, search):
     say("transistor search done")
     cosim_faults = cosim_check.count_faults(search_text)
     waves = measure.read_waveforms(folder / "search.txt")
-    measure.require_end(waves, SEARCH_STOP_NS * 1e-9)
+    measure.require_end(waves, measure.transient_stop(SEARCH_BENCH.read_text()))
     time = waves["time"]
     t_sen = measure.crossing(time, waves["v(sen)"], vdd / 2, "rise", WINDOW_NS[0] * 1e-9)
     t_match = measure.crossing(time, waves["v(match_n0)"], vdd / 2, "fall", t_sen)

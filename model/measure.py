@@ -93,12 +93,24 @@ _CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-def _farads(word):
-    """A capacitor's value, with or without an ngspice suffix."""
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)F?", word, re.I)
+def spice_number(word, unit=""):
+    """A number as ngspice writes it, with an optional scale suffix and unit, such as 2.5f, 70n or 1.5fF."""
+    match = re.fullmatch(rf"([-+0-9.eE]+)([fpnum]?){unit}?", word, re.I)
     if not match:
-        raise MeasureError(f"capacitor value {word!r} is not a number")
-    return float(match.group(1)) * _SUFFIX.get(match.group(2).lower(), 1.0)
+        raise MeasureError(f"{word!r} is not a number")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise MeasureError(f"{word!r} is not a number") from None
+    return value * _SUFFIX.get(match.group(2).lower(), 1.0)
+
+
+def transient_stop(deck):
+    """The stop time of a deck's one .tran line, in seconds."""
+    lines = [line.split() for line in deck.splitlines() if line.lower().startswith(".tran ")]
+    if len(lines) != 1 or len(lines[0]) < 3:
+        raise MeasureError(f"{len(lines)} .tran lines, not one with a stop time")
+    return spice_number(lines[0][2], "s")
 
 
 def wire_loads(netlist):
@@ -111,7 +123,7 @@ def wire_loads(netlist):
     for line in netlist.splitlines():
         match = _CAPACITOR.match(line)
         if match:
-            value = _farads(match.group(3)) * 1e15
+            value = spice_number(match.group(3), "F") * 1e15
             for net in (match.group(1), match.group(2)):
                 loads[net] = loads.get(net, 0.0) + value
     return loads

@@ -72,6 +72,11 @@ def test_subckt_with_continuation_lines():
     assert measure.subckt(netlist, "a") == [".subckt a p q", "X1 p q m=1", ".ends"]
 
 
+def test_transient_stop_of_a_deck():
+    deck = "title\n.include a.spice\n.tran 20p 70n 0 50p uic\n.end\n"
+    assert measure.transient_stop(deck) == pytest.approx(70e-9)
+
+
 def test_reads_waveforms(tmp_path):
     path = tmp_path / "waves.txt"
     write_waves(path, ["time", "v(sen)", "i(vdd)"], [[0, 0, -1e-3], [1e-9, 1.8, -2e-3]])
@@ -137,6 +142,15 @@ def test_run_that_stopped_early_fails():
     with pytest.raises(measure.MeasureError):
         measure.require_end(waves, 7e-8)
     measure.require_end({"time": np.array([0, 7e-8])}, 7e-8)
+
+
+def test_deck_without_one_transient_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.transient_stop("title\n.end\n")
+    with pytest.raises(measure.MeasureError):
+        measure.transient_stop(".tran 1p 5n\n.tran 1p 6n\n")
+    with pytest.raises(measure.MeasureError):
+        measure.transient_stop(".tran 1p long\n")
 
 
 def test_window_outside_the_run_fails():
