@@ -492,7 +492,7 @@ each block on a supply of its own. The same bench runs the search bench's
 program through the sequencer around the model in Icarus, and on the
 transistors of the extracted array in ngspice, and compares them.
 
-.. list-table:: Model against the extracted transistors at tt (CI run of 0018f82)
+.. list-table:: Model against the extracted transistors at tt (design run of 67bc57c)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -502,16 +502,21 @@ transistors of the extracted array in ngspice, and compares them.
      - Error
    * - ``sen`` to ``match_n0``
      - 2.577 ns
-     - 2.558 ns
-     - 0.7%
+     - 2.563 ns
+     - 0.5%
    * - ``sen`` to ``done_n``
      - 3.077 ns
-     - 3.125 ns
-     - 1.5%
+     - 3.131 ns
+     - 1.7%
    * - Energy of the search's cycle
      - 5.52 pJ
-     - 5.33 pJ
-     - 3.5%
+     - 5.35 pJ
+     - 3.2%
+
+The transistor search is the search bench's own deck, with its capture flop
+on ``match_n0`` and ``done_n``. In the CI run of 0018f82 the bench still ran a
+copy without that flop, and the transistors gave 2.558 and 3.125 ns
+(``delay_error_pct`` 1.5%).
 
 ``delay_error_pct`` is the worse of the two delay errors. The energy is read
 over the 10 ns cycle of the second search, whose key differs from the first
