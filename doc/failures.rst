@@ -373,6 +373,51 @@ capacitor to ground, and the word and replica rows onto those copies. The
 model's search delay is now 2.577 ns against 2.558 ns (0.7%), and its
 ``done_n`` 3.078 ns against 3.125 ns (1.5%).
 
+Zero-volt ammeters in the model's block deck
+--------------------------------------------
+
+*Run:* model bench at tt, design run.
+
+The block deck feeds the search-line drivers and the timer column through
+the header and reads each one's current in a zero-volt source between
+``vddp`` and its rail. Written as ``vkeys vkeys vddp 0``, the operating
+point failed (gmin and source stepping, a singular matrix at a driver's
+body node) and ngspice stopped with a time step too small.
+
+*Fix:* the sources are written ``vkeys vkeys vddp dc 0``. The deck then
+converges, and the bench fails on the error line if it ever does not.
+
+Planted chain fault at twice the length
+---------------------------------------
+
+*Run:* word bench at ss_cold and 1.45 V, 30 samples, on a patched copy
+(design run).
+
+With the word cell's chain nMOS (MEP) at twice its length, L=0.30, the word
+still beat its replica in every sample: 0 errors, margin 0.24 to 0.63 ns.
+The stage delay is set mostly by the segment pull-up, so the slip did not
+fail the row it was planted against.
+
+*Fix:* the planted fault is the one-digit slip L=0.50, which gives 2 errors
+in every sample (margin -0.76 to -0.34 ns) and moves the model's delay error
+to 39%.
+
+Wake-up measures in a control block
+-----------------------------------
+
+*Run:* wake-up bench at tt, design run.
+
+To write its waveform for the datasheet, the wake-up bench ran its
+transient from a control block. Its four measures written with ``par()``
+then lost their vectors, and ngspice in batch mode evaluated every measure
+a second time after the block, where the ``param`` measures printed
+``failed``; the sign-off keeps the last value printed.
+
+*Fix:* the measures take the node voltages and the supply current without
+``par()``, and the block ends with ``quit`` (and ``rusage all`` for the run
+time). The rerun at tt gave the earlier figures exactly, and the CI runs of
+0018f82 and 20dc5bf gave them at every corner.
+
 Sequencer timing in the stock flow
 ----------------------------------
 
