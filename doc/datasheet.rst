@@ -48,6 +48,78 @@ Block diagram
           | pulkey_seq (SystemVerilog, sky130_fd_sc_hd)       |  clk rst_n search key write addr data pd
           +---------------------------------------------------+  --> match[15:0] hit valid late ready
 
+Views
+-----
+
+Only the array is drawn. The table gives every view of the macro and its
+sequencer, and what does not exist yet. Generated views are under
+``build/`` and are not committed.
+
+.. list-table:: Views
+   :header-rows: 1
+   :widths: 20 14 36 30
+
+   * - View
+     - State
+     - Where, and what makes it
+     - Checked by
+   * - Array layout (GDS)
+     - drawn
+     - ``build/layout/pulkey_array.gds``, drawn by Magic from
+       ``cells/pulkey_array.tcl`` (``make layout``)
+     - DRC (the kit's KLayout deck and Magic's rules) and LVS (Magic and
+       Netgen) clean in the sign-off of the drawn array, CI run of 0018f82
+   * - Array extraction
+     - capacitance only
+     - 2689 fF of wire (CI run of 0018f82) and no resistance, extracted by
+       Magic;
+       ``signoff extract signoff/pulkey_array.toml pulkey_array`` writes
+       ``build/extracted/pulkey_array.spice``
+     - simulated in every macro bench but the word bench
+   * - Periphery, senses and header
+     - schematic only
+     - ``cells/*.sch``, netlisted by xschem into ``build/cells/*.spice``
+       (``make cells``); no layout, and no wire of its own in any netlist
+     - simulated on the schematic
+   * - Macro layout (array with periphery and pins)
+     - none
+     -
+     -
+   * - LEF abstract
+     - none
+     - no pin positions or blockages are defined
+     -
+   * - Liberty timing view
+     - none
+     - the sign-off judges the specification's rows and has no Liberty; the
+       timing tables here come from the benches
+     -
+   * - SPICE netlists
+     - schematic and extracted
+     - ``pulkey_macro`` in ``spice/pulkey_macro.spice``, with the word,
+       replica and array levels in ``spice/`` (``spice/make_levels.py``), the
+       cell netlists, and the array's LVS schematic
+       ``build/spice/pulkey_array.spice`` (``make layout``)
+     - simulated in the benches; the array's level by LVS
+   * - Real-number model
+     - written
+     - ``model/pulkey_model.sv``, with parameters at tt in
+       ``model/pulkey_model_params.svh`` (``make model``)
+     - compared with the extracted transistors at tt (``model_delay_error``)
+   * - Sequencer RTL and gates
+     - written
+     - ``rtl/pulkey_seq.sv``; mapped to ``sky130_fd_sc_hd`` by Yosys in
+       ``build/rtl/pulkey_seq_hd.v`` (``make rtl``)
+     - the RTL by Verilator's lint and by the logic bench around the model;
+       no bench simulates the gates
+   * - Sequencer routed layout
+     - routed, not checked by LVS
+     - ``6_final.gds``, ``6_final.odb`` and ``6_final.spef`` in
+       ``build/flow/results/sky130hd/pulkey_seq/base`` (``make flow``)
+     - timed by OpenROAD at three Liberty corners; the router's DRC markers,
+       antenna violations and unrouted nets counted. The flow's ``make lvs``
+       fails as installed, so no LVS; no KLayout or Magic DRC either
+
 Pins
 ----
 
@@ -119,6 +191,53 @@ which case you must keep the edge order of the timing tables below.
      - supply
      -
      - Always-on supply and ground. VDDP is internal.
+
+Pin loads in the benches
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro benches (``benches/harness.spice``, written by
+``benches/make_benches.py``) drive every input through a kit cell on a
+supply of its own at the macro's voltage, from the program's output bridge
+with ``t_rise`` and ``t_fall`` of 100 ps, and load every output with a kit
+cell. The word bench (``benches/word_harness.spice``) drives its pins from
+PWL sources with 0.1 ns edges. The figures in this datasheet hold with these
+drivers and loads. No bench prints the edge at a pin: it is the driving
+cell's edge into the pin.
+
+.. list-table:: Drivers and loads of the macro pins
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Pins
+     - Macro benches
+     - Word bench
+   * - ``key[15:0]``, ``sen``
+     - driven by ``sky130_fd_sc_hd__buf_2`` from the 100 ps bridge (in the
+       skew bench, after a digital delay of the skew)
+     - ``sky130_fd_sc_hd__buf_2`` from a 0.1 ns PWL
+   * - ``cb``
+     - ``sky130_fd_sc_hd__inv_2`` from the 100 ps bridge
+     - ``sky130_fd_sc_hd__buf_2`` from a 0.1 ns PWL
+   * - ``wl[15:0]``, ``wdata[15:0]``, ``wen``
+     - ``sky130_fd_sc_hd__buf_2`` from the 100 ps bridge
+     - not pins: the word's wordline and bitlines are held low
+   * - ``hdr_weak_n``, ``hdr_main_n``
+     - ``sky130_fd_sc_hd__inv_2`` from the 100 ps bridge
+     - tied low, both header stages on
+   * - ``iso``
+     - ``sky130_fd_sc_hd__inv_2`` from the 100 ps bridge
+     - tied low at the search-line drivers
+   * - ``match_n[15:0]``
+     - each loaded by ``sky130_fd_sc_hd__buf_1``; in the search bench
+       ``match_n0`` also drives the D input of a
+       ``sky130_fd_sc_hd__dfxtp_1``
+     - ``sky130_fd_sc_hd__buf_1`` and the D input of a
+       ``sky130_fd_sc_hd__dfxtp_1``
+   * - ``done_n``
+     - ``sky130_fd_sc_hd__buf_1``; the search bench adds a
+       ``sky130_fd_sc_hd__inv_1`` that clocks the capture flop, and 28 fF
+       for the routed sequencer's net
+     - ``sky130_fd_sc_hd__inv_1`` that clocks the capture flop
 
 Sequencer
 ---------
@@ -337,6 +456,14 @@ capacitor corners.
      - fs
      - 1.98 V
      - 105 C
+
+The resistor and capacitor settings of the corners select the kit's resistor
+and capacitor models only. No netlist of the macro holds a kit resistor or
+capacitor. The extracted wire capacitance (2689 fF in all, CI run of
+0018f82) is the same at every corner, and resistance is not extracted, so
+the slow corner does not slow the wire. A design run of the search bench at
+ss_cold with the extracted capacitance scaled to the kit's high-capacitance
+corner is given in the design review, G7.
 
 Results
 -------

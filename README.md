@@ -42,10 +42,28 @@ times the capture of the match flags.
 
 ## Getting started
 
-You need the SKY130 kit under `$PDK_ROOT`, xschem, Magic, Netgen, KLayout,
-ngspice 45 with its Icarus co-simulation (`d_cosim`), Icarus Verilog,
-Verilator, Yosys, Python 3 with numpy, scipy and pytest, and the sign-off
-command `signoff`, which this project requires. Only a run whose last line is
+Install the tools below yourself, on `PATH`; `.ci/run` installs only numpy,
+scipy and pytest (by pip) and stops if a tool is missing.
+
+| you need | called by |
+|---|---|
+| the SKY130 kit with `sky130A` and `sky130_fd_sc_hd`, under `$PDK_ROOT` (default `/opt/pdk`) | every step |
+| xschem | `cells/cells.mk`: the cell netlists |
+| Magic | `cells/layout.mk`: draws the array; the sign-off's DRC, LVS extraction and capacitance extraction |
+| Netgen | the sign-off's LVS |
+| KLayout | the sign-off's DRC; the flow's GDS |
+| ngspice 45 with `d_cosim` (Icarus co-simulation) and KLU | every macro bench, `make sequencer`, the model bench |
+| Icarus Verilog (`iverilog`, `vvp`) | the bench programs, `rtl/check_seq.sh`, the logic and model benches |
+| Verilator | `rtl/check_seq.sh`: lint |
+| Yosys with its built-in `read_slang` | `rtl/check_seq.sh` (so `make` too), the flow's synthesis |
+| OpenROAD and OpenROAD-flow-scripts, whose `flow` folder is `$FLOW_HOME` (default `/opt/orfs/flow`) | `flow/run.sh`: the sign-off's flow bench |
+| the sign-off command `signoff`, which this project requires | `make demo`, `make test` |
+| Python 3.11 or later, GNU make, bash, git | the scripts and the build |
+| numpy, scipy, pytest: `python3 -m pip install numpy scipy pytest` | the model bench, the script tests |
+| matplotlib: `python3 -m pip install matplotlib` | `make datasheet` |
+
+You also need a writable `$HOME`, where xschem keeps `.xschem` (`.ci/run`
+makes a temporary one). Only a sign-off run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 the list in `signoff/pending`.
 
@@ -53,6 +71,15 @@ the list in `signoff/pending`.
 |---|---|
 | `make demo` | builds everything and runs a few writes and searches at tt through the sequencer, printing the error count |
 | `make test` | builds everything, tests the scripts and runs `signoff run` whole on `signoff/pulkey_array.toml` (the drawn array) and on `signoff/pulkey.toml` (the macro); this is what `.ci/run` calls |
+
+A whole `make test` runs six simulations at once (`JOBS=6`), each holding
+about 3.2 GB, so it needs about 20 GB of memory. It takes about 70 minutes on
+8 cores (69 minutes in the design review's run of a85acd7 on a clean clone,
+72 minutes in the CI run of 20dc5bf). On a smaller machine, lower `JOBS`:
+`make test JOBS=2` holds two runs, about 6.4 GB, and takes longer, since the
+bench runs add up to about 305 minutes of one core (CI run of 20dc5bf).
+`make demo` is one run at tt. `python3 -m pytest -q tests` tests the scripts
+alone in about two seconds.
 
 The Pulkey datasheet, in `doc/`, gives the pins, the timing of a
 write, a search and a wake-up, the operating conditions, the plots and the
