@@ -26,6 +26,11 @@ xcapture strobe match_n0 0 0 vddl vddl captured sky130_fd_sc_hd__dfxtp_1
 .meas tran t_ready when v(done_n)='vdd/2' rise=1 td=34n
 .meas tran reset_ns param='(t_ready - t_cb)*1e9'
 .meas tran loop_ns param='(t_ready - t_sen)*1e9'
+* Split the loop into its halves at the sen pin, and time done_n's low pulse
+.meas tran t_sen_fall when v(sen)='vdd/2' fall=1 td=34n
+.meas tran rise_half_ns param='(t_done - t_sen)*1e9'
+.meas tran fall_half_ns param='(t_ready - t_sen_fall)*1e9'
+.meas tran done_low_ns param='(t_ready - t_done)*1e9'
 * Count flop captures that disagree: the complement misses at 34 ns, the key hits at 44 ns
 .meas tran captured_miss find v(captured) at=34n
 .meas tran captured_hit find v(captured) at=44n
