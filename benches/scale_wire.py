@@ -82,9 +82,9 @@ def copy_run(run, factor, out):
         if not (run / name).is_file():
             raise ScaleError(f"{run / name} is missing")
     out.mkdir(parents=True, exist_ok=True)
-    # Copy everything but the run's own log
+    # Copy everything but the run's logs
     for item in run.iterdir():
-        if item.is_file() and not item.name.startswith("run.log") and item.name != "cells.spice":
+        if item.is_file() and ".log" not in item.name and item.name != "cells.spice":
             shutil.copy2(item, out / item.name)
     text, count, before, after = scale_extracted((run / "cells.spice").read_text(), factor)
     (out / "cells.spice").write_text(text)

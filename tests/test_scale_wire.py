@@ -64,6 +64,7 @@ def test_copies_a_run_folder(tmp_path):
     (run / "cells.spice").write_text(NETLIST)
     (run / "cosim1").write_text("program")
     (run / "run.log").write_text("old log")
+    (run / "post.log.cmd").write_text("old command")
     out = tmp_path / "scaled"
     result = subprocess.run([sys.executable, str(SCRIPT), str(run), "1.2", str(out)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
@@ -71,6 +72,7 @@ def test_copies_a_run_folder(tmp_path):
     assert (out / "run.sp").read_text() == (run / "run.sp").read_text()
     assert (out / "cosim1").is_file()
     assert not (out / "run.log").exists()
+    assert not (out / "post.log.cmd").exists()
     assert "Cw1 a vss 3e-15" in (out / "cells.spice").read_text()
 
 
