@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work began, and each fault found is kept
 here with the test or run that covers it. The cases R1 to R9 came from the
 first review of the plan, the cases C1 to C4 from a second one, the cases F1
-to F10 from the review of the first cut, and the cases P1 to P3 from one
+to F10 from the review of the first cut, the cases P1 to P3 from one
 reviewer's reading of the second cut's plan (the compare moved into the
-pull-down of X) before it was designed. Results name the bench and corner
-that produced them; a case whose run has not been made yet says so.
+pull-down of X) before it was designed, and the case G7 from the review of
+the built macro. Results name the bench and corner that produced them; a
+case whose run has not been made yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -62,8 +63,11 @@ that produced them; a case whose run has not been made yet says so.
      - serious
      - ``cb_driver`` sits on VDD, ``cb`` is held high in power-down, and no
        clamp pulls a VDDP-driven net to VDD.
-     - Retention bench at ff_hot: ``vddp_v`` 0.00 V, 0.31 uA. Not run at
-       fs_hot.
+     - Retention bench, design runs of 845f2cc: at ff_hot ``vddp_v``
+       0.183 V and ``leakage_ua`` 0.534 uA; at fs_hot ``vddp_v`` 0.220 V and
+       ``leakage_ua`` 0.304 uA. Leakage is within its 6 uA at both, but at
+       fs_hot VDDP stands above the 0.2 V that it must stay below in
+       power-down (read at 320 ns, the bench's end).
    * - R6
      - A late ``done_n`` let the next accept cancel a search; power-down
        during a write left a half-written word.
@@ -309,6 +313,28 @@ that produced them; a case whose run has not been made yet says so.
      - ``sen_d`` has its own nMOS clamp on the always-on rail, gated by
        ``iso``, which reset raises; so ``sen_d`` falls and ``cb`` rises.
      - Not run: no bench resets the macro during a search.
+   * - G7
+     - The res and cap corners act on nothing: no netlist holds a kit
+       resistor or capacitor, the drawn array's extracted wire (2689 fF) is
+       the same at every corner, and resistance is not extracted. Wire is
+       about a fifth of the chain delay, so the slow corner is optimistic.
+     - moderate
+     - As the smallest own check, the search bench at ss_cold is rerun by
+       hand with every extracted capacitor of the array scaled to the kit's
+       high-capacitance corner (``benches/scale_wire.py`` copies the run).
+       The factor, 1.214, is the largest that the kit's cap_high corner
+       (which ss_cold already loads) gives its metal finger capacitors drawn
+       in li1, met1 and met2, the array's layers (1.13 to 1.21; the smaller,
+       fringe-dominated ones the most). The datasheet note and a pending row
+       whose reason starts with ``tool:`` are not written yet.
+     - Search bench at ss_cold, 2689 fF scaled to 3265 fF, design run of
+       845f2cc (its benches are those of 4e84f50), against the unscaled
+       design run of 4e84f50, both with 28 fF on ``done_n``: delay 4.209
+       against 4.028 ns, margin 1.035 against 0.998 ns, ``sen`` rising to
+       ``done_n`` falling 5.244 against 5.026 ns, ``sen`` falling to
+       ``done_n`` rising 1.179 against 1.122 ns, loop 6.915 against
+       6.654 ns (``macro_loop`` allows 6.5 ns), 0 capture errors and 0
+       ``d_cosim`` messages in both.
 
 Crossings
 ---------
