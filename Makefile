@@ -23,7 +23,7 @@ TEST_wakeup := 5
 TEST_skew := 6
 PROGRAMS := $(patsubst TEST_%,build/benches/%.vvp,$(filter TEST_%,$(.VARIABLES)))
 
-.PHONY: all rtl programs demo test sequencer logic model skew flow minutes datasheet datasheet_runs clean
+.PHONY: all rtl programs demo test sequencer logic model model_corners skew flow gate minutes datasheet datasheet_runs clean
 
 all: cells layout rtl programs
 
@@ -65,15 +65,35 @@ model: all
 	signoff sim $(CONFIG) model --corner tt --out build/model
 	cp build/model/spec/model/tt/pulkey_model_params.svh model/pulkey_model_params.svh
 
+# Characterise the model's blocks at the gate-level run's two macro corners, one corner at a time,
+# and keep the parameters that each run wrote
+# The parameters come from the block deck; a missed row of the model's own comparison is reported
+# by signoff and does not stop the keep, but a run that wrote no file does.
+MODEL_CORNERS := ss_cold ff_hot
+model_corners: all
+	@for corner in $(MODEL_CORNERS); do \
+	    written=build/model_$$corner/spec/model/$$corner/pulkey_model_params.svh; \
+	    rm -f $$written; \
+	    echo "signoff sim $(CONFIG) model --corner $$corner --out build/model_$$corner"; \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/model_$$corner; \
+	    test -s $$written || { echo "model_corners: no $$written"; exit 1; }; \
+	    cp $$written model/pulkey_model_params_$$corner.svh; \
+	done
+
 # Sweep key-to-sen skew against the timer margin
 SKEWS := -0.3e-9,-0.2e-9,-0.1e-9,0,0.1e-9,0.2e-9,0.3e-9
 skew: all
 	signoff sim $(CONFIG) skew --corner tt --at skew=$(SKEWS) -j $(JOBS)
 	signoff sim $(CONFIG) skew --corner ff_hot --at skew=$(SKEWS) -j $(JOBS)
 
-# Take the sequencer through the stock OpenROAD flow on two threads and time it at the slow and fast corners
+# Take the sequencer through the stock OpenROAD flow on two threads, time it at the slow and fast corners,
+# and run the routed netlist with its delays around the model
 flow:
 	bash flow/run.sh
+
+# Run the routed netlist of the last flow run around the model at the slow and fast corners
+gate:
+	bash flow/gate_level.sh
 
 # Regenerate the datasheet's results table, the README's table and the plots from a sign-off run
 # The supply sweep and the wake-up waveform come from design runs of their own (make datasheet_runs).

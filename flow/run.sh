@@ -71,6 +71,17 @@ if ! openroad -no_init -no_splash -threads "$threads" -exit flow/violations.tcl 
 fi
 grep -E '^(violations:|unrouted:)' "$work/violations.log" | sed 's/^/flow: /'
 
+# Run the routed netlist with its delays around the model
+# flow/gate_level.sh writes the SDF at the slow and fast corners and prints the gate-level figures.
+echo "flow: gate-level run"
+if ! GATE_WORK="$work/gate" FLOW_THREADS="$threads" bash flow/gate_level.sh >"$work/gate.log" 2>&1; then
+    tail -n 20 "$work/gate.log"
+    echo "flow: FAIL in flow/gate_level.sh (see $work/gate.log)"
+    exit 1
+fi
+grep -E '^gate: (slow|fast): (SDF|[0-9]+ searches|largest)' "$work/gate.log" | sed 's/^/flow: /' || true
+grep -E '^gate_[a-z_]+ = ' "$work/gate.log"
+
 # Print the figures
 # Each figure must be in its log; a missing one fails the bench rather than reading as zero.
 status=0

@@ -244,9 +244,11 @@ def block_parameters(waves, vdd):
 
 def parameters_file(delays, energies, corner):
     """The model's parameter file."""
+    # Name the make target that keeps the file: typical by make model, the others by make model_corners
+    target = "make model" if corner == "tt" else "make model_corners"
     lines = ["// Pulkey model parameters",
              f"// Written by model/characterise.py from the model bench's block deck at {corner} and kept by",
-             "// make model; edit the script, not this file. WAKE_NS and RETENTION_UA are carried from the",
+             f"// {target}; edit the script, not this file. WAKE_NS and RETENTION_UA are carried from the",
              "// wake-up and retention benches of the sign-off run of 08ccd3a.", "",
              "// Delays (ns)"]
     notes = {

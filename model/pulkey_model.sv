@@ -18,7 +18,8 @@ module pulkey_model #(
 );
 
     // Name the power states
-    typedef enum logic [2:0] {ASLEEP, WEAK, MAIN, AWAKE, BROKEN} power_t;
+    // TURNING_OFF: isolated, one header off and the other on its way off.
+    typedef enum logic [2:0] {ASLEEP, WEAK, MAIN, AWAKE, TURNING_OFF, BROKEN} power_t;
 
     // Scale the search and reset delays
     // A testbench can set these to move done_n across the clock edge.
@@ -38,6 +39,7 @@ module pulkey_model #(
     logic        in_flight    = 1'b0;  // sen high, done_n not fallen
     logic        unknown      = 1'b0;  // outputs forced to X
     int          search_id    = 0;
+    realtime     sen_rise_time = 0.0;
 
     // Start in power-down
     initial begin
@@ -80,7 +82,9 @@ module pulkey_model #(
     end
 
     // Follow the header schedule
-    // A clean power-down clears an unknown state; the words keep what they hold.
+    // A clean power-down clears an unknown state; the words keep what they hold. Once isolated, the
+    // two headers may turn off in either order, as two flops on one clock edge never switch at the
+    // same instant; only turning on needs the weak header first.
     always @(hdr_weak_n, hdr_main_n, iso, sen, cb, wl, wen) begin
         case ({hdr_weak_n, hdr_main_n, iso})
             3'b111: begin
@@ -95,9 +99,15 @@ module pulkey_model #(
                 if (power == ASLEEP) begin
                     power        = WEAK;
                     weak_on_time = $realtime;
-                end else if (power != WEAK) begin
+                end else if (power == MAIN || power == AWAKE) begin
+                    power = TURNING_OFF;
+                end else if (power != WEAK && power != TURNING_OFF) begin
                     power = BROKEN;
                 end
+            end
+            3'b101: begin
+                if (power == MAIN || power == AWAKE || power == TURNING_OFF) power = TURNING_OFF;
+                else power = BROKEN;
             end
             3'b001: begin
                 if (power != WEAK && power != MAIN && power != AWAKE) power = BROKEN;
@@ -136,9 +146,12 @@ module pulkey_model #(
         if (searching || in_flight) go_unknown("isolation during a search");
     end
 
-    // Hold the key during a search
+    // Hold the key during a search (design review C2 and H2)
+    // From sen rising to cb rising: a key that moves after sen rose but before the timer delay
+    // reaches the chain heads with sen. A change in sen's own time step is sen's race, not misuse.
     always @(key) begin
-        if (searching && power == AWAKE) go_unknown("key changed during a search");
+        if (power == AWAKE && (searching || (in_flight && $realtime > sen_rise_time)))
+            go_unknown("key changed during a search");
     end
 
     // Run a search
@@ -151,9 +164,12 @@ module pulkey_model #(
     always @(posedge sen) begin
         id = ++search_id;
         in_flight = 1'b1;
+        sen_rise_time = $realtime;
         #(search_scale * TIMER_NS);
         searched  = key;
         searching = 1'b1;
+        // Check cb at sen_d (design review H2)
+        // cb must be low when sen reaches the chain heads; a cb that falls later meets this check.
         if (cb !== 1'b0) go_unknown("sen reached the chain while cb is high");
         if (power != AWAKE || $realtime < weak_on_time + WAKE_NS - match_delay())
             go_unknown("search while asleep or waking");
@@ -201,7 +217,9 @@ module pulkey_model #(
     int reset_id;
     logic resetting = 1'b0;
 
-    // Keep cb high until the reset is done
+    // Keep cb high until the reset is done (design review H2)
+    // A cb pulse shorter than the reset stands for a short done_n low pulse, which the model
+    // cannot make itself.
     always @(negedge cb) begin
         if (resetting && !unknown) go_unknown("cb fell before the segments were reset");
         resetting = 1'b0;
@@ -213,10 +231,11 @@ module pulkey_model #(
         energy_pj += CB_PJ;
         resetting  = 1'b1;
         #(reset_scale * RESET_NS);
+        // End the reset even when unknown, so that a later clean power-down leaves no stale flag
+        if (cb === 1'b1) resetting = 1'b0;
         if (reset_id == search_id && cb === 1'b1 && !unknown) begin
             match_n   = '1;
             done_n    = 1'b1;
-            resetting = 1'b0;
         end
     end
 

@@ -2,7 +2,8 @@
 
 `flow/run.sh` (or `make flow`) takes `rtl/pulkey_seq.sv` through the stock
 OpenROAD-flow-scripts on sky130hd, then times the routed sequencer at the slow
-and fast corners and counts its layout violations. It is the `flow` command
+and fast corners, counts its layout violations, and runs the routed netlist
+with its delays around the macro's model. It is the `flow` command
 bench of `signoff/pulkey.toml`. You need `$FLOW_HOME` (the installed ORFS
 `flow` folder), OpenROAD, Yosys with `read_slang`, and the kit under
 `$PDK_ROOT`. All results go to `build/flow`; nothing is written into
@@ -19,6 +20,9 @@ bench of `signoff/pulkey.toml`. You need `$FLOW_HOME` (the installed ORFS
 | `post_cts.tcl` | takes the loop's pins off the trees, reads the SDC again on the built tree, repairs setup and hold, then delays `sen`'s rise behind `mkey` (see below) |
 | `sta.tcl` | loads `6_final.odb` and `6_final.spef` with one corner's Liberty and the SDC, and prints that corner's slacks |
 | `violations.tcl` | counts the detailed router's DRC markers, antenna violations and unrouted nets |
+| `write_sdf.tcl` | loads the routed design at one corner as `sta.tcl` does and writes its SDF and netlist |
+| `gate_level.sh` | the gate-level run (`make gate` alone, after a flow run): `write_sdf.tcl` at two corners, then `gate_tb.sv` in Icarus at each |
+| `gate_tb.sv` | the routed netlist around `model/pulkey_model.sv`, with a scoreboard and the delay sweep |
 
 `make lvs` of the flow fails as installed, so the flow stops at the final
 report; the GDS is not checked by KLayout or Magic here.
@@ -86,3 +90,60 @@ Design run of 4a580d6 (`flow/run.sh`):
 
 Holding `sen` behind `mkey` costs the loop about 1.5 ns at the slow corner;
 Design failures, "Sequencer timing in the stock flow", has the attempts.
+
+## Gate-level run
+
+`gate_level.sh` runs the routed netlist, with the kit's cell models
+(`sky130_fd_sc_hd.v` and `primitives.v`, timing views) and one corner's SDF,
+around the real-number model with the parameters of the matching macro
+corner. `run.sh` calls it after the violation count; you can also run it
+alone with `make gate` once `build/flow` holds a flow run. It writes to
+`build/gate` (`build/flow/gate` when `run.sh` calls it).
+
+| flow corner | Liberty and SDF | model parameters |
+|---|---|---|
+| slow | `sky130_fd_sc_hd__ss_n40C_1v60` | `model/pulkey_model_params_ss_cold.svh` |
+| fast | `sky130_fd_sc_hd__ff_n40C_1v95` | `model/pulkey_model_params_ff_hot.svh` |
+
+`make model_corners` writes the two parameter files from the model bench at
+ss_cold and ff_hot. The model includes `pulkey_model_params.svh` by name, so
+the run puts a copy of the corner's file under that name in a folder of its
+own, ahead of `model/` on the include path, and checks the model's
+`TIMER_NS` against the file.
+
+At each corner the bench:
+
+| step | what it does |
+|---|---|
+| start | resets the sequencer, wakes the macro and writes all 16 words |
+| own delay | 60 back-to-back searches, a quarter of them for missing keys, with a write (a copy of one word, so two words match) and a power-down between them, at the model's own `sen` to `done_n` delay |
+| sweep | from the model's own delay, 12 searches at each 0.1 ns step (the model's `search_scale`), upward until one is late, or downward until none is |
+
+The scoreboard checks `match`, `hit`, `valid` and `late` at each clock edge,
+and `index` when the netlist has an `index[3:0]` port. A search is late when
+its flags come after the second edge from its launch. X or Z on an output and
+every misuse that the model flags count as errors.
+
+Icarus needs `-gspecify` for the cells' path delays, `-ginterconnect` for the
+wire delays and `-Tmax` for the SDF's max column. It cannot put a wire delay
+on a net that is a port of the sequencer (the largest such delay is printed,
+a few picoseconds); any other SDF entry it cannot apply fails the run. It
+ignores the cells' timing checks, so this run shows function with real
+delays, and STA alone proves setup and hold. The SDF holds the corner's delays
+without the SDC's 5% derate. `write_sdf.tcl` renames the kept hierarchy's
+instances (`key_pick[0].bit_select/_0_` becomes `key_pick_0__bit_select__0_`)
+because Icarus's SDF reader splits an instance name at every dot or slash,
+even an escaped one. The model prints one "X or Z on a control pin" before
+the reset reaches the cells; the scoreboard starts after the reset.
+
+| figure | meaning |
+|---|---|
+| `gate_searches` | searches scored at the model's own delay, both corners |
+| `gate_late` | of those, searches flagged late |
+| `gate_errors` | wrong flags, unknown outputs and model misuse at the model's own delay, both corners |
+| `gate_sdf_unapplied` | port wire delays that Icarus could not apply, both corners |
+| `gate_model_delay_slow_ns`, `gate_model_delay_fast_ns` | the model's own `sen` to `done_n` delay at ss_cold and ff_hot |
+| `gate_largest_delay_slow_ns`, `gate_largest_delay_fast_ns` | the largest delay on the sweep's 0.1 ns grid with no late search and no wrong flag |
+| `gate_headroom_slow_ns`, `gate_headroom_fast_ns` | the largest delay less the model's own; negative when the model's own delay is already late |
+
+A figure that cannot be computed fails the run; none prints as zero.
