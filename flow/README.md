@@ -147,3 +147,23 @@ the reset reaches the cells; the scoreboard starts after the reset.
 | `gate_headroom_slow_ns`, `gate_headroom_fast_ns` | the largest delay less the model's own; negative when the model's own delay is already late |
 
 A figure that cannot be computed fails the run; none prints as zero.
+
+Design run of 6a05a69 (`flow/run.sh`, on the sequencer that the flow's
+figures above describe):
+
+| figure | slow (ss_n40C_1v60, ss_cold) | fast (ff_n40C_1v95, ff_hot) |
+|---|---|---|
+| searches at the model's own delay | 60 | 60 |
+| late searches (`gate_late` 60 in all) | 60 | 0 |
+| wrong flags (`gate_errors` 0 in all) | 0 | 0 |
+| model's own `sen` to `done_n` | 4.86 ns | 2.31 ns |
+| largest with no late search and no wrong flag | 3.36 ns | 7.71 ns |
+| `gate_headroom_*_ns` | -1.50 | 5.40 |
+| `clk` to `sen` rising, in the run | 3.22 ns | 1.09 ns |
+| `done_n` falling to `cb` rising, in the run | 1.43 ns | 0.42 ns |
+| SDF entries applied | 1160 of 1160 cell paths, 1234 of 1267 wires | the same |
+
+At the slow corner every search is late at the model's own delay, as the
+loop slack of -2.63 ns says; the run meets the clock only with the macro 1.5
+ns faster. The 33 wires that Icarus could not annotate at each corner are on
+port nets, at most 0.007 ns.
