@@ -86,7 +86,5 @@ xload_match_n13 match_n13 0 0 vddl vddl l_match_n13 sky130_fd_sc_hd__buf_1
 xload_match_n14 match_n14 0 0 vddl vddl l_match_n14 sky130_fd_sc_hd__buf_1
 xload_match_n15 match_n15 0 0 vddl vddl l_match_n15 sky130_fd_sc_hd__buf_1
 xload_done_n done_n 0 0 vddl vddl l_done_n sky130_fd_sc_hd__buf_1
-* Load done_n as the routed sequencer's done_n net does: its wire and pins, from the flow's extraction
-cwire_done_n done_n 0 28f
 aadc [l_match_n0 l_match_n1 l_match_n2 l_match_n3 l_match_n4 l_match_n5 l_match_n6 l_match_n7 l_match_n8 l_match_n9 l_match_n10 l_match_n11 l_match_n12 l_match_n13 l_match_n14 l_match_n15 l_done_n] [d_match_n0 d_match_n1 d_match_n2 d_match_n3 d_match_n4 d_match_n5 d_match_n6 d_match_n7 d_match_n8 d_match_n9 d_match_n10 d_match_n11 d_match_n12 d_match_n13 d_match_n14 d_match_n15 d_done_n] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p

@@ -7,7 +7,7 @@ vddl vddl 0 {vdd}
 * Program with the sequencer, in Icarus; vectors are listed MSB first
 aprogram [d_match_n15 d_match_n14 d_match_n13 d_match_n12 d_match_n11 d_match_n10 d_match_n9 d_match_n8 d_match_n7 d_match_n6 d_match_n5 d_match_n4 d_match_n3 d_match_n2 d_match_n1 d_match_n0 d_done_n] [d_key15 d_key14 d_key13 d_key12 d_key11 d_key10 d_key9 d_key8 d_key7 d_key6 d_key5 d_key4 d_key3 d_key2 d_key1 d_key0 d_sen d_cb_n d_wl15 d_wl14 d_wl13 d_wl12 d_wl11 d_wl10 d_wl9 d_wl8 d_wl7 d_wl6 d_wl5 d_wl4 d_wl3 d_wl2 d_wl1 d_wl0 d_wdata15 d_wdata14 d_wdata13 d_wdata12 d_wdata11 d_wdata10 d_wdata9 d_wdata8 d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_wen d_hdr_weak d_hdr_main d_iso_n d_clk d_valid d_hit] null program
 * Convert the program's outputs
-* Delay the keys or sen by the skew parameter, 10 ps at the least
+* Delay the keys by key_lead, then the keys or sen by the skew parameter, 10 ps at the least
 adelay_key0 d_key0 s_key0 key_delay
 adelay_key1 d_key1 s_key1 key_delay
 adelay_key2 d_key2 s_key2 key_delay
@@ -25,7 +25,7 @@ adelay_key13 d_key13 s_key13 key_delay
 adelay_key14 d_key14 s_key14 key_delay
 adelay_key15 d_key15 s_key15 key_delay
 adelay_sen d_sen s_sen sen_delay
-.model key_delay d_buffer rise_delay={10p + max(skew, 0)} fall_delay={10p + max(skew, 0)}
+.model key_delay d_buffer rise_delay={10p + key_lead + max(skew, 0)} fall_delay={10p + key_lead + max(skew, 0)}
 .model sen_delay d_buffer rise_delay={10p + max(-skew, 0)} fall_delay={10p + max(-skew, 0)}
 adac [s_key0 s_key1 s_key2 s_key3 s_key4 s_key5 s_key6 s_key7 s_key8 s_key9 s_key10 s_key11 s_key12 s_key13 s_key14 s_key15 s_sen d_cb_n d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_wdata0 d_wdata1 d_wdata2 d_wdata3 d_wdata4 d_wdata5 d_wdata6 d_wdata7 d_wdata8 d_wdata9 d_wdata10 d_wdata11 d_wdata12 d_wdata13 d_wdata14 d_wdata15 d_wen d_hdr_weak d_hdr_main d_iso_n d_clk d_valid d_hit] [p_key0 p_key1 p_key2 p_key3 p_key4 p_key5 p_key6 p_key7 p_key8 p_key9 p_key10 p_key11 p_key12 p_key13 p_key14 p_key15 p_sen p_cb_n p_wl0 p_wl1 p_wl2 p_wl3 p_wl4 p_wl5 p_wl6 p_wl7 p_wl8 p_wl9 p_wl10 p_wl11 p_wl12 p_wl13 p_wl14 p_wl15 p_wdata0 p_wdata1 p_wdata2 p_wdata3 p_wdata4 p_wdata5 p_wdata6 p_wdata7 p_wdata8 p_wdata9 p_wdata10 p_wdata11 p_wdata12 p_wdata13 p_wdata14 p_wdata15 p_wen p_hdr_weak p_hdr_main p_iso_n clk valid hit] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
@@ -106,7 +106,5 @@ xload_match_n13 match_n13 0 0 vddl vddl l_match_n13 sky130_fd_sc_hd__buf_1
 xload_match_n14 match_n14 0 0 vddl vddl l_match_n14 sky130_fd_sc_hd__buf_1
 xload_match_n15 match_n15 0 0 vddl vddl l_match_n15 sky130_fd_sc_hd__buf_1
 xload_done_n done_n 0 0 vddl vddl l_done_n sky130_fd_sc_hd__buf_1
-* Load done_n as the routed sequencer's done_n net does: its wire and pins, from the flow's extraction
-cwire_done_n done_n 0 28f
 aadc [l_match_n0 l_match_n1 l_match_n2 l_match_n3 l_match_n4 l_match_n5 l_match_n6 l_match_n7 l_match_n8 l_match_n9 l_match_n10 l_match_n11 l_match_n12 l_match_n13 l_match_n14 l_match_n15 l_done_n] [d_match_n0 d_match_n1 d_match_n2 d_match_n3 d_match_n4 d_match_n5 d_match_n6 d_match_n7 d_match_n8 d_match_n9 d_match_n10 d_match_n11 d_match_n12 d_match_n13 d_match_n14 d_match_n15 d_done_n] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p

@@ -52,10 +52,6 @@ def bus(name, count=BITS, reverse=False):
     return " ".join(f"{name}{i}" for i in order)
 
 
-# Routed done_n net of the sequencer, wire and pins, from the flow's extraction
-DONE_WIRE_FF = 28
-
-
 def harness(skewed=False):
     """The macro with its program: bridges, kit buffers as pin drivers, and kit buffers as output loads.
 
@@ -79,9 +75,10 @@ def harness(skewed=False):
     bridged = [f"d_{sent[name]}" for name in driven]
     if skewed:
         delayed = [*(f"key{i}" for i in range(BITS)), "sen"]
-        lines += ["* Delay the keys or sen by the skew parameter, 10 ps at the least",
+        lines += ["* Delay the keys by key_lead, then the keys or sen by the skew parameter, 10 ps at the least",
                   *(f"adelay_{name} d_{name} s_{name} {'sen' if name == 'sen' else 'key'}_delay" for name in delayed),
-                  ".model key_delay d_buffer rise_delay={10p + max(skew, 0)} fall_delay={10p + max(skew, 0)}",
+                  ".model key_delay d_buffer rise_delay={10p + key_lead + max(skew, 0)} "
+                  "fall_delay={10p + key_lead + max(skew, 0)}",
                   ".model sen_delay d_buffer rise_delay={10p + max(-skew, 0)} fall_delay={10p + max(-skew, 0)}"]
         bridged = [f"s_{name}" if name in delayed else f"d_{sent[name]}" for name in driven]
     lines += [f"adac [{' '.join(bridged)} d_clk d_valid d_hit] "
@@ -98,8 +95,6 @@ def harness(skewed=False):
               ".ic v(hdr_weak_n)={vdd} v(hdr_main_n)={vdd} v(iso)={vdd} v(cb)={vdd}"]
     flags = [*(f"match_n{w}" for w in range(WORDS)), "done_n"]
     lines += [f"xload_{name} {name} 0 0 vddl vddl l_{name} sky130_fd_sc_hd__buf_1" for name in flags]
-    lines += ["* Load done_n as the routed sequencer's done_n net does: its wire and pins, from the flow's extraction",
-              f"cwire_done_n done_n 0 {DONE_WIRE_FF}f"]
     lines += [f"aadc [{' '.join('l_' + name for name in flags)}] [{' '.join('d_' + name for name in flags)}] input_bridge",
               ".model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p"]
     return "\n".join(lines) + "\n"

@@ -31,6 +31,7 @@ module pulkey_program #(
     logic        pd;
     logic [15:0] match;
     logic        late;
+    logic [3:0]  index;
     logic        ready;
 
     logic        cb;
@@ -146,7 +147,7 @@ module pulkey_program #(
             SEARCH:  return 68;
             ENERGY:  return 155;
             WAKEUP:  return 320;
-            SKEW:    return 88;
+            SKEW:    return 148;
             default: return 0;
         endcase
     endfunction
@@ -249,9 +250,14 @@ module pulkey_program #(
                 finish();
             end
             SKEW: begin
+                // Leave the macro idle before each search, so that each key is loaded as clk falls,
+                // half a cycle before sen rises; the bench holds the keys back by that half cycle.
                 search_key(16'h0001);
+                idle(2);
                 search_key(16'h0000);
+                idle(2);
                 search_key(16'h0001);
+                idle(2);
                 search_key(16'h0000);
                 finish();
             end

@@ -9,6 +9,9 @@ Pulkey search delay: complement, then a key that matches word 0 in all 16 bits
 * solver may then back up behind the logic, which cannot follow it back
 .model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/search.vvp"] delay=60p
 
+* Load done_n as the routed sequencer's done_n net does: 28 fF of wire and pins, from the flow's extraction
+cwire_done_n done_n 0 28f
+
 * Capture match_n0 in a kit flop clocked by the inverted done_n, as the sequencer does
 xstrobe done_n 0 0 vddl vddl strobe sky130_fd_sc_hd__inv_1
 xcapture strobe match_n0 0 0 vddl vddl captured sky130_fd_sc_hd__dfxtp_1

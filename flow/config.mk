@@ -8,6 +8,8 @@ export PLATFORM = sky130hd
 # Read the SystemVerilog through yosys-slang
 export VERILOG_FILES = $(FLOW_ROOT)/rtl/pulkey_seq.sv
 export SYNTH_HDL_FRONTEND = slang
+# Take the kit's clock gate in place of its behaviour
+export VERILOG_DEFINES = -D PULKEY_KIT_CELLS
 export SDC_FILE = $(FLOW_ROOT)/flow/constraint.sdc
 
 # Repair at the slow and fast corners
@@ -25,6 +27,9 @@ export SETUP_SLACK_MARGIN = 0.1
 # flops so soon that hold repair delays it past the falling-edge flops' recovery.
 export BUFFER_PORTS_ARGS = -inputs
 
+# Keep the loop's pins together
+export IO_CONSTRAINTS = $(FLOW_ROOT)/flow/io_constraints.tcl
+
 # Size the floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
@@ -39,6 +44,7 @@ export POST_CTS_TCL = $(FLOW_ROOT)/flow/post_cts.tcl
 # Give ABC the clock period
 export ABC_CLOCK_PERIOD_IN_PS = 10000
 
-# Build the tree without non-default rules
-# repair_timing after the tree stops with ODB-0445 otherwise.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none
+# Build the tree without non-default rules and without delay buffers
+# repair_timing after the tree stops with ODB-0445 otherwise. The delay buffers would balance every
+# sink against the gated clocks' subtrees, which the loop and mkey's paths pay for.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none -delay_buffer_derate 0

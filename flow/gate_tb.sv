@@ -10,7 +10,9 @@ module gate_tb;
 
     // Clock and user side
     logic        clk = 1'b0;
-    logic        rst_n = 1'b1;
+    // Hold reset from time zero: the clock gate's latch and the cells start unknown, and a sen that
+    // is unknown before reset would leave the model flagging misuse.
+    logic        rst_n = 1'b0;
     logic        search = 1'b0;
     logic [15:0] key = '0;
     logic        write = 1'b0;
@@ -157,28 +159,41 @@ module gate_tb;
     endfunction
 `endif
 
+    // Present requests inside the input window of the constraints
+    // A request changes 1 ns after a rising edge, within the 2 ns that the flow allows the inputs.
+    realtime last_rise = 0.0;
+    always @(posedge clk) last_rise = $realtime;
+
+    task automatic align();
+        if (!(clk === 1'b1 && $realtime - last_rise <= 1.5)) begin
+            @(posedge clk);
+            #1;
+        end
+    endtask
+
     // Hold a request until taken
+    // A model that flagged misuse ends the wait; the next step resets it.
     task automatic request_write(logic [3:0] address, logic [15:0] value);
-        @(negedge clk);
+        align();
         write = 1'b1;
         addr  = address;
         data  = value;
-        do @(posedge clk); while (ready !== 1'b1);
+        do @(posedge clk); while (ready !== 1'b1 && !macro.unknown);
         #1 write = 1'b0;
     endtask
 
     task automatic request_search(logic [15:0] value);
-        @(negedge clk);
+        align();
         search = 1'b1;
         key    = value;
-        do @(posedge clk); while (!(ready === 1'b1 && !write));
+        do @(posedge clk); while (!(ready === 1'b1 && !write) && !macro.unknown);
         #1 search = 1'b0;
     endtask
 
     task automatic request_power_down(int cycles);
-        @(negedge clk);
+        align();
         pd = 1'b1;
-        do @(posedge clk); while (!(ready === 1'b1 && !write && !search));
+        do @(posedge clk); while (!(ready === 1'b1 && !write && !search) && !macro.unknown);
         repeat (cycles) @(posedge clk);
         #1 pd = 1'b0;
     endtask

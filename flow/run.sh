@@ -59,7 +59,7 @@ for entry in "${corners[@]}"; do
         echo "flow: FAIL in flow/sta.tcl at $corner (see $log)"
         exit 1
     fi
-    grep -E '^(corner_|loop)' "$log" | sed "s/^/flow: $corner: /"
+    grep -E '^(corner_|loop|c2)' "$log" | sed "s/^/flow: $corner: /"
 done
 
 # Count the violations
@@ -101,6 +101,8 @@ figure setup_slack_ns corner_setup_slack_ns "$work"/sta_{slow,fast,fast_hot}.log
 figure hold_slack_ns corner_hold_slack_ns "$work"/sta_{slow,fast,fast_hot}.log
 figure key_sen_slack_ns corner_key_sen_slack_ns "$work"/sta_{slow,fast,fast_hot}.log
 figure violations violations "$work/violations.log"
-figure loop_slack_ns loop_slack_ns "$work/sta_slow.log"
+figure loop_slack_ns corner_loop_slack_ns "$work"/sta_{slow,fast,fast_hot}.log
+figure crossing_slack_ns corner_crossing_slack_ns "$work"/sta_{slow,fast,fast_hot}.log
+figure clk_high_max_ns corner_clk_high_max_ns "$work"/sta_{slow,fast,fast_hot}.log
 echo "flow: done in $(( $(date +%s) - start )) s"
 exit $status

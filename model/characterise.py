@@ -36,9 +36,11 @@ BLOCK_STOP_NS = 5 + len(SEARCHES) * CYCLE_NS + 5
 MINIMUM_GATE_FF = 0.8
 HEAD_GATES_FF = 1.3
 SWITCH_GATE_FF = 1.8
-# Carry the figures that no block bench here measures, from the sign-off run of 08ccd3a
-WAKE_NS = 22.77       # wake-up bench at tt
-RETENTION_UA = 0.53   # retention bench at ff_hot, where its limit is set
+# Carry the figures that no block bench here measures
+# The model holds a search back until the wake-up time less its own search delay, so each corner takes
+# its own wake-up time: tt from the sign-off run of 08ccd3a, ss_cold and ff_hot from the CI run of 0018f82.
+WAKE_NS = {"tt": 22.77, "ss_cold": 24.3, "ff_hot": 22.1}
+RETENTION_UA = 0.53   # retention bench at ff_hot of the sign-off run of 08ccd3a, where its limit is set
 # Read the model and the transistors over the cycle of the second search
 WINDOW_NS = (34.9, 44.9)
 SEARCH_BENCH = ROOT / "benches/search.sp"
@@ -161,6 +163,8 @@ def block_deck(header, netlist, loads, blocks):
               "* Load the flag and done_n with a kit gate each, as the sequencer does",
               "xload_match match_n 0 0 vddl vddl load_match sky130_fd_sc_hd__buf_1",
               "xload_done done_n 0 0 vddl vddl load_done sky130_fd_sc_hd__inv_1",
+              "* Load done_n with the routed sequencer's net, as the search bench does",
+              "cwire_done_n done_n 0 28f",
               "* Stored word"]
     stored = [f"v(xword.xcell{bit}.d)={{{STORED >> bit & 1}*vdd}} v(xword.xcell{bit}.db)={{{1 - (STORED >> bit & 1)}*vdd}}"
               for bit in range(BITS)]
@@ -249,7 +253,7 @@ def parameters_file(delays, energies, corner):
     lines = ["// Pulkey model parameters",
              f"// Written by model/characterise.py from the model bench's block deck at {corner} and kept by",
              f"// {target}; edit the script, not this file. WAKE_NS and RETENTION_UA are carried from the",
-             "// wake-up and retention benches of the sign-off run of 08ccd3a.", "",
+             "// wake-up and retention benches (see the script).", "",
              "// Delays (ns)"]
     notes = {
         "TIMER_NS": "sen pin to the chain heads (timer column and buffer)",
@@ -267,7 +271,7 @@ def parameters_file(delays, energies, corner):
     }
     for name, value in delays.items():
         lines.append(f"parameter real {name:<16} = {value:.4f},  // {notes[name]}")
-    lines.append(f"parameter real {'WAKE_NS':<16} = {WAKE_NS:.2f},  // header enable to the first correct flag")
+    lines.append(f"parameter real {'WAKE_NS':<16} = {WAKE_NS[corner]:.2f},  // header enable to the first correct flag")
     lines += ["", "// Energies (pJ)"]
     for name, value in energies.items():
         lines.append(f"parameter real {name:<16} = {value:.4f},  // {notes[name]}")

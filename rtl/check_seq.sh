@@ -19,8 +19,9 @@ echo "check_seq: verilator --lint-only -Wall"
 verilator --lint-only -Wall "$source_file"
 
 # Synthesise generically
+# Exactly 17 latches are meant: the clock gate's and the sixteen that hold the next key.
 echo "check_seq: yosys synth"
-yosys -q -l "$output_dir/synth.log" -p "read_slang $source_file; synth -top pulkey_seq; select -assert-none t:\$*latch* t:\$_DLATCH*; stat" >/dev/null
+yosys -q -l "$output_dir/synth.log" -p "read_slang $source_file; synth -flatten -top pulkey_seq; select -assert-count 17 t:\$*latch* t:\$_DLATCH*; stat" >/dev/null
 
 # Map to sky130_fd_sc_hd
 # Keep ABC off the power-management lpflow cells.

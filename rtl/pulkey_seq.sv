@@ -28,6 +28,7 @@ module pulkey_seq (
     // User results
     output logic [15:0] match,
     output logic        hit,
+    output logic [3:0]  index,
     output logic        valid,
     output logic        late,
     output logic        ready
@@ -47,13 +48,14 @@ module pulkey_seq (
     state_t      state;
     state_t      state_next;
 
-    logic        request_phase;    // toggles at each search launch
+    logic        request_phase;    // toggles at each search launch, on the gated clock
     logic        accept_phase;     // toggles at each search taken from the user
     logic        busy;             // a launched search is not yet seen reset
     logic        done_phase;       // done_n domain, follows request_phase
-    logic        reset_phase;      // copy of done_phase that drives cb alone
+    logic        in_flight;        // set by a launch, cleared while done_n is low
+    logic        launch_clock;     // clk gated by the launch decision
     logic [15:0] captured_match;   // match flags at the falling done_n
-    logic [15:0] key_slot [2];     // key of each search phase
+    logic [15:0] key_slot;         // key of a search taken but not launched
     logic [15:0] sampled_match;    // captured_match at the last edge
     logic [15:0] held_match;       // flags shown before the last edge
     logic        previous_phase;   // request_phase before the last edge
@@ -67,6 +69,11 @@ module pulkey_seq (
     logic        pending;          // a search taken but not launched
     logic        want_launch;
     logic        launch;
+    logic [1:0]  key_open;         // mkey follows key_source, a copy for each byte
+    logic [1:0]  key_closed;       // complement of key_open, from gates of its own
+    logic        key_load;         // copy of key_open that clocks current_key
+    logic [15:0] key_source;       // key of the next launch, held while clk is low
+    logic [15:0] current_key;      // key_source when key_open last rose
     logic        completed;        // a search was seen reset at the last edge
     logic        state_ready;
     logic        accept_write;
@@ -75,9 +82,10 @@ module pulkey_seq (
 
     // Track the outstanding search
     // macro_free moves with done_n, asynchronously to clk. At any edge it
-    // reaches the D input of one flop only: request_phase when a search
-    // waits to launch, busy otherwise. Everything else is decoded from
-    // those two flops, so a done_n edge near clk cannot split the state.
+    // reaches one sampler only: the clock gate's latch (through launch)
+    // when a search waits to launch, busy otherwise. request_phase and
+    // in_flight are clocked by the gated clock, so a done_n edge near clk
+    // cannot split the state.
     assign macro_free = (request_phase == done_phase) && done_n;
     assign pending    = accept_phase ^ request_phase;
 
@@ -98,8 +106,15 @@ module pulkey_seq (
     assign accept_pd     = ready && !write && !search && pd;
 
     // Launch when the macro is free
+    // done_n enters the launch decision through one gate, the last before
+    // the clock gate's latch.
     assign want_launch = accept_search || pending;
-    assign launch      = want_launch && (!busy || macro_free);
+    pulkey_seq_launch_select launch_select (
+        .idle   (want_launch && !busy),
+        .waiting(want_launch && (request_phase == done_phase)),
+        .done_n (done_n),
+        .launch (launch)
+    );
 
     // Compute the next state
     always_comb begin
@@ -146,26 +161,95 @@ module pulkey_seq (
     // while a launch is wanted.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            accept_phase  <= 1'b0;
-            request_phase <= 1'b0;
-            busy          <= 1'b0;
-            key_slot[0]   <= '0;
-            key_slot[1]   <= '0;
+            accept_phase <= 1'b0;
+            busy         <= 1'b0;
+            key_slot     <= '0;
         end else begin
-            accept_phase  <= accept_phase ^ accept_search;
-            request_phase <= request_phase ^ launch;
-            busy          <= want_launch || (busy && !macro_free);
-            if (accept_search) key_slot[!accept_phase] <= key;
+            accept_phase <= accept_phase ^ accept_search;
+            busy         <= want_launch || (busy && !macro_free);
+            if (accept_search) key_slot <= key;
         end
     end
 
-    // Present the key of the launched phase
+    // Gate clk with the launch decision
+    // The gate's latch follows launch while clk is low and holds it while
+    // clk is high, so launch_clock carries whole clk high phases only.
+    pulkey_seq_clock_gate launch_gate (
+        .clock  (clk),
+        .enable (launch),
+        .gated  (launch_clock)
+    );
+
+    // Toggle the phase at each launch
+    always_ff @(posedge launch_clock or negedge rst_n) begin
+        if (!rst_n) request_phase <= 1'b0;
+        else        request_phase <= !request_phase;
+    end
+
+    // Hold sen up until done_n falls
+    // done_n clears in_flight for as long as it is low, so a done_n that
+    // rises again finds it cleared and cannot raise sen.
+    pulkey_seq_flight flight_flag (
+        .clock   (launch_clock),
+        .clear_n (done_n && rst_n),
+        .flight  (in_flight)
+    );
+
+    // Raise sen on the gated clock and hold it while the search runs
+    // sen rises with launch_clock and falls when both launch_clock and
+    // done_n have fallen, through gates alone: on the falling done_n, or
+    // on the falling clk where done_n fell while clk was high. cb is its
+    // complement, so the array resets as sen falls, and cb falls at a
+    // launch long before the timer column raises the chain heads.
+    pulkey_seq_search_enable search_enable (
+        .launch (launch_clock),
+        .flight (in_flight),
+        .done_n (done_n),
+        .sen    (sen),
+        .cb     (cb)
+    );
+
+    // Load the next key while the array is reset and idle
+    // The key gate opens while clk is low, for a search taken or waiting,
+    // once done_n is high and the flight flag clear, so cb is high too:
+    // while clk is low the launch clock is, and sen is the flight term. It
+    // closes at the rising edge. While it is open mkey follows the key
+    // through a select, which is faster than a latch from a late done_n;
+    // current_key takes the same key as it opens and holds it once it
+    // closes, so mkey does not move at the close. Each select carries the
+    // consensus term, so it cannot glitch while both of its data agree. The flow times a key
+    // that waits on done_n against sen (design review C2).
+    // Hold the key through the low phase
+    // A latch open while clk is high takes the key port or the waiting key,
+    // which settle early in the high phase, and holds it from the falling
+    // edge on, so current_key never takes a key that is still moving when
+    // the key gate opens at that edge.
+    always_latch begin
+        if (clk) key_source = pending ? key_slot : key;
+    end
+
+    pulkey_seq_key_gate key_gate (
+        .clock  (clk),
+        .flight (in_flight),
+        .want   (want_launch),
+        .done_n (done_n),
+        .open   (key_open),
+        .open_n (key_closed),
+        .load   (key_load)
+    );
+
+    always_ff @(posedge key_load or negedge rst_n) begin
+        if (!rst_n) current_key <= '0;
+        else        current_key <= key_source;
+    end
+
     for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : key_pick
-        pulkey_seq_select bit_select (
-            .select(request_phase),
-            .low   (key_slot[0][bit_index]),
-            .high  (key_slot[1][bit_index]),
-            .picked(mkey[bit_index])
+        pulkey_seq_key_select bit_select (
+            .open   (key_open[bit_index / 8]),
+            .open_n (key_closed[bit_index / 8]),
+            .source (key_source[bit_index]),
+            .held   (current_key[bit_index]),
+            .key    (mkey[bit_index])
         );
     end
 
@@ -173,7 +257,7 @@ module pulkey_seq (
     // Copying request_phase rather than toggling ignores a spurious fall,
     // e.g. while the macro is powered down. The flags are stored high for a
     // match, so every flop here resets to 0: the kit has no falling-edge flop
-    // with a set, and an inverter in done_n's tree would stand in the loop.
+    // with a set, and an inverter in done_n's tree would add to its delay.
     always_ff @(negedge done_n or negedge rst_n) begin
         if (!rst_n) begin
             done_phase     <= 1'b0;
@@ -183,29 +267,6 @@ module pulkey_seq (
             captured_match <= ~match_n;
         end
     end
-
-    // Copy done_phase for cb
-    // A flop of its own, which synthesis keeps apart from done_phase, so the
-    // falling done_n reaches cb through one lightly loaded flop and one gate.
-    pulkey_seq_phase cb_phase (
-        .clock_n(done_n),
-        .reset_n(rst_n),
-        .phase  (request_phase),
-        .copy   (reset_phase)
-    );
-
-    // Derive search controls
-    // Only one phase bit changes at a time, so neither output glitches. sen
-    // has a select of its own, the same as each mkey bit's and apart from
-    // cb's gate, so the flow can hold its rise behind mkey (design review C2)
-    // without slowing cb.
-    pulkey_seq_select sen_pick (
-        .select(request_phase),
-        .low   (done_phase),
-        .high  (!done_phase),
-        .picked(sen)
-    );
-    assign cb = !(request_phase ^ reset_phase);
 
     // Remember the last edge
     // sampled_match is only shown when the search was seen reset, and
@@ -233,6 +294,16 @@ module pulkey_seq (
     assign late      = completed && !launched_early;
     assign match     = completed ? sampled_match : held_match;
     assign hit       = |match;
+
+    // Encode the lowest matching word
+    // The encoder works on the flags already sampled into the clk domain,
+    // never between the done_n capture and the clk registers.
+    always_comb begin
+        index = '0;
+        for (int word = 15; word >= 0; word--) begin
+            if (match[word]) index = 4'(word);
+        end
+    end
 
     // Register write data and address
     always_ff @(posedge clk or negedge rst_n) begin
@@ -277,37 +348,184 @@ module pulkey_seq (
 
 endmodule
 
-// Pulkey sequencer select
-// One 2:1 select, kept whole by synthesis, so that sen and every mkey bit
-// leave request_phase through the same kind of cell and sen shares no gate.
+// Pulkey sequencer clock gate
+// The kit's integrated clock gate in the flow (PULKEY_KIT_CELLS), and its
+// behaviour in simulation and in the generic synthesis check.
 /* verilator lint_off DECLFILENAME */
 (* keep_hierarchy *)
-module pulkey_seq_select (
-    input  logic select,
-    input  logic low,
-    input  logic high,
-    output logic picked
+module pulkey_seq_clock_gate (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
 );
 
-    assign picked = select ? high : low;
+`ifdef PULKEY_KIT_CELLS
+    sky130_fd_sc_hd__dlclkp_4 gate (
+        .CLK (clock),
+        .GATE(enable),
+        .GCLK(gated)
+    );
+`else
+    logic held;
+
+    // Follow enable while the clock is low
+    always_latch begin
+        if (!clock) held = enable;
+    end
+
+    assign gated = clock && held;
+`endif
 
 endmodule
 
-// Pulkey sequencer phase copy
-// One flop on the falling done_n, kept whole by synthesis so that it is not
-// merged with done_phase, which has the same input.
+// Pulkey sequencer search enable
+// sen and cb each from a gate of its own, sized here because the flow's
+// repair does not resize the clock path that launches sen. cb's gate is the
+// smaller, as its inputs load done_n, which the macro drives.
 (* keep_hierarchy *)
-module pulkey_seq_phase (
-    input  logic clock_n,
-    input  logic reset_n,
-    input  logic phase,
-    output logic copy
+module pulkey_seq_search_enable (
+    input  logic launch,
+    input  logic flight,
+    input  logic done_n,
+    output logic sen,
+    output logic cb
 );
 
-    // Copy the phase on the falling clock_n
-    always_ff @(negedge clock_n or negedge reset_n) begin
-        if (!reset_n) copy <= 1'b0;
-        else          copy <= phase;
+`ifdef PULKEY_KIT_CELLS
+    sky130_fd_sc_hd__a21o_4 sen_gate (
+        .A1(flight),
+        .A2(done_n),
+        .B1(launch),
+        .X (sen)
+    );
+    sky130_fd_sc_hd__a21oi_2 cb_gate (
+        .A1(flight),
+        .A2(done_n),
+        .B1(launch),
+        .Y (cb)
+    );
+`else
+    assign sen = launch || (flight && done_n);
+    assign cb  = !(launch || (flight && done_n));
+`endif
+
+endmodule
+
+// Pulkey sequencer launch select
+// launch = idle or (waiting and done_n), with done_n on the gate's fast input.
+(* keep_hierarchy *)
+module pulkey_seq_launch_select (
+    input  logic idle,
+    input  logic waiting,
+    input  logic done_n,
+    output logic launch
+);
+
+`ifdef PULKEY_KIT_CELLS
+    sky130_fd_sc_hd__a21o_2 gate (
+        .A1(waiting),
+        .A2(done_n),
+        .B1(idle),
+        .X (launch)
+    );
+`else
+    assign launch = idle || (waiting && done_n);
+`endif
+
+endmodule
+
+// Pulkey sequencer key gate
+// Open while clock is low, a search is wanted, done_n is high and the
+// flight flag is clear. Both polarities come from gates of their own, one
+// for each byte of mkey, so neither waits on an inverter or a buffer after
+// done_n, and current_key's flops take a copy of their own.
+(* keep_hierarchy *)
+module pulkey_seq_key_gate (
+    input  logic       clock,
+    input  logic       flight,
+    input  logic       want,
+    input  logic       done_n,
+    output logic [1:0] open,
+    output logic [1:0] open_n,
+    output logic       load
+);
+
+`ifdef PULKEY_KIT_CELLS
+    for (genvar half = 0; half < 2; half++) begin : byte_gate
+        sky130_fd_sc_hd__and4bb_4 gate (
+            .A_N(clock),
+            .B_N(flight),
+            .C  (want),
+            .D  (done_n),
+            .X  (open[half])
+        );
+        sky130_fd_sc_hd__nand4bb_2 gate_n (
+            .A_N(clock),
+            .B_N(flight),
+            .C  (want),
+            .D  (done_n),
+            .Y  (open_n[half])
+        );
+    end
+    sky130_fd_sc_hd__and4bb_2 gate_load (
+        .A_N(clock),
+        .B_N(flight),
+        .C  (want),
+        .D  (done_n),
+        .X  (load)
+    );
+`else
+    assign open   = {2{!clock && !flight && want && done_n}};
+    assign open_n = ~open;
+    assign load   = open[0];
+`endif
+
+endmodule
+
+// Pulkey sequencer key select
+// key is source while open and held otherwise; the term source AND held
+// keeps it high through the change of the select where both are high.
+(* keep_hierarchy *)
+module pulkey_seq_key_select (
+    input  logic open,
+    input  logic open_n,
+    input  logic source,
+    input  logic held,
+    output logic key
+);
+
+`ifdef PULKEY_KIT_CELLS
+    logic agree;
+
+    sky130_fd_sc_hd__and2_1 consensus (.A(source), .B(held), .X(agree));
+    sky130_fd_sc_hd__a221o_2 gate (
+        .A1(open),
+        .A2(source),
+        .B1(open_n),
+        .B2(held),
+        .C1(agree),
+        .X (key)
+    );
+`else
+    assign key = (open && source) || (open_n && held) || (source && held);
+`endif
+
+endmodule
+
+// Pulkey sequencer flight flag
+// One flop set by the gated clock and cleared while done_n is low, kept
+// whole so that the flow can find it.
+(* keep_hierarchy *)
+module pulkey_seq_flight (
+    input  logic clock,
+    input  logic clear_n,
+    output logic flight
+);
+
+    // Set at a launch, clear while clear_n is low
+    always_ff @(posedge clock or negedge clear_n) begin
+        if (!clear_n) flight <= 1'b0;
+        else          flight <= 1'b1;
     end
 
 endmodule

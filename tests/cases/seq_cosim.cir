@@ -16,7 +16,7 @@ aadc [clk_a rst_a search_a write_a one_a zero_a] [clk rst_n search write one zer
 * Run the sequencer in Icarus
 * Inputs: clk rst_n search key[15:0] write addr[3:0] data[15:0] pd match_n[15:0] done_n
 * Outputs: mkey[15:0] sen cb wl[15:0] wdata[15:0] wen hdr_weak_n hdr_main_n iso
-*          match[15:0] hit valid late ready
+*          match[15:0] hit index[3:0] valid late ready
 aseq [
 + clk rst_n search
 + zero zero zero zero zero zero zero zero zero zero zero zero zero one zero one
@@ -33,7 +33,7 @@ aseq [
 + wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0
 + wen hdr_weak_n hdr_main_n iso
 + match15 match14 match13 match12 match11 match10 match9 match8 match7 match6 match5 match4 match3 match2 match1 match0
-+ hit valid late ready
++ hit index3 index2 index1 index0 valid late ready
 + ] null seqmodel
 .model seqmodel d_cosim simulation="ivlng" sim_args=["build/rtl/pulkey_seq.vvp"] delay=10p
 
@@ -44,8 +44,8 @@ astandin cb done_n standin
 .model standin d_buffer rise_delay=1n fall_delay=4n input_load=1p
 
 * Convert outputs for measurement
-adac [sen cb done_n ready valid late hit match5 match0 mkey2 mkey1 mkey0 wen wl6 wl9 wdata7 wdata1 wdata0 iso hdr_weak_n hdr_main_n]
-+ [sen_a cb_a done_a ready_a valid_a late_a hit_a match5_a match0_a mkey2_a mkey1_a mkey0_a wen_a wl6_a wl9_a wdata7_a wdata1_a wdata0_a iso_a hdr_weak_a hdr_main_a] d2a
+adac [sen cb done_n ready valid late hit index2 index0 index3 match5 match0 mkey2 mkey1 mkey0 wen wl6 wl9 wdata7 wdata1 wdata0 iso hdr_weak_n hdr_main_n]
++ [sen_a cb_a done_a ready_a valid_a late_a hit_a index2_a index0_a index3_a match5_a match0_a mkey2_a mkey1_a mkey0_a wen_a wl6_a wl9_a wdata7_a wdata1_a wdata0_a iso_a hdr_weak_a hdr_main_a] d2a
 .model d2a dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=10p t_fall=10p
 
 .options noinit
@@ -74,6 +74,9 @@ meas tran match5_v find v(match5_a) at=40n
 meas tran match0_v find v(match0_a) at=40n
 meas tran hit_v find v(hit_a) at=40n
 meas tran late_v find v(late_a) at=40n
+meas tran index2_v find v(index2_a) at=40n
+meas tran index0_v find v(index0_a) at=40n
+meas tran index3_v find v(index3_a) at=40n
 meas tran ready_busy find v(ready_a) at=30n
 
 * Time the write
@@ -122,6 +125,10 @@ if mkey2_v < 0.9 or mkey1_v > 0.9 or mkey0_v < 0.9
 end
 if match5_v < 0.9 or match0_v > 0.9 or hit_v < 0.9 or late_v > 0.9
   echo "seq_cosim: FAIL search flags"
+  let fails = fails + 1
+end
+if index2_v < 0.9 or index0_v < 0.9 or index3_v > 0.9
+  echo "seq_cosim: FAIL index of word 5"
   let fails = fails + 1
 end
 if ready_busy > 0.9

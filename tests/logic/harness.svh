@@ -11,6 +11,7 @@
     logic        pd = 1'b0;
     logic [15:0] match;
     logic        hit, valid, late, ready;
+    logic [3:0]  index;
 
     // Macro pins
     logic [15:0] mkey, wl, wdata, match_n;

@@ -14,7 +14,7 @@ module reset_tb;
     always #0.5 begin
         if (checking) begin
             samples++;
-            if (^{match, hit, valid, late, ready, mkey, sen, cb, wl, wdata, wen,
+            if (^{match, hit, index, valid, late, ready, mkey, sen, cb, wl, wdata, wen,
                   hdr_weak_n, hdr_main_n, iso} === 1'bx) begin
                 failures++;
                 if (failures <= 10)

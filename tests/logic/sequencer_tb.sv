@@ -14,6 +14,7 @@ module sequencer_tb;
     realtime     done_rise_times [$];
     realtime     done_rise_time;
     int          launches = 0;
+    int          multiple_hits = 0;
     int          rises = 0;
     logic        check_outputs = 1'b0;
     logic        pd_taken = 1'b0;
@@ -38,6 +39,12 @@ module sequencer_tb;
         return flags;
     endfunction
 
+    // Predict the encoder's index
+    function automatic logic [3:0] lowest(logic [15:0] flags);
+        for (int index = 0; index < 16; index++) if (flags[index]) return 4'(index);
+        return 4'd0;
+    endfunction
+
     // Record launches and resets
     always @(posedge sen) begin
         if (check_outputs) begin
@@ -58,9 +65,9 @@ module sequencer_tb;
     always @(posedge clk) begin
         if (check_outputs) begin
             // Fold with XOR; $isunknown misreads concatenations over 64 bits in this Icarus.
-            if (^{match, hit, valid, late, ready, mkey, sen, cb, wl, wdata, wen,
+            if (^{match, hit, index, valid, late, ready, mkey, sen, cb, wl, wdata, wen,
                   hdr_weak_n, hdr_main_n, iso} === 1'bx)
-                fail($sformatf("X or Z on a sequencer output: match %b hit %b valid %b late %b ready %b mkey %b sen %b cb %b wl %b wdata %b wen %b headers %b%b iso %b", match, hit, valid, late, ready, mkey, sen, cb, wl, wdata, wen, hdr_weak_n, hdr_main_n, iso));
+                fail($sformatf("X or Z on a sequencer output: match %b hit %b index %b valid %b late %b ready %b mkey %b sen %b cb %b wl %b wdata %b wen %b headers %b%b iso %b", match, hit, index, valid, late, ready, mkey, sen, cb, wl, wdata, wen, hdr_weak_n, hdr_main_n, iso));
             if (sequencer.pending && !sequencer.busy) fail("search pending with nothing busy");
             if (sequencer.state > 3'd6) fail("state out of range");
 
@@ -76,6 +83,9 @@ module sequencer_tb;
                     checked_searches++;
                     if (match !== expected || hit !== |expected)
                         fail($sformatf("flags %h, expected %h", match, expected));
+                    if (index !== lowest(expected))
+                        fail($sformatf("index %0d for flags %h, expected %0d", index, expected, lowest(expected)));
+                    if ($countones(expected) > 1) multiple_hits++;
                     // Flags read at this edge were loaded at the edge before.
                     if (late !== ($realtime > launched + 20.0005))
                         fail($sformatf("late %b for a search launched at %0t ns", late, launched));
@@ -111,9 +121,22 @@ module sequencer_tb;
         if (check_outputs && pd_taken && iso !== 1'b1) fail("power-down taken but iso low");
     end
 
+    // Present requests 1 ns after a rising edge
+    // The sequencer takes a key while clk is high, so requests change in the input window of the
+    // constraints, 2 ns after the edge at the latest.
+    realtime last_rise = 0.0;
+    always @(posedge clk) last_rise = $realtime;
+
+    task automatic align();
+        if (!(clk === 1'b1 && $realtime - last_rise <= 1.5)) begin
+            @(posedge clk);
+            #1;
+        end
+    endtask
+
     // Hold a request until taken
     task automatic request_write(logic [3:0] address, logic [15:0] value);
-        @(negedge clk);
+        align();
         write = 1'b1;
         addr  = address;
         data  = value;
@@ -122,7 +145,7 @@ module sequencer_tb;
     endtask
 
     task automatic request_search(logic [15:0] value);
-        @(negedge clk);
+        align();
         search = 1'b1;
         key    = value;
         do @(posedge clk); while (!(ready && !write));
@@ -201,6 +224,20 @@ module sequencer_tb;
                  (macro.energy_pj - energy_start) / (macro.searches - searches_start));
         report("back-to-back searches");
 
+        // Search duplicate words for the encoder
+        // Two or three words share each value, so the index must pick the lowest.
+        for (int index = 0; index < 16; index++) request_write(index, 16'h5a00 | 16'(index % 5));
+        drain("duplicate writes");
+        for (int index = 0; index < 5; index++) request_search(16'h5a00 | 16'(index));
+        request_search(16'h5a05);
+        search_burst(10);
+        drain("duplicate searches");
+        $display("     searches that matched several words %0d", multiple_hits);
+        if (multiple_hits < 5) fail("fewer than five searches matched several words");
+        report("several matches and the encoder");
+        for (int index = 0; index < 16; index++) request_write(index, $urandom());
+        drain("writes");
+
         // Search during and right after writes
         for (int index = 0; index < 16; index++) begin
             fork
@@ -256,8 +293,8 @@ module sequencer_tb;
         macro.search_scale = 1.0;
 
         // Mix every request
+        align();
         for (int cycle = 0; cycle < 400; cycle++) begin
-            @(negedge clk);
             if (!write && $urandom_range(3) == 0) begin
                 write = 1'b1;
                 addr  = $urandom_range(15);
