@@ -46,7 +46,7 @@ Block diagram
    VDD --[header: weak + main pMOS]--> VDDP     pd_clamp: wl, sl, slb, tl, sen_d held low while iso
           +---------------------------------------------------+
           | pulkey_seq (SystemVerilog, sky130_fd_sc_hd)       |  clk rst_n search key write addr data pd
-          +---------------------------------------------------+  --> match[15:0] hit valid late ready
+          +---------------------------------------------------+  --> match[15:0] hit index[3:0] valid late ready
 
 Views
 -----
@@ -242,14 +242,23 @@ cell's edge into the pin.
 Sequencer
 ---------
 
-You hold a request (``search``, ``write`` or ``pd``) with its operands until
-a rising ``clk`` edge at which ``ready`` is high. That edge takes one
+You present a request (``search``, ``write`` or ``pd``) with its operands
+within 2 ns after a rising ``clk`` edge, and hold it until a rising edge at
+which ``ready`` is high. That edge takes one
 request, by priority write, then search, then power-down. A search's flags
 appear one cycle later with ``valid`` high, so you can search every cycle. A
 write takes two cycles. While a search is outstanding, ``ready`` is high for
 a search alone, so a write or power-down that follows a search is taken one
 cycle after the search's flags are loaded. Reset puts the macro in
 power-down, and a low ``pd`` wakes it.
+
+The key is taken while ``clk`` is high and held from the falling edge, so it
+must settle before ``clk`` falls, not just before the rising edge that takes
+the search: a key that changes while ``clk`` is low is not searched. The
+sequencer then loads it onto the macro's search lines while ``clk`` is low,
+once the last search has been reset (``done_n`` high), half a cycle before
+``sen`` rises, and the search lines never follow the ``key`` port while no
+search is taken or waiting.
 
 .. list-table:: Sequencer ports
    :header-rows: 1
@@ -273,6 +282,11 @@ power-down, and a low ``pd`` wakes it.
    * - ``match[15:0]``, ``hit``
      - out
      - Match flags of the last search, and their OR
+   * - ``index[3:0]``
+     - out
+     - The lowest matching word, with ``hit``; 0 when nothing matches. It is
+       encoded from ``match`` after the flags are sampled into the ``clk``
+       domain, so it is valid with ``valid``
    * - ``valid``
      - out
      - High for the cycle whose flags belong to a search
@@ -328,7 +342,7 @@ pattern bench writes 16 words and reads every one back at every corner.
 Search
 ~~~~~~
 
-.. list-table:: Search, times from the ``sen`` pin rising
+.. list-table:: Search, times from the ``sen`` pin rising (search bench with 28 fF on ``done_n``, design runs of 4e84f50)
    :header-rows: 1
    :widths: 26 18 14 14 28
 
@@ -337,7 +351,12 @@ Search
      - tt
      - ss_cold
      - Row
-   * - ``key`` settles, ``sen`` rises, ``cb`` falls
+   * - ``key`` settles on the search lines
+     - sequencer, while ``clk`` is low before E0
+     - before 0
+     - before 0
+     - ``key_sen_skew_flow``
+   * - ``sen`` rises, ``cb`` falls
      - sequencer, after E0
      - 0
      - 0
@@ -354,31 +373,102 @@ Search
      - ``search_delay``
    * - ``done_n`` falls, the sequencer captures ``match_n``
      - replica, ``done_delay``
-     - 3.13 ns
-     - 4.93 ns
-     - ``capture_margin`` after the flag, 0.57 and 0.90 ns
+     - 3.22 ns
+     - 5.03 ns
+     - ``capture_margin`` after the flag, 0.66 and 1.00 ns
    * - ``sen`` falls, ``cb`` rises
-     - sequencer, from ``done_n``
-     - not timed
-     - not timed
+     - sequencer, on the later of ``done_n`` falling and ``clk`` falling
+     - see below
+     - see below
      -
    * - ``done_n`` rises, ``match_n`` high again
      - replica, after the reset
-     - 4.15 ns
-     - 6.33 ns
-     - ``macro_loop``
-   * - ``match``, ``hit`` and ``valid`` shown
+     - 0.73 ns after ``sen`` falls
+     - 1.12 ns after ``sen`` falls
+     -
+   * - ``match``, ``hit``, ``index`` and ``valid`` shown
      - sequencer
      - at E1
      - at E1
      -
 
-The key must settle no later than ``sen`` rises. On the extracted array at
-ff_hot, a key up to 0.3 ns late or early gave no false match (``make skew``,
-design run). The routed sequencer does not meet this yet. Its ``key`` pins
-settle up to 1.07 ns after ``sen`` at ss_n40C_1v60 (``key_sen_skew_flow``,
-pending). A search whose ``done_n`` has not fallen and risen again by the
-next edge is reported with ``late`` and its flags come one cycle later.
+A search whose ``done_n`` has not fallen and risen again by the next edge is
+reported with ``late`` and its flags come one cycle later.
+
+Self-timed loop
+~~~~~~~~~~~~~~~
+
+One search a cycle needs the loop below to close within the 10 ns period.
+``sen`` rises through the kit's clock gate on ``clk``, and falls, with ``cb``
+rising, through one gate from ``done_n``, or from ``clk`` falling where
+``done_n`` fell while ``clk`` was high. The flow bench adds the routed
+sequencer's paths to the macro's two halves from the search bench at the
+matching macro corner (ss_cold for the slow Liberty, ff_hot for the fast
+ones), with a 5% derate and 0.2 ns of uncertainty.
+
+.. list-table:: Loop at the flow's corners, in ns (flow bench, design run of d744fee)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part
+     - ss_n40C_1v60
+     - ff_n40C_1v95
+     - ff_100C_1v95
+   * - ``clk`` to ``sen`` rising
+     - 1.06
+     - 0.36
+     - 0.39
+   * - macro, ``sen`` rising to ``done_n`` falling
+     - 5.03
+     - 2.45
+     - 2.45
+   * - ``done_n`` falling to ``cb`` rising
+     - 1.41
+     - 0.52
+     - 0.56
+   * - ``clk`` falling to ``cb`` rising
+     - 2.51
+     - 0.41
+     - 0.40
+   * - macro, ``sen`` falling to ``done_n`` rising
+     - 1.13
+     - 0.58
+     - 0.58
+   * - ``done_n`` rising to the clock gate and flops, with setup
+     - 1.06
+     - 0.27
+     - 0.26
+   * - loop, with the uncertainty
+     - 9.95
+     - 6.47
+     - 6.45
+   * - slack (``flow_loop_slack``)
+     - 0.05
+     - 3.53
+     - 3.55
+   * - longest ``clk`` high time that the loop allows
+     - 5.10
+     - 8.54
+     - 8.56
+
+At ss_n40C_1v60 ``done_n`` falls after ``clk`` does, so the loop does not
+depend on the duty cycle there; at the fast corners ``clk`` falling lowers
+``sen``, so the loop grows with the ``clk`` high time. Keep the high time
+between 4.9 and 5.1 ns: the flow times a 5 ns high phase, and the shortest
+high time (the flight flag must be set before the gated clock falls, and the
+write's wordline pulse is the high phase) is not timed.
+
+The key that waits on the latest ``done_n`` that still launches reaches the
+``mkey`` pins 0.65 ns after ``sen`` rises at ss_n40C_1v60 and 0.24 ns after
+it at the fast corners. The timer column's driver is a copy of a search-line
+driver, so the chain heads see ``sen`` later than a search line sees its
+key: the skew bench found no false match with the key 0.93 ns after ``sen``
+at ss_cold and 0.40 ns at ff_hot, and false matches at 1.54 and 0.50 ns
+(design runs of the skew bench of d744fee). ``key_sen_skew_flow`` is that
+tolerance less the key's lag, 0.28 ns at the slow corner and 0.16 ns at the
+fast ones. The flags captured on the falling ``done_n`` reach the ``clk``
+registers 0.75 ns inside ``done_n``'s low width and its rise path at
+ss_n40C_1v60 (``flow_crossing_slack``).
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -492,10 +582,20 @@ supply over ten back-to-back searches for stored keys, divided by ten. The
 retention leakage is the supply current in power-down at ff_hot, with VDDP at
 0.18 V. In the word bench's 30 samples at 1.45 V, ``done_n`` trails the
 word's flag by 0.96 to 1.32 ns. Each flow row gives the worst of the flow's
-corners. On the sequencer that holds ``sen`` behind ``mkey`` (CI run of
-0018f82), the setup slack is -2.60 ns at ss_n40C_1v60, -0.04 ns at
-ff_n40C_1v95 and -0.12 ns at ff_100C_1v95, the hold slack 0.24 ns, and the
-C2 check +0.05 ns at its worst corner.
+corners; the self-timed loop above gives each corner's parts.
+
+The gate-level rows run the routed netlist with its SDF delays (cells and
+wires, without the derate) around the model in Icarus: at ss_n40C_1v60 with
+the model's ss_cold parameters and at ff_n40C_1v95 with its ff_hot ones,
+back-to-back searches for stored and missing keys with a write and a
+power-down between them. Icarus ignores the cells' timing checks, so STA
+alone proves setup and hold; this run shows the function with real delays.
+It then steps the model's ``sen`` to ``done_n`` delay up in 0.1 ns steps
+until a search is late or wrong, and gives the largest clean delay less the
+model's own as the headroom. The model there takes a key up to the skew
+bench's lag after ``sen`` (see the self-timed loop above). At ss_n40C_1v60
+the first late search comes 0.6 ns above the model's own delay (gate-level
+run of d744fee, design run), short of the 1 ns that the row asks for.
 
 Two things were not run. No bench times a write alone, and the search has
 been run at supplies other than the corners' only in the sweep at tt below.
@@ -602,7 +702,9 @@ like its equations:
        bits from the chain head) + FLAG_PJ for each flag + CB_PJ for the
        ``cb`` pulse
    * - Power-down
-     - RETENTION_UA; a search before WAKE_NS after the weak enable gives X
+     - RETENTION_UA; a search before both headers are on and isolation is
+       off gives X. WAKE_NS, the wake-up bench's figure, is carried for your
+       system model and is no bound in the model
 
 An unknown or out-of-range input (X on a pin, two wordlines, a write while
 asleep or searching, ``cb`` high when ``sen`` reaches the chain, a broken

@@ -6,8 +6,9 @@ here with the test or run that covers it. The cases R1 to R9 came from the
 first review of the plan, the cases C1 to C4 from a second one, the cases F1
 to F10 from the review of the first cut, the cases P1 to P3 from one
 reviewer's reading of the second cut's plan (the compare moved into the
-pull-down of X) before it was designed, and the case G7 from the review of
-the built macro. Results name the bench and corner that produced them; a
+pull-down of X) before it was designed, the cases G1 to G9 from the review
+of the built macro, and the cases H1 to H5 from the review of the plan that
+followed it. Results name the bench and corner that produced them; a
 case whose run has not been made yet says so.
 
 .. list-table::
@@ -335,6 +336,97 @@ case whose run has not been made yet says so.
        ``done_n`` rising 1.179 against 1.122 ns, loop 6.915 against
        6.654 ns (``macro_loop`` allows 6.5 ns), 0 capture errors and 0
        ``d_cosim`` messages in both.
+   * - G1
+     - One search a cycle fails at ss_n40C_1v60 with the routed sequencer:
+       ``clk`` to ``sen`` 3.48 ns through a phase flop, C2's delay cells and a
+       select, ``done_n`` to ``sen`` falling 1.69 ns through a flop, about
+       12.6 ns in all, so every back-to-back search would come back late.
+     - critical
+     - ``sen`` rises through the kit's clock gate on ``clk``; ``sen`` falls
+       and ``cb`` rises from ``done_n`` through one gate each; the key is
+       held through the low phase and reaches ``mkey`` through a key gate
+       that opens once ``done_n`` is high (Design failures, One search a
+       cycle at the slow corner).
+     - Flow bench, design run of d744fee: loop slack 0.05 ns at
+       ss_n40C_1v60, 3.53 and 3.55 ns at the fast corners; setup slack
+       0.00 ns (a latch's borrowed time), hold 0.22 ns, 0 violations.
+       Gate-level run of the same netlist: 60 back-to-back searches at
+       ss_n40C_1v60 with the model at ss_cold, 0 late, 0 errors (design
+       run).
+   * - G2
+     - The flow's worst figure was ``sen`` falling from ``clk``, an edge that
+       never happened; ``cb`` rising from ``clk``, ``sen`` rising and ``cb``
+       falling from ``done_n``, and ``done_n`` falling into the ``clk``
+       registers were false too.
+     - serious
+     - In the new structure ``clk`` falling does lower ``sen`` and raise
+       ``cb``, and is timed. ``done_n`` rising cannot raise ``sen`` or lower
+       ``cb`` (the flight flag is cleared while it is low), and the flight
+       flag's rise never moves ``sen`` (the gated clock holds it high); both
+       are false in ``flow/constraint.sdc`` with their reasons, as is the way
+       from ``current_key`` to ``mkey``.
+     - Flow bench: ``flow/sta.tcl`` prints each real edge of the loop at each
+       corner (``loop:`` lines of the flow bench's log).
+   * - G3
+     - The loop was counted twice in one place and short in others: the
+       bench's own turnaround inside ``macro_loop``, ``cb`` summed while the
+       reset waited on ``sen``, an ideal ``done_n`` port without its 28 fF,
+       and one crossing bound for every corner.
+     - serious
+     - The search bench prints the macro's halves at the ``sen`` pin with
+       28 fF on ``done_n``; STA drives ``done_n`` with a ``clkinv_1``,
+       weaker on both edges than ``done_delay``'s last stage; the loop is one
+       sum per corner of the routed paths and the halves at the matching
+       macro corner, and the crossing's bound is that corner's ``done_n``
+       low width and rise path.
+     - Search bench, design runs of 4e84f50: ``sen`` rising to ``done_n``
+       falling 5.026 ns at ss_cold and 2.447 ns at ff_hot, ``sen`` falling to
+       ``done_n`` rising 1.122 and 0.571 ns; the load moves the halves by
+       0.10 and 0.15 ns at ss_cold. ``macro_loop`` now stands at 6.65 ns at
+       ss_cold, over its 6.5 ns, and is on the pending list.
+   * - G8
+     - A newcomer could not set up from the README, and a chip team found
+       no list of views and no pin loads.
+     - moderate
+     - The README lists every tool with what calls it, the run's memory and
+       time, ``JOBS`` and the script tests; the datasheet has a Views table
+       and the benches' pin drivers and loads.
+     - Not run: no fresh machine was set up from the README alone in this
+       change.
+   * - G9
+     - Stale figures that named no run.
+     - minor
+     - The datasheet's C2 paragraph is rewritten for the new structure with
+       its run; R5 has its fs_hot run (above).
+     - The README and datasheet tables are regenerated from the CI run of
+       this change; R3 and R8 still give their earlier runs' figures.
+   * - H1
+     - An encoder between the ``done_n`` capture and the ``clk`` registers
+       would hand out the last search's flags with ``valid`` high at ss.
+     - serious
+     - ``index[3:0]`` is encoded from ``match``, after the flags are sampled
+       into the ``clk`` domain; the crossing is timed against ``done_n``'s
+       low width and its rise path at each corner.
+     - Flow bench, design run of d744fee: crossing slack 0.75 ns at
+       ss_n40C_1v60 (bound 3.66 ns), 2.44 and 2.35 ns at the fast corners.
+       Logic bench: the index is checked on every search, 12 of which match
+       several words.
+   * - H2
+     - A gate-level run with one nominal delay cannot fail where the new
+       structure can; ``clk`` falling is a real edge of the loop.
+     - serious
+     - The gate-level run steps the model's ``sen`` to ``done_n`` delay in
+       0.1 ns steps until a search is late or wrong; the model flags a key
+       that moves after ``sen`` rises, a ``cb`` still high when ``sen``
+       reaches the chain and a ``cb`` pulse shorter than its reset.
+     - Gate-level run of the routed netlist of d744fee (design run): 60
+       back-to-back searches at each corner, 0 late, 0 errors; at
+       ss_n40C_1v60 the first late search comes 0.6 ns above the model's own
+       delay, against a loop slack of 0.05 ns in STA, which adds the 5%
+       derate, 0.2 ns uncertainty and a ``clkinv_1`` on ``done_n``, so the
+       two do not agree within a step. The model takes a key up to the skew
+       bench's figure after ``sen`` (Design failures, Gate-level run of the
+       new sequencer). The 1 ns row is on the pending list.
 
 Crossings
 ---------

@@ -513,3 +513,119 @@ the loop misses by 2.63 ns against 2.48 ns before. Attempt 2 shows the
 price of C2: the loop would miss by 1.08 ns without it. Closing the setup
 row needs a different split of the loop's budgets or a faster way from
 ``done_n`` to ``cb``.
+
+One search a cycle at the slow corner
+-------------------------------------
+
+*Run:* flow bench (``flow/run.sh``), design runs on the sequencers of this
+section before d744fee and on d744fee, timed at ss_n40C_1v60, ff_n40C_1v95
+and ff_100C_1v95; gate-level run (``flow/gate_level.sh``) of the same routed
+netlists; skew bench at ss_cold and ff_hot.
+
+The sequencer of the section above took 3.48 ns from ``clk`` to ``sen`` at
+the slow corner (the phase flop, a buffer, C2's delay cells and a select)
+and 1.69 ns from ``done_n`` to ``sen`` falling through a flop's clock to
+output, so its loop added up to about 12.6 ns: every back-to-back search at
+ss_cold would come back ``late``. No bench showed it, as the co-simulated
+RTL has no delays.
+
+*Structure.* ``sen`` now rises through the kit's clock gate
+(``dlclkp_4``) on ``clk``, whose latch takes the launch decision while
+``clk`` is low. ``sen`` is one AND-OR of the gated clock and a flight flag
+that the gated clock sets and a low ``done_n`` clears, so it falls through
+that gate alone when ``done_n`` falls, or when ``clk`` falls where
+``done_n`` fell while ``clk`` was high; ``cb`` is the same AND-OR inverted,
+from a gate of its own. ``done_n`` reaches the clock gate's latch through one
+AND-OR. ``request_phase`` and the flight flag are clocked by the gated clock,
+so the clock gate's latch is the only sampler of ``done_n`` at a launch (F8).
+The key is held by a latch open while ``clk`` is high; a key gate opens
+while ``clk`` is low, for a search taken or waiting, once ``done_n`` is high
+and the flight flag clear, and ``mkey`` follows the held key through a
+select while it is open and a flop's copy once it closes. The flags are
+encoded after they are sampled into the ``clk`` domain (H1).
+
+*Attempt 1, one AND-OR and an inverter.* Synthesis made ``cb`` one
+``a21oi`` that also drove ``sen``'s inverter and the key load, 32 fF at a
+0.88 ns slew. The tree builder also followed the gated clock out through
+that gate into the ``sen`` and ``cb`` ports and crashed (signal 11 in
+``separateMacroRegSinks``); the flow now disables those pins while it builds
+the tree, as it does for ``done_n``'s logic. Loop slack -0.81 ns at
+ss_n40C_1v60 (``clk`` to ``sen`` 1.39 ns, ``done_n`` to ``cb`` 1.15 ns).
+Not kept.
+
+*Attempt 2, a gate each for sen and cb.* ``sen`` from an ``a21o_4`` and
+``cb`` from an ``a21oi_4`` in a module of their own; the flow does not
+resize the clock path that launches ``sen``, so the sizes are fixed in the
+RTL. Loop slack -0.19 ns, but C2 (``mkey`` before ``sen``) -0.45 ns: the
+key passed a latch whose input select waited on ``done_n``, 2.5 ns of logic
+and a 0.9 ns latch at the slow corner. Not kept.
+
+*Attempt 3, a key gate in front of latches.* The latches opened on the key
+gate itself. The tree builder hung a two-level tree below the gate and the
+latches' gate-to-output took 0.86 ns; C2 -0.79 ns at the latest launching
+``done_n``. Not kept.
+
+*Attempt 4, the select and its copy (kept).* ``mkey`` follows the key
+through an AND-OR with a consensus term (no glitch while both data agree),
+and ``current_key`` copies it as the gate opens. The tree builder's delay
+buffers, which balanced every sink against the gated subtrees and took the
+``clk`` tree to 1.8 ns, are turned off (``-delay_buffer_derate 0``). Two
+traps met on the way: the key held by a latch open while ``clk`` was low
+raced ``current_key``, which copies it as the key gate opens at the same
+falling edge, and hold repair put 2 ns of delay cells between them, so a
+search's key moved when the gate closed (the gate-level run flagged it);
+the latch now holds the key through the low phase. A ``done_n`` buffer put
+in the RTL was removed by the flow's buffer removal.
+
+*Attempt 5, less load on done_n (kept).* The flow's loop still moved by
+0.4 ns from one placement to the next at the slow corner, as ``done_n``, driven
+by a ``clkinv_1`` in STA, carried 77 fF of pins and wire to eleven inputs:
+its edge took 0.69 ns with a 0.93 ns slew. ``cb``'s gate went down to
+``a21oi_2`` and the selects' inverse key gates to ``nand4bb_2``, one pair of
+key gates now serves each byte of ``mkey``, and the floorplan keeps ``sen``,
+``done_n`` and ``cb`` together on one edge.
+
+*Status:* flow bench, design run of d744fee: loop slack 0.05 ns at
+ss_n40C_1v60 (clk to ``sen`` 1.06 ns, ``done_n`` to ``cb`` 1.41 ns,
+``done_n`` rising to the clock gate with setup 1.06 ns), 3.53 and 3.55 ns at
+the fast corners; setup slack 0.00 ns, hold 0.22 ns, crossing 0.75 ns, 0
+violations; C2 0.28 ns at the slow corner against the skew bench's 0.93 ns,
+0.16 ns at the fast ones against 0.40 ns. Measured against ``sen`` itself
+the key of the latest launching ``done_n`` trails by 0.65 ns at the slow
+corner, so the loop and C2 have little room, and the gate-level run's
+headroom at ss_n40C_1v60 is 0.1 ns against the 1 ns asked for (pending).
+
+Gate-level run of the new sequencer
+-----------------------------------
+
+*Run:* ``flow/gate_level.sh`` on the routed netlist of d744fee at
+ss_n40C_1v60 and ff_n40C_1v95 (design runs).
+
+Four traps stopped the first runs, each mended in the bench or the model, not
+in the design:
+
+- The bench presented its requests at the falling edge. The sequencer takes
+  the key while ``clk`` is high, within the constraints' 2 ns after the rising
+  edge, so the searched key was the one before. The gate-level and logic
+  benches now present requests 1 ns after the rising edge.
+- A ``sen`` that is unknown before reset reaches the clock gate left the model
+  flagging misuse, and its unknown ``done_n`` kept the sequencer's ``sen``
+  unknown, so neither recovered. The bench now holds reset from time zero, and
+  a wait for ``ready`` ends when the model has flagged misuse.
+- At ff_n40C_1v95 the model flagged the first search after every wake-up,
+  because it held searches back to the tt wake-up time less the corner's own
+  search delay. Each corner's parameters now carry that corner's wake-up time
+  (CI run of 0018f82). At ss_n40C_1v60 the routed header flops then still
+  started the wake 0.3 ns later than the search, against a bound that is the
+  schedule's own time, so the model now judges a wake-up by the order of the
+  headers and isolation alone.
+- The model flagged every key that moves after ``sen`` rises. The macro
+  takes a key up to 0.93 ns after ``sen`` at ss_cold and 0.40 ns at ff_hot
+  (skew bench), and the key of a late ``done_n`` trails ``sen`` by up to
+  0.65 ns at the slow corner, so the bench gives the model the corner's
+  figure (``key_holdback``); the logic bench keeps zero.
+
+*Status:* 60 back-to-back searches at each corner with 0 late and 0 errors;
+headroom 0.6 ns at ss_n40C_1v60 against the 1 ns asked for (pending), 5.9 ns
+at ff_n40C_1v95.
+

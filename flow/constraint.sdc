@@ -157,9 +157,10 @@ if {[llength [info commands set_disable_clock_gating_check]]} {
 # mkey follows the key while the key gate is open, so a key that waits on done_n must settle before the
 # timer column raises the chain heads. The timer column's driver is a copy of a search-line driver, so a
 # key may trail sen by the timer's hold-back: the skew bench found no false match with the key 0.93 ns
-# after sen at ss_cold and 0.30 ns at ff_hot (design runs; the next step of each sweep failed).
+# after sen at ss_cold and 0.40 ns at ff_hot (design runs of d744fee's benches; the next steps, 1.54 and
+# 0.50 ns, gave false matches).
 # flow/sta.tcl also gives the margin at the latest done_n that still launches.
-set key_holdback [expr {$slow ? 0.93 : 0.30}]
+set key_holdback [expr {$slow ? 0.93 : 0.40}]
 set_output_delay -clock clk -max [expr {-$::pulkey_sen_rise - $key_holdback}] [get_ports {mkey[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {mkey[*]}]
 

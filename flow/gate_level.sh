@@ -27,7 +27,9 @@ done
 
 # Pair each flow corner with the macro's
 # The slow Liberty (ss_n40C_1v60) meets the model at ss_cold, the fast one (ff_n40C_1v95) at ff_hot.
-corners=("slow sky130_fd_sc_hd__ss_n40C_1v60 ss_cold" "fast sky130_fd_sc_hd__ff_n40C_1v95 ff_hot")
+# The last field is the key lag that the macro takes after sen at that corner, from the skew bench
+# (the same figures as the SDC's key_holdback); the model flags a key that moves later.
+corners=("slow sky130_fd_sc_hd__ss_n40C_1v60 ss_cold 0.93" "fast sky130_fd_sc_hd__ff_n40C_1v95 ff_hot 0.40")
 
 # Read one figure from a log
 # A missing or repeated figure fails the run.
@@ -48,7 +50,7 @@ total_searches=0
 total_failed=0
 declare -A headroom largest own
 for entry in "${corners[@]}"; do
-    read -r corner liberty macro_corner <<<"$entry"
+    read -r corner liberty macro_corner key_holdback <<<"$entry"
     params="$root/model/pulkey_model_params_$macro_corner.svh"
     [[ -s "$params" ]] || { echo "gate: FAIL, no $params (make model_corners)"; exit 1; }
 
@@ -96,7 +98,7 @@ for entry in "${corners[@]}"; do
     echo "gate: run at $corner with the model at $macro_corner"
     log="$work/gate_$corner.log"
     start=$(date +%s)
-    if ! vvp -n "$work/gate_$corner.vvp" +sdf="$sdf" +corner="$corner" >"$log" 2>"$work/gate_${corner}_stderr.log"; then
+    if ! vvp -n "$work/gate_$corner.vvp" +sdf="$sdf" +corner="$corner" +key_holdback="$key_holdback" >"$log" 2>"$work/gate_${corner}_stderr.log"; then
         tail -n 20 "$log"
         echo "gate: FAIL, the bench crashed at $corner (see $log)"
         exit 1

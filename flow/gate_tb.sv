@@ -37,12 +37,18 @@ module gate_tb;
     // Annotate the corner's delays
     string sdf_file;
     string corner;
+    real   key_holdback;
     initial begin
         if (!$value$plusargs("sdf=%s", sdf_file)) begin
             $display("gate_tb: no +sdf=FILE");
             $finish;
         end
         if (!$value$plusargs("corner=%s", corner)) corner = "unnamed";
+        if (!$value$plusargs("key_holdback=%f", key_holdback)) begin
+            $display("gate_tb: no +key_holdback=NS");
+            $finish;
+        end
+        macro.key_holdback = key_holdback;
         $sdf_annotate(sdf_file, sequencer);
     end
 

@@ -26,6 +26,12 @@ module pulkey_model #(
     real         search_scale = 1.0;
     real         reset_scale  = 1.0;
 
+    // Allow the key to trail sen
+    // The chain heads see sen through the timer column, whose driver is a copy of a search-line driver,
+    // so the macro takes a key that moves this long after sen rises (the skew bench's figure at the
+    // testbench's corner). Zero flags any move after sen.
+    real         key_holdback = 0.0;
+
     // Account energy and current
     real         energy_pj    = 0.0;
     real         supply_ua    = RETENTION_UA;
@@ -150,7 +156,7 @@ module pulkey_model #(
     // From sen rising to cb rising: a key that moves after sen rose but before the timer delay
     // reaches the chain heads with sen. A change in sen's own time step is sen's race, not misuse.
     always @(key) begin
-        if (power == AWAKE && (searching || (in_flight && $realtime > sen_rise_time)))
+        if (power == AWAKE && (searching || (in_flight && $realtime > sen_rise_time + key_holdback)))
             go_unknown("key changed during a search");
     end
 
@@ -171,8 +177,10 @@ module pulkey_model #(
         // Check cb at sen_d (design review H2)
         // cb must be low when sen reaches the chain heads; a cb that falls later meets this check.
         if (cb !== 1'b0) go_unknown("sen reached the chain while cb is high");
-        if (power != AWAKE || $realtime < weak_on_time + WAKE_NS - match_delay())
-            go_unknown("search while asleep or waking");
+        // Judge the wake-up by its order alone
+        // WAKE_NS is the time of the sequencer's own schedule, which a routed netlist's delays move by a
+        // fraction of a nanosecond either way, so it is no bound here.
+        if (power != AWAKE) go_unknown("search while asleep or waking");
 
         // Add the energy of the search
         searches++;

@@ -37,7 +37,7 @@ times the capture of the match flags.
  VDD --[header: weak + main pMOS]--> VDDP     pd_clamp: wl, sl, slb, tl, sen_d held low while iso
         +---------------------------------------------------+
         | pulkey_seq (SystemVerilog, sky130_fd_sc_hd)       |  clk rst_n search key write addr data pd
-        +---------------------------------------------------+  --> match[15:0] hit valid late ready
+        +---------------------------------------------------+  --> match[15:0] hit index[3:0] valid late ready
 ```
 
 ## Getting started

@@ -15,10 +15,11 @@ bench of `signoff/pulkey.toml`. You need `$FLOW_HOME` (the installed ORFS
 |---|---|
 | `run.sh` | runs `make -C $FLOW_HOME` for synth, floorplan, place, cts, route and finish on two threads (`FLOW_THREADS`), then `sta.tcl` at each corner and `violations.tcl`, and prints the figures |
 | `config.mk` | the design's ORFS configuration: the slang front end, repair at `CORNERS = slow fast`, buffers on the input ports only, the floorplan, and the CTS hooks |
-| `constraint.sdc` | the clocks, port budgets and the design review's relations (C2, F1, F7); read by the flow and by `sta.tcl` |
-| `pre_cts.tcl` | hides `done_n`'s logic pins from the tree builder |
-| `post_cts.tcl` | takes the loop's pins off the trees, reads the SDC again on the built tree, repairs setup and hold, then delays `sen`'s rise behind `mkey` (see below) |
-| `sta.tcl` | loads `6_final.odb` and `6_final.spef` with one corner's Liberty and the SDC, and prints that corner's slacks |
+| `constraint.sdc` | the clocks, port budgets and the design review's relations (C2, F1, G1 to G3, H1); read by the flow and by `sta.tcl` |
+| `io_constraints.tcl` | keeps `sen`, `done_n` and `cb` together on one edge |
+| `pre_cts.tcl` | hides `done_n`'s and the gated clocks' logic pins and the key gates' clock pins from the tree builder |
+| `post_cts.tcl` | takes those pins off the trees, reads the SDC again on the built tree, and repairs setup and hold (see below) |
+| `sta.tcl` | loads `6_final.odb` and `6_final.spef` with one corner's Liberty and the SDC, sums the loop from the routed paths and the macro's halves, and prints that corner's slacks |
 | `violations.tcl` | counts the detailed router's DRC markers, antenna violations and unrouted nets |
 | `write_sdf.tcl` | loads the routed design at one corner as `sta.tcl` does and writes its SDF and netlist |
 | `gate_level.sh` | the gate-level run (`make gate` alone, after a flow run): `write_sdf.tcl` at two corners, then `gate_tb.sv` in Icarus at each |
@@ -43,53 +44,48 @@ RC extraction of the platform (`rcx_patterns.rules`).
 | relation | how the SDC states it |
 |---|---|
 | clock `clk` | 10 ns, 0.2 ns setup and 0.05 ns hold uncertainty |
-| `done_n` (F1) | a clock of its own on its port; its falling edge captures `match_n`, which arrives the capture margin ahead (`-max` input delay) and holds until `cb` resets the array (`-min`: the sequencer's shortest `done_n` to `cb` path plus the macro's 0.52 ns reset) |
-| `mkey` before `sen` (C2) | a zero-cycle data check from the rising `sen` pin to each `mkey` pin |
-| loop (F7) | budgets of 1.40 ns for `clk` to `sen`, 0.90 ns for `done_n` falling to `cb`, and the rest of the 3.67 ns left by the macro's 6.33 ns for `done_n` rising to the `clk` registers |
-| crossings | `set_max_delay -ignore_clock_latency` between the `clk` and `done_n` registers, with no hold check |
+| `done_n` (F1) | a clock of its own on its port for the flops that capture `match_n` on its fall; `match_n` arrives the capture margin ahead (`-max` input delay) and holds until `cb` resets the array (`-min`) |
+| `done_n` as data (G3) | where it enters logic its clock stops, and its fall and rise are input delays on `clk`: the routed `clk` to `sen` path plus the macro's rise half, and the routed reset start plus the macro's fall half; its drive is a `clkinv_1` |
+| loop (G1, G3) | `done_n` rising reaches the clock gate's latch, `busy` and the flight flag's clear before the next edge; `sen` and `cb` have budgets for the repair, which `sta.tcl` replaces by the routed paths |
+| `mkey` (C2) | every `mkey` pin settles within the timer's hold-back after `sen` rises at the next edge (0.93 ns at the slow corner, 0.40 ns at the fast ones, from the skew bench) |
+| key gate | its clock gating check is disabled, as `done_n` opens it at any time while `clk` is low |
+| false edges (G2) | `done_n` rising to `sen` rising and `cb` falling, the flight flag to `sen` and `cb`, `current_key` to `mkey` |
+| crossings (H1) | `request_phase` reaches the `done_n` flops within the macro's rise half; the captured flags reach the `clk` registers within `done_n`'s low width and its rise path to the clock gate |
 | user ports | 2.0 ns in and out of the cycle, 0.1 ns input hold |
 
-## Steps of the flow for the loop and C2
+The macro's halves are typed into the SDC from the search bench at ss_cold
+(slow) and ff_hot (fast), with 28 fF on `done_n`.
 
-The stock tree builder balances every sink, about 0.8 ns after the `clk`
-port and 0.6 ns after `done_n`'s port at the slow corner. After the tree,
-`post_cts.tcl` changes the design as follows:
+## Steps of the flow for the loop
 
 | step | what it does | why |
 |---|---|---|
-| move to `done_n`'s port net | `done_phase`, its copy `cb_phase` that drives `cb` alone, and every logic pin that takes `done_n` as data; the tree buffers left without loads go | the loop's `done_n` paths start at once, not below the tree; the capture flops of `match_n` stay on the tree |
-| move to the `clk` port's net | `request_phase` | `sen` then waits on the key slot flops, whose `mkey` paths are shorter than the one through `request_phase`'s sixteen selects; the ready part pays for the earlier clock |
-| repair | `repair_timing` at both corners | as in the stock flow |
-| delay `sen` (C2) | a `clkdlybuf4s50_1`, then `buf_1` cells, on `request_phase`'s way into `sen`'s select, until the C2 check has 0.1 ns at both corners; the buffers and the select are kept from the repair after global routing | `mkey` and `sen` leave the same `clk` edge; only `sen`'s rise moves, as it falls through `done_phase` |
-
-The moved flops see the ideal clock edge that the SDC puts on each port.
-The sequencer gives `sen` a select of its own and `cb` an XNOR of its own
-(`rtl/pulkey_seq.sv`), so the delay slows neither `cb` nor `mkey`.
+| pin placement (`io_constraints.tcl`) | `sen`, `done_n` and `cb` on one edge | `done_n`'s wire is part of the loop |
+| before the tree (`pre_cts.tcl`) | disables `done_n`'s logic pins, the gated clocks' logic pins (`sen`'s and `cb`'s gates, `mkey`'s selects) and the key gates' clock pins | the tree builder would follow them out through the ports (it crashed on `sen`'s gate) or balance every sink against them |
+| tree | no delay buffers (`-delay_buffer_derate 0`) | they balanced every sink against the gated subtrees and took the `clk` tree to 1.8 ns |
+| after the tree (`post_cts.tcl`) | moves `done_n`'s logic pins onto its port net and the gated clocks' logic pins onto the gates' outputs, drops tree buffers left without loads, reads the SDC again and repairs setup and hold | the loop's paths start at once, not below a tree buffer |
 
 ## Figures
 
+`sta.tcl` measures the routed `clk` to `sen` path, places `done_n`'s fall,
+measures the reset's start (the later of `done_n` falling and `clk` falling
+to `cb` rising), places `done_n`'s rise, and then reports. Its `loop:` lines
+give each real edge of the loop at each corner.
+
 | figure | meaning |
 |---|---|
-| `setup_slack_ns` | worst setup slack over the three corners, every path group |
+| `setup_slack_ns` | worst setup slack over the three corners, every path group but `sen`'s and `cb`'s own budgets, which the loop replaces |
 | `hold_slack_ns` | worst hold slack over the three corners |
-| `key_sen_slack_ns` | worst slack of the C2 data check over the three corners |
+| `loop_slack_ns` | 10 ns less the loop's sum, worst of the three corners |
+| `key_sen_slack_ns` | worst C2 slack over the three corners, for the key of the latest `done_n` that still launches |
+| `crossing_slack_ns` | worst slack of the captured flags into the `clk` registers |
+| `clk_high_max_ns` | the longest `clk` high time that the loop allows, worst of the three corners |
 | `violations` | DRC markers + antenna violations + unrouted nets of the routed design |
-| `loop_slack_ns` | 10 ns less the macro's 6.33 ns and the sequencer's three routed paths at the slow corner |
 
-A figure whose log is missing fails the bench; it never prints as zero.
-
-Design run of 4a580d6 (`flow/run.sh`):
-
-| figure | value | limit |
-|---|---|---|
-| `setup_slack_ns` | -2.60 (ss_n40C_1v60), -0.04 (ff_n40C_1v95), -0.12 (ff_100C_1v95) | at least 0, missed |
-| `hold_slack_ns` | 0.24 | at least 0 |
-| `key_sen_slack_ns` | 0.05 (ff_n40C_1v95), 0.09 (ss_n40C_1v60), 0.13 (ff_100C_1v95) | at least 0 |
-| `violations` | 0 | 0 |
-| `loop_slack_ns` | -2.63: `clk` to `sen` 3.48 ns, `done_n` to `cb` 1.38 ns, `done_n` rising to the `clk` registers 1.24 ns | |
-
-Holding `sen` behind `mkey` costs the loop about 1.5 ns at the slow corner;
-Design failures, "Sequencer timing in the stock flow", has the attempts.
+A figure whose log is missing fails the bench; it never prints as zero. The
+figures of the design run of d744fee are in the datasheet, section
+Self-timed loop, and in Design failures, "One search a cycle at the slow
+corner".
 
 ## Gate-level run
 
@@ -148,22 +144,23 @@ the reset reaches the cells; the scoreboard starts after the reset.
 
 A figure that cannot be computed fails the run; none prints as zero.
 
-Design run of 6a05a69 (`flow/run.sh`, on the sequencer that the flow's
-figures above describe):
+The model flags a key that moves after `sen` rises by more than the lag that
+the macro takes at its corner (`key_holdback`, from the skew bench: 0.93 ns at
+ss_cold, 0.40 ns at ff_hot), which `gate_level.sh` passes to the bench.
+
+Gate-level run of the routed netlist of d744fee (design run):
 
 | figure | slow (ss_n40C_1v60, ss_cold) | fast (ff_n40C_1v95, ff_hot) |
 |---|---|---|
 | searches at the model's own delay | 60 | 60 |
-| late searches (`gate_late` 60 in all) | 60 | 0 |
-| wrong flags (`gate_errors` 0 in all) | 0 | 0 |
-| model's own `sen` to `done_n` | 4.86 ns | 2.31 ns |
-| largest with no late search and no wrong flag | 3.36 ns | 7.71 ns |
-| `gate_headroom_*_ns` | -1.50 | 5.40 |
-| `clk` to `sen` rising, in the run | 3.22 ns | 1.09 ns |
-| `done_n` falling to `cb` rising, in the run | 1.43 ns | 0.42 ns |
-| SDF entries applied | 1160 of 1160 cell paths, 1234 of 1267 wires | the same |
+| late searches | 0 | 0 |
+| wrong flags and misuse | 0 | 0 |
+| model's own `sen` to `done_n` | 4.97 ns | 2.38 ns |
+| largest with no late search and no wrong flag | 5.57 ns | 8.28 ns |
+| `gate_headroom_*_ns` | 0.60 | 5.90 |
+| `clk` to `sen` rising, in the run | 1.01 ns | 0.35 ns |
+| SDF entries applied | 1473 of 1473 cell paths, 1596 of 1627 wires | the same |
 
-At the slow corner every search is late at the model's own delay, as the
-loop slack of -2.63 ns says; the run meets the clock only with the macro 1.5
-ns faster. The 33 wires that Icarus could not annotate at each corner are on
-port nets, at most 0.007 ns.
+At the slow corner the first late search comes 0.6 ns above the model's own
+delay, while STA, with its derate, uncertainty and `done_n` drive, leaves the
+loop 0.05 ns. The 31 wires that Icarus could not annotate are on port nets.
