@@ -111,8 +111,12 @@ def supply_charge(name, devices, start, stop):
     return lines
 
 
-def energy_probes(start=24.9, stop=124.9, searches=10):
-    """Split the energy bench's supply charge by block, and watch each word's pull-up rail."""
+def energy_probes(start=19.9, stop=124.9, searches=10):
+    """Split the energy bench's supply charge by block, and watch each word's pull-up rail.
+
+    The window opens as clk falls before the first search, where the sequencer loads its key onto the
+    search lines, and closes after the tenth search's reset, so it holds ten key loads and ten resets.
+    """
     def pfet(path, model="pfet_01v8"):
         return f"m.xmacro.{path}.msky130_fd_pr__{model}"
     timer = [pfet(f"xtimer.{d}") for d in ("xmip", "xmap", "xmbp1", "xmbp2", "xmcp1", "xmcp2", "xmsp", "xmtp")]

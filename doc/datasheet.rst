@@ -721,7 +721,7 @@ each block on a supply of its own. The same bench runs the search bench's
 program through the sequencer around the model in Icarus, and on the
 transistors of the extracted array in ngspice, and compares them.
 
-.. list-table:: Model against the extracted transistors at tt (design run of 67bc57c)
+.. list-table:: Model against the extracted transistors at tt (design run of a135949, ``make model``)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -731,25 +731,29 @@ transistors of the extracted array in ngspice, and compares them.
      - Error
    * - ``sen`` to ``match_n0``
      - 2.577 ns
-     - 2.563 ns
-     - 0.5%
+     - 2.593 ns
+     - 0.6%
    * - ``sen`` to ``done_n``
-     - 3.077 ns
-     - 3.131 ns
-     - 1.7%
+     - 3.170 ns
+     - 3.220 ns
+     - 1.6%
    * - Energy of the search's cycle
-     - 5.52 pJ
-     - 5.35 pJ
-     - 3.2%
+     - 5.61 pJ
+     - 3.26 pJ
+     - 72%
 
 The transistor search is the search bench's own deck, with its capture flop
-on ``match_n0`` and ``done_n``. In the CI run of 0018f82 the bench still ran a
-copy without that flop, and the transistors gave 2.558 and 3.125 ns
-(``delay_error_pct`` 1.5%).
+on ``match_n0`` and ``done_n`` and 28 fF of routed wire on ``done_n``; the
+block deck carries the same load. ``delay_error_pct`` is the worse of the two
+delay errors.
 
-``delay_error_pct`` is the worse of the two delay errors. The energy is read
-over the 10 ns cycle of the second search, whose key differs from the first
-in all 16 bits, so it is above the energy bench's average.
+The energy is read over the 10 ns cycle of the second search, whose key
+differs from the first in all 16 bits. The sequencer now loads a key onto
+the search lines while ``clk`` is low, half a cycle before the search's
+edge, so the transistors charge the 16 line pairs before that cycle, while
+the model books them with the search. The energy row's bench averages ten
+back-to-back searches over a window that opens as ``clk`` falls before the
+first search, so it holds all ten key loads and ten resets.
 
 Commands
 --------

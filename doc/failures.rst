@@ -585,6 +585,13 @@ its edge took 0.69 ns with a 0.93 ns slew. ``cb``'s gate went down to
 key gates now serves each byte of ``mkey``, and the floorplan keeps ``sen``,
 ``done_n`` and ``cb`` together on one edge.
 
+The sequencer now loads a search's key as ``clk`` falls before the
+search's edge, outside the energy bench's window, which opened at that edge
+and would have lost the first key load, the one from all-low search lines.
+The window now opens 5 ns earlier, at that falling edge, and still closes
+after the tenth reset: 4.27 pJ at tt (energy bench, design run before the
+change's commit) against 4.25 pJ before.
+
 *Status:* flow bench, design run of d744fee: loop slack 0.05 ns at
 ss_n40C_1v60 (clk to ``sen`` 1.06 ns, ``done_n`` to ``cb`` 1.41 ns,
 ``done_n`` rising to the clock gate with setup 1.06 ns), 3.53 and 3.55 ns at
