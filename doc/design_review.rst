@@ -43,8 +43,9 @@ case whose run has not been made yet says so.
      - serious
      - Non-return-to-zero search lines, tapered drivers, mirrored rows share
        one ``cb`` wire.
-     - Energy bench at tt: 4.54 pJ, 2.02 pJ through the header and 2.52 pJ
-       on the always-on rail. Missed; pending.
+     - Energy bench at tt, extracted array, CI run of d985277: 4.27 pJ, of
+       which search lines 1.15 pJ, ``cb`` driver 1.25 pJ, array 1.32 pJ and
+       sense 0.06 pJ. Missed; pending, out of reach in this architecture (G6).
    * - R4
      - ``sen`` reaching a search-line driver before the key fires stage 0 on
        a stale M.
@@ -89,8 +90,8 @@ case whose run has not been made yet says so.
      - Replica only 15% longer than a word, under four sigma of mismatch.
      - serious
      - Replica of 20 stages.
-     - Word bench, 30 samples at ss_cold 1.45 V: 0 errors, ``margin_ns``
-       from 0.46 to 0.71 ns, sigma 0.07 ns.
+     - Word bench, 30 samples at ss_cold 1.45 V, CI run of d985277: 0
+       errors, ``margin_ns`` from 0.96 to 1.32 ns.
    * - R9
      - CI beyond its 30-minute aim.
      - moderate
@@ -398,8 +399,9 @@ case whose run has not been made yet says so.
      - minor
      - The datasheet's C2 paragraph is rewritten for the new structure with
        its run; R5 has its fs_hot run (above).
-     - The README and datasheet tables are regenerated from the CI run of
-       this change; R3 and R8 still give their earlier runs' figures.
+     - The README and datasheet tables, the delay and energy plots, R3 and
+       R8 are regenerated from the CI run of d985277; the supply and wake-up
+       plots keep their design runs.
    * - H1
      - An encoder between the ``done_n`` capture and the ``clk`` registers
        would hand out the last search's flags with ``valid`` high at ss.

@@ -589,8 +589,8 @@ The sequencer now loads a search's key as ``clk`` falls before the
 search's edge, outside the energy bench's window, which opened at that edge
 and would have lost the first key load, the one from all-low search lines.
 The window now opens 5 ns earlier, at that falling edge, and still closes
-after the tenth reset: 4.27 pJ at tt (energy bench, design run before the
-change's commit) against 4.25 pJ before.
+after the tenth reset: 4.27 pJ at tt (CI run of d985277) against 4.25 pJ
+before (CI run of 0018f82).
 
 *Status:* flow bench, design run of d744fee: loop slack 0.05 ns at
 ss_n40C_1v60 (clk to ``sen`` 1.06 ns, ``done_n`` to ``cb`` 1.41 ns,

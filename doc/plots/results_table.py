@@ -34,6 +34,12 @@ OWN_CORNERS = {
     "flow": "ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95",
 }
 
+# Name the source of the gate-level figures, which the flow bench prints
+# Its run takes two of the flow's corners and the routed netlist with its delays around the model.
+GATE_PREFIX = "flow.gate_"
+GATE_CORNERS = "ss_n40C_1v60, ff_n40C_1v95"
+GATE_NETLIST = "routed netlist with its SDF, around the model"
+
 # Fold the co-simulation rows into one line
 GROUPS = {"cosim_": "co-simulated run"}
 
@@ -97,7 +103,8 @@ def describe(spec, values):
     # Describe a bench with no corner
     if bench in OWN_CORNERS:
         (value,) = values.values()
-        return number(value, unit), OWN_CORNERS[bench]
+        corners = GATE_CORNERS if spec["figure"].startswith(GATE_PREFIX) else OWN_CORNERS[bench]
+        return number(value, unit), corners
 
     # Describe one corner or a spread over corners
     if len(values) == 1:
@@ -137,7 +144,7 @@ def table_rows(config_path, values_path, run, pending):
     for spec in config.get("spec", []):
         found = {row["where"]: row["value"] for row in values if row["row"] == spec["name"]}
         bench = spec["figure"].split(".")[0]
-        netlist = NETLISTS.get(bench)
+        netlist = GATE_NETLIST if spec["figure"].startswith(GATE_PREFIX) else NETLISTS.get(bench)
         if netlist is None:
             raise SheetError(f"row {spec['name']} reads bench {bench}, whose netlist is not named here")
 
