@@ -3,19 +3,8 @@
 # Liberty file. Loads the routed design alone at that corner with the SDC, closes the self-timed loop
 # from the routed paths and the macro's halves, and prints figures as "name = value".
 
-# Read the corner
-set corner $::env(PULKEY_CORNER)
-set results $::env(PULKEY_RESULTS)
-set ::pulkey_corner $corner
-puts "corner: $corner, [file tail $::env(PULKEY_LIBERTY)]"
-
-# Load the routed design
-read_liberty $::env(PULKEY_LIBERTY)
-read_db $results/6_final.odb
-if {![file exists $results/6_final.spef]} {
-    error "no $results/6_final.spef"
-}
-read_spef $results/6_final.spef
+# Load the routed design at the corner
+source [file join [file dirname [info script]] load_routed.tcl]
 
 # Take the worst path of one set
 # A set that matches no path fails: a figure never stands for a check that did not run.
@@ -61,11 +50,12 @@ source $::env(PULKEY_SDC)
 # At zero loop slack the next edge comes done_n's rise path after done_n rises, so the flags have done_n's
 # low width and that path.
 set done_rise [expr {$reset_rise + $fall_half}]
+proc gate_slack {} {
+    set gates [get_pins -of_objects [gate_cells dlclkp*] -filter "direction == input"]
+    return [path_slack "done_n rising to the clock gate" -rise_from [get_ports done_n] -to $gates]
+}
 proc ready_slack {} {
-    set gates [get_pins -of_objects [get_cells -hierarchical -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*"] \
-        -filter "direction == input"]
-    set slack [path_slack "done_n rising to the clock gate" -rise_from [get_ports done_n] -to $gates]
-    set slack [expr {min($slack, [path_slack "done_n rising to the clk flops" -rise_from [get_ports done_n] \
+    set slack [expr {min([gate_slack], [path_slack "done_n rising to the clk flops" -rise_from [get_ports done_n] \
         -to [all_registers -clock clk -edge_triggered -data_pins]])}]
     return [expr {min($slack, [path_slack "done_n rising to the clk flops' clears" -rise_from [get_ports done_n] \
         -to [all_registers -clock clk -edge_triggered -async_pins]])}]
@@ -98,10 +88,9 @@ puts [format "corner_hold_slack_ns = %.4f" $hold]
 # Print each real edge of the loop (design review G2, G3)
 # The loop is one sum: clk to sen rising, the macro's rise half, done_n falling (or clk falling) to cb
 # rising, the macro's fall half, and done_n rising to the clock gate's latch, busy and the flight flag's
-# clear with their setup, less the next edge and the uncertainty. mkey's latches are C2's, below.
+# clear with their setup, less the next edge and the uncertainty. mkey is C2's, below.
 set ready_slack [ready_slack]
-set gate_slack [path_slack "done_n rising to the clock gate" -rise_from [get_ports done_n] \
-    -to [get_pins -of_objects [get_cells -hierarchical -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*"] -filter "direction == input"]]
+set gate_slack [gate_slack]
 set ready_path [expr {$period - $setup_uncertainty - $ready_slack - $done_rise}]
 set loop [expr {$done_rise + $ready_path + $setup_uncertainty}]
 puts [format "loop: clk to sen rising %.4f ns, macro rise half %.2f ns, done_n falling at %.4f ns" \

@@ -4,19 +4,8 @@
 # Loads the routed design as flow/sta.tcl does (6_final.odb, 6_final.spef and the SDC at one corner)
 # and writes its cell and wire delays as SDF, with the netlist that the SDF's names belong to.
 
-# Read the corner
-set corner $::env(PULKEY_CORNER)
-set results $::env(PULKEY_RESULTS)
-set ::pulkey_corner [expr {$corner eq "slow" ? "slow" : "fast"}]
-puts "corner: $corner, [file tail $::env(PULKEY_LIBERTY)]"
-
-# Load the routed design
-read_liberty $::env(PULKEY_LIBERTY)
-read_db $results/6_final.odb
-if {![file exists $results/6_final.spef]} {
-    error "no $results/6_final.spef"
-}
-read_spef $results/6_final.spef
+# Load the routed design at the corner
+source [file join [file dirname [info script]] load_routed.tcl]
 
 # Read the constraints on the built tree
 # The SDC gives the input slews and output loads that the delays depend on.

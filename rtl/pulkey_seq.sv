@@ -209,16 +209,6 @@ module pulkey_seq (
         .cb     (cb)
     );
 
-    // Load the next key while the array is reset and idle
-    // The key gate opens while clk is low, for a search taken or waiting,
-    // once done_n is high and the flight flag clear, so cb is high too:
-    // while clk is low the launch clock is, and sen is the flight term. It
-    // closes at the rising edge. While it is open mkey follows the key
-    // through a select, which is faster than a latch from a late done_n;
-    // current_key takes the same key as it opens and holds it once it
-    // closes, so mkey does not move at the close. Each select carries the
-    // consensus term, so it cannot glitch while both of its data agree. The flow times a key
-    // that waits on done_n against sen (design review C2).
     // Hold the key through the low phase
     // A latch open while clk is high takes the key port or the waiting key,
     // which settle early in the high phase, and holds it from the falling
@@ -228,6 +218,17 @@ module pulkey_seq (
         if (clk) key_source = pending ? key_slot : key;
     end
 
+    // Load the next key while the array is reset and idle
+    // The key gate opens while clk is low, for a search taken or waiting,
+    // once done_n is high and the flight flag clear, so cb is high too:
+    // while clk is low the launch clock is, and sen is the flight term. It
+    // closes at the rising edge. While it is open mkey follows the key
+    // through a select, which is faster than a latch from a late done_n;
+    // current_key takes the same key as it opens and holds it once it
+    // closes, so mkey does not move at the close. Each select carries the
+    // consensus term, so it cannot glitch while both of its data agree.
+    // The flow times a key that waits on done_n against sen (design review
+    // C2).
     pulkey_seq_key_gate key_gate (
         .clock  (clk),
         .flight (in_flight),
