@@ -73,11 +73,11 @@ the list in `signoff/pending`.
 | `make test` | builds everything, tests the scripts and runs `signoff run` whole on `signoff/pulkey_array.toml` (the drawn array) and on `signoff/pulkey.toml` (the macro); this is what `.ci/run` calls |
 
 A whole `make test` runs six simulations at once (`JOBS=6`), each holding
-about 3.2 GB, so it needs about 20 GB of memory. It takes about 70 minutes on
-8 cores (69 minutes in the design review's run of a85acd7 on a clean clone,
-72 minutes in the CI run of 20dc5bf). On a smaller machine, lower `JOBS`:
-`make test JOBS=2` holds two runs, about 6.4 GB, and takes longer, since the
-bench runs add up to about 305 minutes of one core (CI run of 20dc5bf).
+about 3.2 GB, so it needs about 20 GB of memory. It takes about 75 minutes on
+8 cores (73 minutes in the CI run of d985277 on a clean clone). On a smaller
+machine, lower `JOBS`: `make test JOBS=2` holds two runs, about 6.4 GB, and
+takes longer, since the bench runs add up to about 333 minutes of one core
+(CI run of d985277).
 `make demo` is one run at tt. `python3 -m pytest -q tests` tests the scripts
 alone in about two seconds.
 
