@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Type out the regular parts of the benches."""
 
+import random
 from pathlib import Path
 
 WORDS = 16
@@ -13,9 +14,15 @@ def scattered(w):
     return (0x9E37 * (w + 1) ^ (w << 11)) & 0xFFFF
 
 
+def random_unique(seed=2026):
+    """Unique words drawn with a fixed seed, the specification's random unique data."""
+    return random.Random(seed).sample(range(1 << BITS), WORDS)
+
+
 PRESETS = {
     "zero": [0x0000] * WORDS,
     "scattered": [scattered(w) for w in range(WORDS)],
+    "random": random_unique(),
     "skew": [0x0001] + [0xF000 | w for w in range(1, WORDS)],
 }
 
@@ -111,11 +118,12 @@ def supply_charge(name, devices, start, stop):
     return lines
 
 
-def energy_probes(start=19.9, stop=124.9, searches=10):
+def energy_probes(start=39.9, stop=144.9, searches=10):
     """Split the energy bench's supply charge by block, and watch each word's pull-up rail.
 
-    The window opens as clk falls before the first search, where the sequencer loads its key onto the
-    search lines, and closes after the tenth search's reset, so it holds ten key loads and ten resets.
+    The window opens as clk falls before the third search, where the sequencer loads its key onto the
+    search lines, and closes after the twelfth search's reset, so it holds ten key loads and ten resets.
+    The two searches before it warm the search lines, the isob nodes and the chain up from power-down.
     """
     def pfet(path, model="pfet_01v8"):
         return f"m.xmacro.{path}.msky130_fd_pr__{model}"

@@ -145,7 +145,7 @@ module pulkey_program #(
             SMOKE:   return 220;
             PATTERN: return 700;
             SEARCH:  return 68;
-            ENERGY:  return 155;
+            ENERGY:  return 175;
             WAKEUP:  return 320;
             SKEW:    return 148;
             default: return 0;
@@ -167,7 +167,8 @@ module pulkey_program #(
 
     function automatic logic [15:0] preset_word(input int w);
         case (TEST)
-            SEARCH, ENERGY, RETENTION, WAKEUP: return PRESET_SCATTERED[w * 16 +: 16];
+            SEARCH, RETENTION, WAKEUP: return PRESET_SCATTERED[w * 16 +: 16];
+            ENERGY:  return PRESET_RANDOM[w * 16 +: 16];
             SKEW:    return PRESET_SKEW[w * 16 +: 16];
             default: return PRESET_ZERO[w * 16 +: 16];
         endcase
@@ -226,10 +227,10 @@ module pulkey_program #(
                 finish();
             end
             ENERGY: begin
-                // Draw stored keys with a fixed seed
+                // Draw stored keys with a fixed seed; the first two warm the macro up before the window
                 int unsigned seed;
                 seed = 7;
-                for (int n = 0; n < 10; n++) begin
+                for (int n = 0; n < 12; n++) begin
                     seed = seed * 1103515245 + 12345;
                     search_key(preset_word(int'((seed >> 16) % 16)));
                 end
