@@ -12,6 +12,7 @@ JOBS ?= 6
 
 include cells/cells.mk
 include cells/layout.mk
+include reference/reference.mk
 
 # Name each bench program
 TEST_smoke := 0
@@ -25,7 +26,7 @@ PROGRAMS := $(patsubst TEST_%,build/benches/%.vvp,$(filter TEST_%,$(.VARIABLES))
 
 .PHONY: all rtl programs demo test sequencer logic model model_corners skew flow gate minutes datasheet datasheet_runs clean
 
-all: cells layout rtl programs
+all: cells layout rtl programs reference
 
 # Compile the sequencer
 rtl: build/rtl/pulkey_seq.vvp
@@ -109,6 +110,7 @@ datasheet:
 	python3 doc/plots/results_table.py $(VALUES) $(ARRAY_VALUES) --run "$(RUN)" --readme README.md
 	python3 doc/plots/delay_corners.py $(VALUES) --run "$(RUN)"
 	python3 doc/plots/energy_split.py $(VALUES) --run "$(RUN)"
+	python3 doc/plots/energy_reference.py $(VALUES) --run "$(RUN)"
 	python3 doc/plots/delay_supply.py $(SUPPLY_VALUES) --run "$(DESIGN_RUN)"
 	python3 doc/plots/wakeup_wave.py $(WAKEUP_WAVE) --run "$(DESIGN_RUN)"
 

@@ -26,6 +26,8 @@ NETLISTS = {
     "logic": "model (sequencer RTL around the real-number model)",
     "flow": "routed sequencer, extracted wires",
     "model": "model against the extracted array",
+    "reference": "extracted array, schematic periphery; schematic NOR reference, wire scaled from the extracted array",
+    "reference_search": "schematic NOR reference, wire scaled from the extracted array",
 }
 
 # Name the corners of the benches that simulate none
