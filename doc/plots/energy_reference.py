@@ -85,7 +85,7 @@ def main():
     axes.set_xlabel("energy per search (pJ)")
     axes.set_xlim(0, 1.2 * max(totals.values()))
     axes.set_title(f"Search energy at tt, Pulkey over the NOR reference {ratio:.2f} ({arguments.run})", fontsize=8)
-    axes.legend(fontsize=7, loc="lower right")
+    axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
 
     # Write the PNG

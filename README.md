@@ -85,6 +85,21 @@ The Pulkey datasheet, in `doc/`, gives the pins, the timing of a
 write, a search and a wake-up, the operating conditions, the plots and the
 other make targets.
 
+## Files
+
+| folder | what it holds |
+|---|---|
+| `cells/` | the leaf cells as xschem schematics, and the array's layout script |
+| `spice/` | the SPICE levels above the cells: word, replica, array and macro |
+| `rtl/` | the sequencer |
+| `benches/` | the macro benches, their program and harness, and their generator |
+| `model/` | the real-number model and its characterisation |
+| `flow/` | the sequencer's OpenROAD flow and gate-level run |
+| `reference/` | a NOR-matchline reference CAM of the same size, which the `reference` benches compare with Pulkey's search energy (see its README) |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the datasheet, the design review, the failures and the plot scripts |
+| `tests/` | the script tests, the sequencer tests and the planted faults |
+
 ## Results
 
 The array is drawn, and every macro bench but the word bench simulates its
