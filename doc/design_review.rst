@@ -385,6 +385,35 @@ case whose run has not been made yet says so.
        ``done_n`` rising 1.122 and 0.571 ns; the load moves the halves by
        0.10 and 0.15 ns at ss_cold. ``macro_loop`` now stands at 6.65 ns at
        ss_cold, over its 6.5 ns, and is on the pending list.
+   * - G4
+     - The energy bench's window opened at the first search after ``iso``
+       fell, where every search line rises from all-low and every chain node
+       starts at 0 V, on words whose low nibbles were all distinct, the least
+       chain activity that unique data allows.
+     - moderate
+     - Two warm-up searches come before the window, and the preset is 16
+       random unique words drawn with a fixed seed.
+     - Energy bench at tt, extracted array, design run of 3862592: 4.38 pJ
+       against 4.25 pJ before; search lines 1.00 pJ (1.15 before), ``cb``
+       driver 1.37 pJ (1.25), array 1.45 pJ (1.32), with more firing stages.
+       The figure stands on the pending list.
+   * - G5
+     - The model and the floor count took 0.8 fF for a minimum gate.
+     - moderate
+     - The model bench swings each kind of gate on the array's lines in a
+       gate deck of its own at the run's corner and loads the block deck
+       with those charges; Design failures, Search energy above its limit,
+       has the floor table term by term beside the measured split.
+     - Gate deck at tt: compare 0.48 fF, reset 0.53 fF, word switch
+       1.10 fF, chain head 1.49 fF. MODEL_CB_RESULT
+   * - G6
+     - Search energy of 3 pJ is out of reach in this architecture.
+     - serious
+     - The row stands unmet with its attempts; attempt 4 took ``cb`` in two
+       steps through a half-supply reservoir (H3), and the wire was trimmed.
+     - Attempt 4 (design runs of 1ae93cd, branch ``stepped_cb``): 4.23 pJ
+       against 4.38 pJ at tt, for a loop 0.38 ns longer at ss_cold; not
+       kept (Design failures, Search energy above its limit). WIRE_RESULT
    * - G8
      - A newcomer could not set up from the README, and a chip team found
        no list of views and no pin loads.
@@ -429,6 +458,33 @@ case whose run has not been made yet says so.
        two do not agree within a step. The model takes a key up to the skew
        bench's figure after ``sen`` (Design failures, Gate-level run of the
        new sequencer). The 1 ns row is on the pending list.
+   * - H3
+     - The half-supply reservoir of a stepped ``cb`` is self-biased with no
+       start-up row, and during the rising step the word switch and the reset
+       nMOS are both partly on.
+     - serious
+     - An nMOS on ``iso`` empties the reservoir in power-down; the start-up
+       row and R2's order at the step come with a stepped ``cb``.
+     - Built and measured as attempt 4 on the branch ``stepped_cb``
+       (1ae93cd): with the reservoir filling from 0 V after wake-up the
+       search bench at ss_cold gave 0 errors, a fall half of 1.41 ns against
+       1.12 ns and a loop of 7.04 ns against 6.66 ns. The stepped ``cb`` is
+       not on main, so no start-up bench was written, and R2's order at the
+       step and the reservoir's leakage in power-down were not run.
+   * - NOR
+     - A NOR-matchline reference is fair only at Pulkey's search delay at
+       ss_cold, at its own cell pitch, and with its precharge line and driver
+       counted as ``cb`` is.
+     - check
+     - The reference (``reference/``) has Pulkey's storage and search-line
+       drivers, Pulkey's extracted wire per length scaled to its estimated
+       2.40 by 5.24 um pitch, and a precharge driver scaled from
+       ``cb_driver``; it is not drawn, and it has no replica or timer of its
+       own.
+     - ``reference`` bench at tt, design run of 0f5faca: 3.62 pJ against
+       Pulkey's 4.38 pJ on the same words and keys, a ratio of 1.21 against
+       the stretch goal of 0.5; ``reference_search`` at ss_cold: 0.88 ns,
+       0 errors.
 
 Crossings
 ---------

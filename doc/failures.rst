@@ -109,9 +109,101 @@ reaches only the words whose first stage fired, a restore of every X at the
 start of the reset so that the pull-up rails keep their charge, and charge
 recycling between ``sl`` and ``slb`` of a changing bit.
 
+*The specification's case (design review G4).* Until 3862592 the bench's
+window opened at the first search after wake-up, where 16 search lines rise
+from all-low and every chain node starts at 0 V, and the preset words' low
+nibbles were all distinct, the least chain activity that unique data allows.
+The bench now makes two warm-up searches before its window and stores 16
+random unique words drawn with a fixed seed. At tt on the extracted array
+(design run of 3862592) this gives 4.38 pJ against 4.25 pJ: the search lines
+fall by 0.15 pJ, and the array and ``cb`` rise by 0.26 pJ with the busier
+chains.
+
+*Floor of each term (design review G6),* as capacitance times V squared at
+1.8 V and activity per search, beside the bench's split of the same run. The
+model now takes each gate's charge from the kit's model at the run's corner
+(model bench, gate deck): at tt a compare gate is 0.48 fF, a reset gate
+0.53 fF, a word switch 1.10 fF, and a chain head's restore pMOS and enable
+nMOS 1.49 fF together, against the 0.8, 1.8 and 1.3 fF taken before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 15 15
+
+   * - Term
+     - Count
+     - Floor (pJ)
+     - Measured (pJ)
+   * - Search lines
+     - 8 of 16 pairs change; each changing line carries 16 compare gates,
+       18.8 fF of extracted wire, the drivers' inner nodes and the ``sl`` to
+       ``slb`` coupling
+     - 1.08
+     - 1.00
+   * - Timer and ``sen_d``
+     - timer column line, chain-head line of 17 rows, their buffers
+     - 0.42
+     - 0.50
+   * - ``cb``
+     - 355 fF: 161 fF of wire, 276 reset gates, 17 word switches, and the
+       driver
+     - 1.24
+     - 1.37
+   * - Array
+     - about 21 fJ a firing stage and about 47 stages a search (16 in the hit
+       word, 20 in the replica, the rest elsewhere), and the pull-up rails'
+       dump at reset (0.13 pJ)
+     - 1.18
+     - 1.45
+   * - Sense
+     - 16 flags and the replica's sense
+     - 0.05
+     - 0.07
+   * - Total
+     -
+     - 3.96
+     - 4.38
+
+The measured array term holds more firing stages than the floor's 47, since
+random words share longer prefixes with the key than distinct low nibbles do.
+
+*Attempt 4, cb in two steps (design review H3).* ``cb`` was charged and
+discharged through a reservoir at about half the supply: on the rise an
+nMOS joined ``cb`` to the reservoir for a timed step before the last pMOS
+took it to VDD, and on the fall a pMOS joined it to the reservoir before the
+last nMOS took it to 0 V, so that in steady state ``cb`` draws about half its
+charge from VDD. The reservoir was a MOS capacitor of 1.7 pF (five times
+``cb``, so that it keeps about 0.69 of its level's error a search, against
+0.82 for the 3.5 pF first planned) with an nMOS on ``iso`` that empties it in
+power-down. Floor: about -0.57 pJ gross on 355 fF, less the step switches'
+and the step timer's gates, about -0.35 pJ net. The circuit is kept on the
+branch ``stepped_cb`` (1ae93cd), not on main.
+
+- Energy bench at tt on the extracted array, with the reservoir started at
+  0.70 V and its clamp off so that the two warm-up searches leave it near
+  its level (design run of 1ae93cd): 4.23 pJ against 4.38 pJ, ``cb`` driver
+  1.27 pJ against 1.37 pJ. The reservoir fell from 0.91 V to 0.80 V over the
+  window, so it had not settled. The line is long and resistive and its
+  reset gates couple to the segments that they pull down, so the step
+  recovers less than a lumped 355 fF would give.
+- Cost on the one-cycle loop, search bench at ss_cold: the step and its
+  timer delay ``cb``'s rise after ``sen_d`` falls, and a first cut whose
+  falling step was too long still held ``cb`` above 10% of the supply 0.27 ns
+  after ``sen_d`` rose, which delayed the chain. With the
+  kept cut, whose falling step is shorter, the search bench at ss_cold
+  (design run of 1ae93cd, the reservoir filling from 0 V after the wake-up)
+  gave a fall half of 1.41 ns against 1.12 ns, a rise half of 5.12 ns
+  against 5.01 ns and a loop of 7.04 ns against 6.66 ns, with 0 errors and
+  a capture margin of 1.04 ns.
+
+The loop had 0.05 ns of slack at ss_n40C_1v60 (flow bench of the CI run of
+d985277), so a loop that is about 0.4 ns longer breaks the row
+``flow_loop_slack``, which is met, to gain 0.15 pJ on a row that stays out
+of reach. Attempt 4 was not kept.
+
 *Status:* the row stays pending with its best figure, 4.24 pJ on the
-extracted array (CI run of efda6b1); the cells of 7b177d5, with the replica's
-own sense, give 4.25 pJ (CI runs of 7b177d5 and 08ccd3a).
+extracted array (CI run of efda6b1), on the bench as it then stood; on the
+specification's case the figure is 4.38 pJ (design run of 3862592).
 
 Operating point of the whole macro
 ----------------------------------

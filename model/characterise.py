@@ -31,11 +31,17 @@ SEARCHES = [0x5A5A, 0xA5A5]
 CYCLE_NS = 20
 EVALUATE_NS = 15
 BLOCK_STOP_NS = 5 + len(SEARCHES) * CYCLE_NS + 5
-# Estimate each gate of the other words on a line as the word bench does (0.8 fF for a minimum
-# gate, 1.3 fF for a chain head's two gates, 1.8 fF for a word switch)
-MINIMUM_GATE_FF = 0.8
-HEAD_GATES_FF = 1.3
-SWITCH_GATE_FF = 1.8
+# Load each line with the other words' gates, each gate's charge over a full swing taken from the kit's
+# model at the run's corner (design review G5): a compare gate on a search line, a reset gate and the
+# word switch on cb, the restore pMOS and the enable nMOS on a chain head
+GATES = {
+    "compare": "sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42",
+    "reset": "sky130_fd_pr__nfet_01v8 l=0.15 w=0.42",
+    "switch": "sky130_fd_pr__pfet_01v8 l=0.15 w=1.0",
+    "restore": "sky130_fd_pr__pfet_01v8_hvt l=0.15 w=0.42",
+    "enable": "sky130_fd_pr__nfet_01v8 l=0.15 w=0.84",
+}
+PFET_GATES = ("switch", "restore")
 # Carry the figures that no block bench here measures
 # The model holds a search back until the wake-up time less its own search delay, so each corner takes
 # its own wake-up time: tt from the sign-off run of 08ccd3a, ss_cold and ff_hot from the CI run of 0018f82.
@@ -71,13 +77,35 @@ def bus(name):
     return " ".join(f"{name}{bit}" for bit in range(BITS))
 
 
-def array_loads(loads):
+def gate_deck(header):
+    """A deck that swings each gate of GATES from 0 V to the supply and integrates its charge.
+
+    The nMOS sit with source, drain and body at 0 V, the pMOS with them at the supply, as on the idle lines.
+    """
+    lines = ["Pulkey model gates: charge of one gate over a full swing", f'.include "{header}"',
+             "vsupply supply 0 {vdd}"]
+    for name, device in GATES.items():
+        rail = "supply" if name in PFET_GATES else "0"
+        lines += [f"v{name} g{name} 0 pwl(0 0 1n 0 2n {{vdd}})",
+                  f"x{name} {rail} g{name} {rail} {rail} {device} ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+                  f".meas tran q_{name} integ i(v{name}) from=0.5n to=4n",
+                  f".meas tran {name}_ff param='-q_{name}/vdd*1e15'"]
+    lines += [".tran 10p 4n 0 10p", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gate_loads(text):
+    """Each gate's capacitance in fF, read from the gate deck's log."""
+    return measure.read_figures(text, [f"{name}_ff" for name in GATES])
+
+
+def array_loads(loads, gates):
     """The load of each line on the word, from the extracted array's wires and the other words' gates."""
     others = 15
     return {
-        "column": measure.wire_load_ff(loads, "sl0") + others * MINIMUM_GATE_FF,
-        "reset": measure.wire_load_ff(loads, "cb") + others * (BITS * MINIMUM_GATE_FF + SWITCH_GATE_FF),
-        "head": measure.wire_load_ff(loads, "head") + others * HEAD_GATES_FF,
+        "column": measure.wire_load_ff(loads, "sl0") + others * gates["compare_ff"],
+        "reset": measure.wire_load_ff(loads, "cb") + others * (BITS * gates["reset_ff"] + gates["switch_ff"]),
+        "head": measure.wire_load_ff(loads, "head") + others * (gates["restore_ff"] + gates["enable_ff"]),
         "timer": measure.wire_load_ff(loads, "tl"),
     }
 
@@ -306,10 +334,15 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
 
+    # Take each gate's charge from the kit's model
+    (folder / "gates.sp").write_text(gate_deck(header))
+    gates = gate_loads(finished(run(["ngspice", "-b", "gates.sp"], "gates.log", folder), folder, "gates.log"))
+    say("gates " + ", ".join(f"{name} {value:.2f} fF" for name, value in gates.items()))
+
     # Write both decks
     netlist_text = netlist.read_text()
     wires = measure.wire_loads(netlist_text)
-    loads = array_loads(wires)
+    loads = array_loads(wires, gates)
     say("loads " + ", ".join(f"{name} {value:.1f} fF" for name, value in loads.items()))
     (folder / "blocks.sp").write_text(block_deck(header, netlist, loads, wired_blocks(netlist_text, wires)))
     (folder / "search.sp").write_text(search_deck(header, netlist))
