@@ -72,11 +72,11 @@ proc port {name layer x y} {
 
 # Label the ports that a cell and a replica stage share
 proc label_stage_ports {} {
-    global y_level_a cell_width y_pu_rail y_vdd_rail y_vss_rail
+    global y_level_a cell_width y_pu_rail pu_width y_vdd_rail y_vss_rail
     port prev li 0.1 [expr {$y_level_a + 0.085}]
     port next li [expr {$cell_width - 0.1}] [expr {$y_level_a + 0.085}]
     port cb m4 0.2 0
-    port pu m1 0.2 [expr {$y_pu_rail + 0.115}]
+    port pu m1 0.2 [expr {$y_pu_rail + $pu_width / 2.0}]
     port vdd m1 0.2 [expr {$y_vdd_rail + 0.115}]
     port vss m1 0.2 [expr {$y_vss_rail + 0.115}]
 }
@@ -142,12 +142,23 @@ set y_level_b 1.61
 set y_restore 2.00
 set y_pu_gate 2.135
 set y_pu_rail 2.61
-set y_vdd_rail 2.98
+# Keep pu at minimum width and the vdd rail high, 0.345 um apart, which cuts
+# pu's coupling to vdd by a quarter
+set pu_width 0.14
+set y_vdd_rail 3.095
 set y_vss_rail 0.355
 set y_well_bottom 1.45
 # Keep the reset nMOS low, 0.27 um over the axis tap, so that its cb gate
 # crosses little field
 set y_reset_bottom 0.395
+
+# Contact the narrow pu rail through an mcon on its own pad
+proc pu_contact {x} {
+    global y_pu_rail pu_width
+    set y [expr {$y_pu_rail + $pu_width / 2.0 - 0.085}]
+    rect m1 [expr {$x - 0.06}] [expr {$y - 0.03}] [expr {$x + 0.23}] [expr {$y + 0.2}]
+    cut mcon $x $y
+}
 
 # Centre a poly contact on a gate
 proc gate_contact {x l} { return [expr {$x + $l / 2.0 - 0.085}] }
@@ -162,7 +173,7 @@ proc cb_via3 {x} {
 # Draw the stage: compare pair, chain stage and reset, with rails
 proc draw_stage {} {
     global x_a x_vss_left x_prev x_s x_sl x_d x_x x_db x_slb x_s2 x_a_end x_b x_vss_right x_cb x_next x_b_end
-    global cell_width y_strip_top y_strip_cut y_level_a y_level_b y_restore y_pu_gate y_pu_rail y_vdd_rail
+    global cell_width y_strip_top y_strip_cut y_level_a y_level_b y_restore y_pu_gate y_pu_rail pu_width y_vdd_rail
     global y_vss_rail y_well_bottom y_reset_bottom
     global l_compare w_compare l_enable w_enable l_restore w_restore l_chain_pullup w_chain_pullup l_reset w_reset
     set top $y_strip_top
@@ -193,7 +204,7 @@ proc draw_stage {} {
 
     # Draw the rails: vss, pu, vdd (cb runs on m4, away from the m1 rails)
     rect m1 0 $y_vss_rail $cell_width [expr {$y_vss_rail + 0.23}]
-    rect m1 0 $y_pu_rail $cell_width [expr {$y_pu_rail + 0.23}]
+    rect m1 0 $y_pu_rail $cell_width [expr {$y_pu_rail + $pu_width}]
     rect m1 0 $y_vdd_rail $cell_width [expr {$y_vdd_rail + 0.23}]
 
     # Tie the enable and reset sources to vss
@@ -281,7 +292,7 @@ proc draw_stage {} {
     rect li $x_next $y_reset_cut [expr {$x_next + 0.17}] [expr {$y_next_cut + 0.17}]
     # Tie the pull-up source to pu
     rect li $x_source $y_source_cut [expr {$x_source + 0.17}] [expr {$y_pu_rail + 0.23}]
-    cut mcon $x_source [expr {$y_pu_rail + 0.03}]
+    pu_contact $x_source
     # Tie the restore source to vdd
     rect li $x_vss_left $y_restore_cut [expr {$x_vss_left + 0.17}] [expr {$y_vdd_rail + 0.23}]
     cut mcon $x_vss_left [expr {$y_vdd_rail + 0.03}]
@@ -486,7 +497,8 @@ cut mcon $x_contact $y_level_b
 via1 [expr {$x_col_sl - 0.075}] [expr {$y_level_b + 0.01}]
 rect m2 [expr {$x_col_sl - 0.07}] [expr {$y_level_b + 0.1}] [expr {$x_col_sl + 0.07}] $y_tl
 rect m2 0 $y_tl $cell_width [expr {$y_tl + 0.14}]
-set replica_well_top 3.45
+# Enclose the vdd rail's n-tap, 0.18 um past its top
+set replica_well_top [expr {$y_vdd_rail + 0.24 + 0.18}]
 rect nwell -0.1 $y_well_bottom [expr {$cell_width + 0.1}] $replica_well_top
 port tl m2 0.2 [expr {$y_tl + 0.07}]
 label_stage_ports
@@ -501,7 +513,7 @@ set x_spine_cb -4.2
 
 # Draw a word switch at a row's left end, with the row's rails out to the spines
 proc draw_row_end {} {
-    global l_switch w_switch y_pu_rail y_vdd_rail y_vss_rail y_level_a y_well_bottom y_well_top
+    global l_switch w_switch y_pu_rail pu_width y_vdd_rail y_vss_rail y_level_a y_well_bottom y_well_top
     global x_head x_spine_vss x_spine_vdd x_spine_cb
     # Lay the switch: vdd source, cb gate, pu drain
     set y0 1.85
@@ -524,12 +536,12 @@ proc draw_row_end {} {
         }
     }
     rect li $x_drain [expr {$y0 + 0.02}] [expr {$x_drain + 0.17}] [expr {$y_pu_rail + 0.23}]
-    cut mcon $x_drain [expr {$y_pu_rail + 0.03}]
+    pu_contact $x_drain
     rect li $x_source [expr {$y0 + 0.02}] [expr {$x_source + 0.17}] [expr {$y_vdd_rail + 0.23}]
     cut mcon $x_source [expr {$y_vdd_rail + 0.03}]
     rect nwell [expr {$x_source - 0.3}] $y_well_bottom 0 [expr {$y_vdd_rail + 0.45}]
     # Run the rails out to the spines
-    rect m1 [expr {$x_drain - 0.1}] $y_pu_rail 0 [expr {$y_pu_rail + 0.23}]
+    rect m1 [expr {$x_drain - 0.1}] $y_pu_rail 0 [expr {$y_pu_rail + $pu_width}]
     rect m1 [expr {$x_spine_cb - 0.16}] -0.115 [expr {$x_contact + 0.23}] 0.115
     rect m4 [expr {$x_spine_cb - 0.2}] -0.165 0 0.165
     rect m1 [expr {$x_spine_vss - 0.16}] $y_vss_rail 0 [expr {$y_vss_rail + 0.23}]
