@@ -298,11 +298,14 @@ proc draw_stage {} {
     cut mcon $x_vss_left [expr {$y_vdd_rail + 0.03}]
 
     # Join x: compare drain, restore drain and pull-up gate on m1
+    # The route is minimum width between its contact pads, and its bar runs
+    # along the pads' lower edge, away from pu and 0.12 um shorter.
     mcon $x_x $y_strip_cut
-    rect m1 [expr {$x_x - 0.03}] [expr {$y_strip_cut - 0.06}] [expr {$x_x + 0.2}] [expr {$y_restore_cut + 0.2}]
     mcon $x_s $y_restore_cut
     mcon $x_pu_contact $y_pu_contact
-    rect m1 [expr {$x_s - 0.03}] [expr {$y_restore_cut - 0.03}] [expr {$x_pu_contact + 0.23}] [expr {$y_restore_cut + 0.2}]
+    set y_bar [expr {$y_restore_cut - 0.06}]
+    rect m1 [expr {$x_x + 0.015}] $y_strip_cut [expr {$x_x + 0.155}] [expr {$y_bar + 0.14}]
+    rect m1 $x_s $y_bar [expr {$x_pu_contact + 0.17}] [expr {$y_bar + 0.14}]
 
     # Tap the n-well under the vdd rail
     set x_tap 0.72
