@@ -636,3 +636,25 @@ in the design:
 headroom 0.6 ns at ss_n40C_1v60 against the 1 ns asked for (pending), 5.9 ns
 at ff_n40C_1v95.
 
+Bitlines moved toward the ``cb`` stack
+--------------------------------------
+
+*Runs:* Magic extractions of the drawn array (``signoff extract``) of
+76084ec with the bitline columns moved, each net's wire capacitance summed;
+no bench was run on them.
+
+The wire trims in the design review, G6 (-0.2 pJ), begin with the
+bitlines farther from the search lines. Between a cell's ``slb`` and the
+next cell's ``sl`` lie ``blb``, the m2 pad of the ``cb`` contact stack and
+the next ``bl``, so a bitline can only move toward that pad. At the least m2
+spacing from the pad (``bl`` 0.085 um and ``blb`` 0.075 um farther from
+their search lines), each ``sl`` lost 0.25 fF and each ``slb`` 0.32 fF, and
+``cb`` gained 1.18 fF of its 161 fF. With the pad turned to 0.28 um across
+and the bitlines 0.13 and 0.12 um farther, the figures were -0.37, -0.48 and
++2.47 fF. Both variants passed DRC and LVS. Since ``cb`` swings in every
+search and a search line rises in about one search of four, the two cancel
+to within 4 fJ a search (an estimate from the capacitances, not a bench).
+
+*Fix:* the bitlines stay where they were. The 1.5 to 3 fF a line that was
+hoped for needs the ``cb`` stack out of the gap between the bitlines, a new
+cell plan.
