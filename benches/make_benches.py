@@ -173,14 +173,14 @@ WORD_STORED = 0xA5A5
 WORD_SEARCHES = [0x5A5A, 0xA5A5, 0xA5A4, 0x0000, 0xFFFF, 0xA5A5, 0x25A5]
 WORD_CYCLE_NS = 20
 WORD_EVALUATE_NS = 15
-# Load the word with the rest of the drawn array: each net's extracted wire from
-# build/extracted/pulkey_array.spice (sl0 20.9 fF, cb 185.5 fF, head 25.5 fF, tl 16.7 fF), plus the
-# gates of the other words at about 0.8 fF for a minimum gate. The word's own pu (17 fF) and segment
-# (0.6 fF) wires are inside the schematic word and are not added.
-COLUMN_LOAD_FF = round(20.9 + 15 * 0.8, 1)
-CB_LOAD_FF = round(185.5 + 15 * (16 * 0.8 + 1.8), 1)
-HEAD_LOAD_FF = round(25.5 + 16 * 1.3, 1)
-TIMER_LINE_LOAD_FF = 16.7
+# Load the word with the rest of the drawn array: each net's extracted wire from the array's extraction
+# at 32cba40 (sl0 18.6 fF, cb 160.6 fF, head 25.3 fF, tl 15.9 fF), plus the gates of the other words with
+# each gate's charge from the kit's model at tt, as the model bench's gate deck gives it (compare 0.48 fF,
+# reset 0.53 fF, word switch 1.10 fF, chain head 1.49 fF). The word's own pu and segment wires are not added.
+COLUMN_LOAD_FF = round(18.6 + 15 * 0.48, 1)
+CB_LOAD_FF = round(160.6 + 15 * (16 * 0.53 + 1.10), 1)
+HEAD_LOAD_FF = round(25.3 + 16 * 1.49, 1)
+TIMER_LINE_LOAD_FF = 15.9
 # Read each capture this long before the next search starts
 CAPTURE_READ_NS = 1
 

@@ -43,61 +43,61 @@ vcb p_cb 0 pwl(0n {vdd} 5n {vdd} 5.1n 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0 40n 
 xdrive_cb p_cb 0 0 vddl vddl cb sky130_fd_sc_hd__buf_2
 * Search-line drivers, with the rest of each column as a load
 xsl0 key0 0 sl0 slb0 vddp 0 sl_driver
-cload_sl0 sl0 0 32.9f
-cload_slb0 slb0 0 32.9f
+cload_sl0 sl0 0 25.8f
+cload_slb0 slb0 0 25.8f
 xsl1 key1 0 sl1 slb1 vddp 0 sl_driver
-cload_sl1 sl1 0 32.9f
-cload_slb1 slb1 0 32.9f
+cload_sl1 sl1 0 25.8f
+cload_slb1 slb1 0 25.8f
 xsl2 key2 0 sl2 slb2 vddp 0 sl_driver
-cload_sl2 sl2 0 32.9f
-cload_slb2 slb2 0 32.9f
+cload_sl2 sl2 0 25.8f
+cload_slb2 slb2 0 25.8f
 xsl3 key3 0 sl3 slb3 vddp 0 sl_driver
-cload_sl3 sl3 0 32.9f
-cload_slb3 slb3 0 32.9f
+cload_sl3 sl3 0 25.8f
+cload_slb3 slb3 0 25.8f
 xsl4 key4 0 sl4 slb4 vddp 0 sl_driver
-cload_sl4 sl4 0 32.9f
-cload_slb4 slb4 0 32.9f
+cload_sl4 sl4 0 25.8f
+cload_slb4 slb4 0 25.8f
 xsl5 key5 0 sl5 slb5 vddp 0 sl_driver
-cload_sl5 sl5 0 32.9f
-cload_slb5 slb5 0 32.9f
+cload_sl5 sl5 0 25.8f
+cload_slb5 slb5 0 25.8f
 xsl6 key6 0 sl6 slb6 vddp 0 sl_driver
-cload_sl6 sl6 0 32.9f
-cload_slb6 slb6 0 32.9f
+cload_sl6 sl6 0 25.8f
+cload_slb6 slb6 0 25.8f
 xsl7 key7 0 sl7 slb7 vddp 0 sl_driver
-cload_sl7 sl7 0 32.9f
-cload_slb7 slb7 0 32.9f
+cload_sl7 sl7 0 25.8f
+cload_slb7 slb7 0 25.8f
 xsl8 key8 0 sl8 slb8 vddp 0 sl_driver
-cload_sl8 sl8 0 32.9f
-cload_slb8 slb8 0 32.9f
+cload_sl8 sl8 0 25.8f
+cload_slb8 slb8 0 25.8f
 xsl9 key9 0 sl9 slb9 vddp 0 sl_driver
-cload_sl9 sl9 0 32.9f
-cload_slb9 slb9 0 32.9f
+cload_sl9 sl9 0 25.8f
+cload_slb9 slb9 0 25.8f
 xsl10 key10 0 sl10 slb10 vddp 0 sl_driver
-cload_sl10 sl10 0 32.9f
-cload_slb10 slb10 0 32.9f
+cload_sl10 sl10 0 25.8f
+cload_slb10 slb10 0 25.8f
 xsl11 key11 0 sl11 slb11 vddp 0 sl_driver
-cload_sl11 sl11 0 32.9f
-cload_slb11 slb11 0 32.9f
+cload_sl11 sl11 0 25.8f
+cload_slb11 slb11 0 25.8f
 xsl12 key12 0 sl12 slb12 vddp 0 sl_driver
-cload_sl12 sl12 0 32.9f
-cload_slb12 slb12 0 32.9f
+cload_sl12 sl12 0 25.8f
+cload_slb12 slb12 0 25.8f
 xsl13 key13 0 sl13 slb13 vddp 0 sl_driver
-cload_sl13 sl13 0 32.9f
-cload_slb13 slb13 0 32.9f
+cload_sl13 sl13 0 25.8f
+cload_slb13 slb13 0 25.8f
 xsl14 key14 0 sl14 slb14 vddp 0 sl_driver
-cload_sl14 sl14 0 32.9f
-cload_slb14 slb14 0 32.9f
+cload_sl14 sl14 0 25.8f
+cload_slb14 slb14 0 25.8f
 xsl15 key15 0 sl15 slb15 vddp 0 sl_driver
-cload_sl15 sl15 0 32.9f
-cload_slb15 slb15 0 32.9f
+cload_sl15 sl15 0 25.8f
+cload_slb15 slb15 0 25.8f
 * Timer column on the replica row, and the chain-head buffer
 xtimer sen 0 tl tlb vddp 0 sl_driver
 xtimer_buffer tl sen sen_d vddp 0 timer_buffer
-cload_tl tl 0 16.7f
-cload_head sen_d 0 46.3f
+cload_tl tl 0 15.9f
+cload_head sen_d 0 49.1f
 * Segment reset, with the other words' reset gates as a load
 xcb cb sen_d cbi vdd 0 cb_driver
-cload_cb cbi 0 404.5f
+cload_cb cbi 0 304.3f
 * Word, replica and sense; the bitlines rest low as the idle write drivers hold them
 xword 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 0 cbi sen_d match vdd 0 pulkey_word
 xreplica tl cbi sen_d replica_done vdd 0 pulkey_replica
