@@ -405,7 +405,13 @@ case whose run has not been made yet says so.
        with those charges; Design failures, Search energy above its limit,
        has the floor table term by term beside the measured split.
      - Gate deck at tt: compare 0.48 fF, reset 0.53 fF, word switch
-       1.10 fF, chain head 1.49 fF. MODEL_CB_RESULT
+       1.10 fF, chain head 1.49 fF. Model bench at tt (design run of
+       559633c): ``CB_PJ`` 1.22 pJ against the energy bench's ``cb`` split
+       of 1.37 pJ (design run of 3862592), 11% short, so not within 5%: the
+       block deck's ``cb`` load is a lumped capacitor, and it leaves out the
+       charge that the segments falling under ``cb``'s rise draw through
+       their coupling, which grows with the firing stages of random words.
+       On the pending list. ``model_delay_error`` 1.44%.
    * - G6
      - Search energy of 3 pJ is out of reach in this architecture.
      - serious
