@@ -1,7 +1,7 @@
 * Pulkey energy probes
 * Written by benches/make_benches.py; edit the script, not this file.
 
-.save i(vdd) @m.xmacro.xtimer.xmip.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer.xmap.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer.xmbp1.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer.xmbp2.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer.xmcp1.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer.xmcp2.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer.xmsp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer.xmtp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer_buffer.xmap.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer_buffer.xmd1p.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer_buffer.xmgp1.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer_buffer.xmgp2.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer_buffer.xmbp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcb.xmhp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcb.xmap1.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcb.xmap2.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcb.xmbp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xsense0.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense1.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense2.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense3.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense4.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense5.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense6.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense7.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense8.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense9.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense10.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense11.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense12.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense13.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense14.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense15.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense_done.xmp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xdone_delay.xmap.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xdone_delay.xmbp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xheader.xmw.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xheader.xmm.msky130_fd_pr__pfet_01v8_hvt[id]
+.save i(vdd) @m.xmacro.xtimer.xmip.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer.xmbp1.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer.xmbp2.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer.xmsp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer_buffer.xmap.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer_buffer.xmd1p.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer_buffer.xmgp1.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer_buffer.xmgp2.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xtimer_buffer.xmbp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcb.xmhp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcb.xmap1.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcb.xmap2.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcb.xmbp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xsense0.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense1.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense2.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense3.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense4.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense5.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense6.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense7.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense8.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense9.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense10.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense11.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense12.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense13.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense14.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense15.xmp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xsense_done.xmp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xdone_delay.xmap.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xdone_delay.xmbp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xheader.xmw.msky130_fd_pr__pfet_01v8_hvt[id] @m.xmacro.xheader.xmm.msky130_fd_pr__pfet_01v8_hvt[id]
 .save v(xmacro.xarray.xword0_pu) v(xmacro.xarray.xword1_pu) v(xmacro.xarray.xword2_pu) v(xmacro.xarray.xword3_pu) v(xmacro.xarray.xword4_pu) v(xmacro.xarray.xword5_pu) v(xmacro.xarray.xword6_pu) v(xmacro.xarray.xword7_pu) v(xmacro.xarray.xword8_pu) v(xmacro.xarray.xword9_pu) v(xmacro.xarray.xword10_pu) v(xmacro.xarray.xword11_pu) v(xmacro.xarray.xword12_pu) v(xmacro.xarray.xword13_pu) v(xmacro.xarray.xword14_pu) v(xmacro.xarray.xword15_pu) v(xmacro.xarray.xreplica_pu)
 * Integrate the macro supply over the search cycles
 .meas tran charge integ i(vdd) from=19.9n to=124.9n
@@ -9,14 +9,10 @@
 .meas tran header_q1 integ @m.xmacro.xheader.xmm.msky130_fd_pr__pfet_01v8_hvt[id] from=19.9n to=124.9n
 .meas tran header_charge param='header_q0 + header_q1'
 .meas tran timer_q0 integ @m.xmacro.xtimer.xmip.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n
-.meas tran timer_q1 integ @m.xmacro.xtimer.xmap.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n
-.meas tran timer_q2 integ @m.xmacro.xtimer.xmbp1.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n
-.meas tran timer_q3 integ @m.xmacro.xtimer.xmbp2.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n
-.meas tran timer_q4 integ @m.xmacro.xtimer.xmcp1.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n
-.meas tran timer_q5 integ @m.xmacro.xtimer.xmcp2.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n
-.meas tran timer_q6 integ @m.xmacro.xtimer.xmsp.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n
-.meas tran timer_q7 integ @m.xmacro.xtimer.xmtp.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n
-.meas tran timer_charge param='timer_q0 + timer_q1 + timer_q2 + timer_q3 + timer_q4 + timer_q5 + timer_q6 + timer_q7'
+.meas tran timer_q1 integ @m.xmacro.xtimer.xmbp1.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n
+.meas tran timer_q2 integ @m.xmacro.xtimer.xmbp2.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n
+.meas tran timer_q3 integ @m.xmacro.xtimer.xmsp.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n
+.meas tran timer_charge param='timer_q0 + timer_q1 + timer_q2 + timer_q3'
 .meas tran buffer_q0 integ @m.xmacro.xtimer_buffer.xmap.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n
 .meas tran buffer_q1 integ @m.xmacro.xtimer_buffer.xmd1p.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n
 .meas tran buffer_q2 integ @m.xmacro.xtimer_buffer.xmgp1.msky130_fd_pr__pfet_01v8[id] from=19.9n to=124.9n

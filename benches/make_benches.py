@@ -119,7 +119,7 @@ def energy_probes(start=19.9, stop=124.9, searches=10):
     """
     def pfet(path, model="pfet_01v8"):
         return f"m.xmacro.{path}.msky130_fd_pr__{model}"
-    timer = [pfet(f"xtimer.{d}") for d in ("xmip", "xmap", "xmbp1", "xmbp2", "xmcp1", "xmcp2", "xmsp", "xmtp")]
+    timer = [pfet(f"xtimer.{d}") for d in ("xmip", "xmbp1", "xmbp2", "xmsp")]
     buffer = [pfet(f"xtimer_buffer.{d}") for d in ("xmap", "xmd1p", "xmgp1", "xmgp2", "xmbp")]
     cb = [pfet(f"xcb.{d}") for d in ("xmhp", "xmap1", "xmap2", "xmbp")]
     sense = ([pfet(f"xsense{w}.xmp", "pfet_01v8_hvt") for w in range(WORDS)] + [pfet("xsense_done.xmp")]
@@ -217,7 +217,7 @@ def word_harness():
         lines += [f"xsl{i} key{i} 0 sl{i} slb{i} vddp 0 sl_driver",
                   f"cload_sl{i} sl{i} 0 {COLUMN_LOAD_FF}f", f"cload_slb{i} slb{i} 0 {COLUMN_LOAD_FF}f"]
     lines += ["* Timer column on the replica row, and the chain-head buffer",
-              "xtimer sen 0 tl tlb vddp 0 sl_driver",
+              "xtimer sen 0 tl vddp 0 timer_driver",
               "xtimer_buffer tl sen sen_d vddp 0 timer_buffer",
               f"cload_tl tl 0 {TIMER_LINE_LOAD_FF}f", f"cload_head sen_d 0 {HEAD_LOAD_FF}f",
               "* Segment reset, with the other words' reset gates as a load",

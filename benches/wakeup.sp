@@ -9,6 +9,14 @@ Pulkey wake-up: out of reset from an empty VDDP, then power-down, wake-up and ev
 * solver may then back up behind the logic, which cannot follow it back
 .model program d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/wakeup.vvp"] delay=210p
 
+* Start from a long sleep: hold VDDP at 0 V through the supply's step, and let go at 2 ns, 3 ns before the
+* weak stage turns on
+* The step couples VDDP up through the main stage's drain junctions (to 0.48 V at tt by the weak enable
+* without this switch); over a long sleep leakage empties it, and the switch stands for that leakage.
+vempty empty 0 pwl(0 1 2n 1 2.1n 0)
+sempty xmacro.vddp 0 empty 0 empty_switch
+.model empty_switch sw vt=0.5 vh=0 ron=1 roff=1e12
+
 .save i(vdd) v(vdd) v(xmacro.vddp) v(hdr_weak_n) v(hdr_main_n) v(iso) v(match_n0)
 * Run the transient from a control block, so that its waveform can be written into the run folder for the datasheet
 * Quit at the end of the block, since ngspice in batch mode would then evaluate every measure a second time and

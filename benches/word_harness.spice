@@ -91,7 +91,7 @@ xsl15 key15 0 sl15 slb15 vddp 0 sl_driver
 cload_sl15 sl15 0 32.9f
 cload_slb15 slb15 0 32.9f
 * Timer column on the replica row, and the chain-head buffer
-xtimer sen 0 tl tlb vddp 0 sl_driver
+xtimer sen 0 tl vddp 0 timer_driver
 xtimer_buffer tl sen sen_d vddp 0 timer_buffer
 cload_tl tl 0 16.7f
 cload_head sen_d 0 46.3f

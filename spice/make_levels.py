@@ -65,8 +65,8 @@ def macro():
     lines += ["* Switched periphery rail", "xheader hdr_weak_n hdr_main_n vdd vddp header"]
     lines.append("* Search-line drivers")
     lines += [f"xsl{i} key{i} iso sl{i} slb{i} vddp vss sl_driver" for i in range(BITS)]
-    lines += ["* Timer column, a search-line driver on the replica row; tlb drives nothing",
-              "xtimer sen iso tl tlb vddp vss sl_driver",
+    lines += ["* Timer column, the tl half of a search-line driver on the replica row",
+              "xtimer sen iso tl vddp vss timer_driver",
               "xtimer_buffer tl sen sen_d vddp vss timer_buffer"]
     lines.append("* Wordline and write drivers")
     lines += [f"xwl{w} wl{w} wli{w} vddp vss wl_driver" for w in range(WORDS)]

@@ -21,8 +21,8 @@ xsl12 key12 iso sl12 slb12 vddp vss sl_driver
 xsl13 key13 iso sl13 slb13 vddp vss sl_driver
 xsl14 key14 iso sl14 slb14 vddp vss sl_driver
 xsl15 key15 iso sl15 slb15 vddp vss sl_driver
-* Timer column, a search-line driver on the replica row; tlb drives nothing
-xtimer sen iso tl tlb vddp vss sl_driver
+* Timer column, the tl half of a search-line driver on the replica row
+xtimer sen iso tl vddp vss timer_driver
 xtimer_buffer tl sen sen_d vddp vss timer_buffer
 * Wordline and write drivers
 xwl0 wl0 wli0 vddp vss wl_driver
