@@ -34,7 +34,7 @@ Block diagram
                 |        |                 |          |
           +-----v---+ +--v----------+ +----v----+ +---v---------+
    VDDP   |sl_driver| |timer column | |wl_driver| |write_driver |   switched periphery
-          |   x16   | |sl_driver    | |   x16   | |    x16      |
+          |   x16   | |timer_driver | |   x16   | |    x16      |
           |  (iso)  | |timer_buffer | |         | |             |
           +----+----+ +--+-------+--+ +----+----+ +---+---------+
                | sl/slb  | tl    | sen_d   | wl       | bl/blb
@@ -302,9 +302,10 @@ Timing
 ------
 
 E0 is the rising ``clk`` edge that takes the request, and E1 and E2 are the
-edges after it. The clock period is 10 ns. The times in the search and
-wake-up tables come from the CI runs of d985277 and of 0018f82 (extracted
-array, schematic periphery), at tt and at ss_cold, the slowest corner.
+edges after it. The clock period is 10 ns. The times in the search table
+come from the CI runs of d985277 and of 0018f82 (extracted array, schematic
+periphery), at tt and at ss_cold, the slowest corner; those in the wake-up
+table come from design runs of a1a58f7 at every corner.
 
 Write
 ~~~~~
@@ -460,13 +461,15 @@ write's wordline pulse is the high phase) is not timed.
 
 The key that waits on the latest ``done_n`` that still launches reaches the
 ``mkey`` pins 0.65 ns after ``sen`` rises at ss_n40C_1v60 and 0.24 ns after
-it at the fast corners. The timer column's driver is a copy of a search-line
-driver, so the chain heads see ``sen`` later than a search line sees its
-key: the skew bench found no false match with the key 0.93 ns after ``sen``
-at ss_cold and 0.40 ns at ff_hot, and false matches at 1.54 and 0.50 ns
-(design runs of the skew bench of d744fee). ``key_sen_skew_flow`` is that
-tolerance less the key's lag, 0.28 ns at the slow corner and 0.16 ns at the
-fast ones. The flags captured on the falling ``done_n`` reach the ``clk``
+it at the fast corners. The timer column's driver (``timer_driver``) is the
+``tl`` half of a search-line driver, so the chain heads see ``sen`` later
+than a search line sees its key: the skew bench found no false match with the
+key 0.93 ns after ``sen`` at ss_cold and 0.40 ns at ff_hot, and false matches
+at 1.54 and 0.50 ns (design runs of the skew bench of d744fee, with the whole
+search-line driver; removing its unused half moved the search delay by at
+most 5 ps at ss_cold and ff_hot, design runs of 76084ec and a1a58f7).
+``key_sen_skew_flow`` is that tolerance less the key's lag, 0.28 ns at the
+slow corner and 0.16 ns at the fast ones. The flags captured on the falling ``done_n`` reach the ``clk``
 registers 0.75 ns inside ``done_n``'s low width and its rise path at
 ss_n40C_1v60 (``flow_crossing_slack``).
 
@@ -489,7 +492,7 @@ through the main stage at once. Reset starts from the same power-down state.
    * - E0
      - ``hdr_weak_n`` falls
      - sequencer
-     - The weak stage charges VDDP (peak in-rush 0.91 to 2.26 mA).
+     - The weak stage charges VDDP from 0 V (peak in-rush 0.91 to 2.25 mA).
    * - E1
      - ``hdr_main_n`` falls
      - sequencer
@@ -505,9 +508,64 @@ through the main stage at once. Reset starts from the same power-down state.
        (``wakeup_time``).
 
 The wake-up time is set by the two cycles of the staged sequence and the
-search delay. The bench wakes twice, once out of reset and once after 60 ns of
-power-down, and takes the longer. The in-rush and the VDDP droop at the main
-stage's enable are printed by the wake-up bench at every corner.
+search delay. The bench wakes twice, once out of reset from an empty VDDP, as
+after a long sleep, and once after 60 ns of power-down, and takes the longer.
+The in-rush and the VDDP droop at the main stage's enable are printed by the
+wake-up bench at every corner.
+
+.. list-table:: Wake-up bench, design runs of a1a58f7
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - VDDP at the first weak enable
+     - Wake after reset
+     - Wake after 60 ns
+     - In-rush after reset
+     - In-rush after 60 ns
+     - VDDP droop at the main enable
+   * - tt
+     - -0.006 V
+     - 22.66 ns
+     - 22.75 ns
+     - 1.63 mA
+     - 0.28 mA
+     - 30 mV
+   * - ss_cold
+     - -0.007 V
+     - 24.15 ns
+     - 24.27 ns
+     - 0.91 mA
+     - 0.29 mA
+     - 20 mV
+   * - ff_hot
+     - 0.023 V
+     - 22.00 ns
+     - 22.07 ns
+     - 1.79 mA
+     - 1.08 mA
+     - 13 mV
+   * - sf_cold
+     - -0.009 V
+     - 23.72 ns
+     - 23.82 ns
+     - 0.96 mA
+     - 0.31 mA
+     - 23 mV
+   * - fs_hot
+     - 0.025 V
+     - 22.39 ns
+     - 22.50 ns
+     - 2.25 mA
+     - 1.02 mA
+     - 8 mV
+
+The bench holds VDDP at 0 V through the supply's step at the start of the run
+and lets go 3 ns before the weak enable; at the hot corners the header's
+leakage has raised it by about 25 mV by then. The weak stage is in saturation
+from 0 V as from half the supply, so the peak in-rush barely moves: the
+earlier bench, which started that wake from 0.40 to 0.49 V (CI run of
+7b177d5), gave 0.91 to 2.26 mA in the CI run of d985277.
 
 Operating conditions
 --------------------
@@ -653,16 +711,14 @@ Wake-up waveform
 
    VDDP, the header enables, ``iso`` and word 0's match flag in the wake
    after reset at tt, with the macro's supply current, extracted array with
-   the schematic periphery, from a design run of 3c0a4cc (``make
-   datasheet_runs``). Generated by ``doc/plots/wakeup_wave.py`` from the
-   run's ``wakeup_wave.txt``.
+   the schematic periphery, from a design run of a1a58f7 (the wake-up bench
+   at tt, as ``make datasheet_runs`` runs it). Generated by
+   ``doc/plots/wakeup_wave.py`` from the run's ``wakeup_wave.txt``.
 
-The design run's wake-up time (22.8 ns) and in-rush (1.60 mA) at tt are
-those of the CI run. The current peaks at 25.5 ns and 29.5 ns belong to the
-first search and its reset. VDDP is not empty at the first weak enable. The supply's step at the start of
-the run couples it up through the main stage's drain junctions, so the wake
-after reset starts from about 0.48 V at tt (Design failures, VDDP at the start
-of a bench).
+In the design run the wake after reset takes 22.7 ns at tt, with a peak
+in-rush of 1.63 mA. VDDP starts at 0 V and reaches 90% of VDD 0.7 ns after
+the weak enable. The current peaks at 25.7 ns and 30.9 ns belong to the
+first search and its reset.
 
 Drawn array
 ~~~~~~~~~~~

@@ -197,9 +197,11 @@ case whose run has not been made yet says so.
      - moderate
      - Every bench starts from reset, which is the power-down state, with
        VDDP and the periphery at 0 V, and wakes through the staged sequence.
+       The wake-up bench holds VDDP at 0 V through the supply's step, as a
+       long sleep's leakage would, and lets go 3 ns before the weak enable.
      - Wake-up bench at every corner: the wake after reset from an empty
        VDDP and a wake after 60 ns of power-down, each with VDDP at its weak
-       enable and its in-rush. CI run of efda6b1: VDDP 0.48 to 0.58 V at the first enable (Design failures, VDDP at the start of a bench); CI run of 7b177d5: VDDP 0.40 to 0.49 V at the first enable, wake-up 22.1 to 24.3 ns, 0 errors at every corner, after the lost step of the co-simulation was mended (Design failures, Lost step in the co-simulation at sf_cold).
+       enable and its in-rush. CI run of efda6b1: VDDP 0.48 to 0.58 V at the first enable (Design failures, VDDP at the start of a bench); CI run of 7b177d5: VDDP 0.40 to 0.49 V at the first enable, wake-up 22.1 to 24.3 ns, 0 errors at every corner, after the lost step of the co-simulation was mended (Design failures, Lost step in the co-simulation at sf_cold). Design runs of a1a58f7: VDDP -0.009 to 0.025 V at the first enable, wake after reset 22.0 to 24.1 ns with in-rush 0.91 to 2.25 mA, ``wakeup_ns`` 22.1 to 24.3 ns (the wake after 60 ns), 0 errors at every corner.
    * - F5
      - The search-line drivers fought the power-down clamps while ``iso``
        was high (R7).

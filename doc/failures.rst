@@ -197,8 +197,16 @@ wake after reset is therefore measured from VDDP near half the supply at
 ss_cold, not from 0 V, and the bench prints VDDP at each weak enable so
 you can see it.
 
-*Status:* not mended; a bench whose supply ramps up with the header held
-off would start VDDP lower.
+*Fix:* the wake-up bench holds VDDP at 0 V with a switch through the
+supply's step and lets go at 2 ns, 3 ns before the weak enable; the switch
+stands for the leakage that empties VDDP in a long sleep. A ramp of the
+supply was not tried.
+
+*Status:* design runs of a1a58f7: VDDP -0.009 to 0.025 V at the first weak
+enable, the wake after reset 22.0 to 24.1 ns and its in-rush 0.91 to
+2.25 mA, against 0.91 to 2.26 mA from the half-charged start (CI run of
+d985277). The other benches still start with VDDP coupled up, and measure
+only after their wake.
 
 Self-timed loop at ss_cold
 --------------------------
@@ -636,3 +644,23 @@ in the design:
 headroom 0.6 ns at ss_n40C_1v60 against the 1 ns asked for (pending), 5.9 ns
 at ff_n40C_1v95.
 
+Timer buffer at minimum length
+------------------------------
+
+*Run:* skew bench at ff_hot with the keys 0.40 ns after ``sen``, search bench
+at ss_cold and word bench at ss_cold, 1.45 V, 30 samples, with the four
+L = 0.5 um devices of ``timer_buffer`` at L = 0.15 um and the new
+``timer_driver`` (design runs of 76084ec with both changes, not committed).
+
+Both searches for 0x0000 matched word 0 at ff_hot (2 false matches), where
+the buffer with L = 0.5 um found none at that skew (design runs of the skew
+bench of d744fee). At ss_cold, against a design run of 76084ec as it is, the
+search delay fell from 4.06 to 3.61 ns, so ``sen_d`` rose 0.45 ns sooner
+after ``sen``. That hold-back is what the flow's ``key_sen_skew_flow`` takes
+from the skew bench, and the row clears by only 0.28 ns at the slow corner.
+The capture margin rose from 0.95 to 1.01 ns, the macro loop fell from 6.66
+to 6.25 ns, and the word bench gave 0 errors.
+
+*Fix:* the buffer keeps its L = 0.5 um devices; only the timer driver's
+unused half is gone. A shorter buffer would need the key to trail ``sen`` by
+less, in the sequencer, and the skew bench and the flow's key lag rerun.
