@@ -177,7 +177,7 @@ def block_deck(header, netlist, loads, blocks):
         lines += [f"xsl{bit} key{bit} 0 sl{bit} slb{bit} vkeys 0 sl_driver",
                   f"cload_sl{bit} sl{bit} 0 {loads['column']:.2f}f", f"cload_slb{bit} slb{bit} 0 {loads['column']:.2f}f"]
     lines += ["* Timer column and chain-head buffer",
-              "xtimer sen 0 tl tlb vtimer 0 sl_driver",
+              "xtimer sen 0 tl vtimer 0 timer_driver",
               "xtimer_buffer tl sen sen_d vtimer 0 timer_buffer",
               f"cload_tl tl 0 {loads['timer']:.2f}f", f"cload_head sen_d 0 {loads['head']:.2f}f",
               "* Segment reset, with the other words' reset gates",

@@ -1,8 +1,8 @@
 * NOR reference macro
 * Written by reference/make_reference.py; edit the script, not this file.
 
-* Reference cell 2.4 x 5.24 um against Pulkey's 4.0 x 5.93 um; wire per cell pitch (fF): sl 1.0404, slb 1.0073, bl 1.0079, blb 0.9417, ml 0.3665, precharge 1.0239
-* Precharge line: 29.2 fF of wire and gates
+* Reference cell 2.4 x 5.24 um against Pulkey's 4.0 x 5.93 um; wire per cell pitch (fF): sl 1.0281, slb 0.9954, bl 1.004, blb 0.9389, ml 0.3658, precharge 1.0117
+* Precharge line: 29.0 fF of wire and gates
 
 * Precharge driver: Pulkey's cb_driver scaled to the precharge line's load
 .subckt nor_precharge_driver in line vdd vss
@@ -38,7 +38,7 @@ xcell14 bl14 blb14 wl sl14 slb14 ml vdd vss nor_cell
 xcell15 bl15 blb15 wl sl15 slb15 ml vdd vss nor_cell
 xmpre ml precharge_line vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Add the matchline's wire of 16 cell widths; with no wire resistance, one capacitor stands for all
-cwire_ml ml vss 5.864f
+cwire_ml ml vss 5.853f
 .ends nor_word
 
 * Macro: each supply feeds one part of the split
@@ -80,71 +80,71 @@ xwrite15 vss vss bl15 blb15 lines vss write_driver
 * Precharge line and its driver
 xprecharge precharge_n precharge_line precharge vss nor_precharge_driver
 * Add each column's wire of 16 cell heights; with no wire resistance, one capacitor stands for all
-cwire_precharge precharge_line vss 16.382f
-cwire_sl0 sl0 vss 16.646f
-cwire_slb0 slb0 vss 16.117f
-cwire_bl0 bl0 vss 16.126f
-cwire_blb0 blb0 vss 15.067f
-cwire_sl1 sl1 vss 16.646f
-cwire_slb1 slb1 vss 16.117f
-cwire_bl1 bl1 vss 16.126f
-cwire_blb1 blb1 vss 15.067f
-cwire_sl2 sl2 vss 16.646f
-cwire_slb2 slb2 vss 16.117f
-cwire_bl2 bl2 vss 16.126f
-cwire_blb2 blb2 vss 15.067f
-cwire_sl3 sl3 vss 16.646f
-cwire_slb3 slb3 vss 16.117f
-cwire_bl3 bl3 vss 16.126f
-cwire_blb3 blb3 vss 15.067f
-cwire_sl4 sl4 vss 16.646f
-cwire_slb4 slb4 vss 16.117f
-cwire_bl4 bl4 vss 16.126f
-cwire_blb4 blb4 vss 15.067f
-cwire_sl5 sl5 vss 16.646f
-cwire_slb5 slb5 vss 16.117f
-cwire_bl5 bl5 vss 16.126f
-cwire_blb5 blb5 vss 15.067f
-cwire_sl6 sl6 vss 16.646f
-cwire_slb6 slb6 vss 16.117f
-cwire_bl6 bl6 vss 16.126f
-cwire_blb6 blb6 vss 15.067f
-cwire_sl7 sl7 vss 16.646f
-cwire_slb7 slb7 vss 16.117f
-cwire_bl7 bl7 vss 16.126f
-cwire_blb7 blb7 vss 15.067f
-cwire_sl8 sl8 vss 16.646f
-cwire_slb8 slb8 vss 16.117f
-cwire_bl8 bl8 vss 16.126f
-cwire_blb8 blb8 vss 15.067f
-cwire_sl9 sl9 vss 16.646f
-cwire_slb9 slb9 vss 16.117f
-cwire_bl9 bl9 vss 16.126f
-cwire_blb9 blb9 vss 15.067f
-cwire_sl10 sl10 vss 16.646f
-cwire_slb10 slb10 vss 16.117f
-cwire_bl10 bl10 vss 16.126f
-cwire_blb10 blb10 vss 15.067f
-cwire_sl11 sl11 vss 16.646f
-cwire_slb11 slb11 vss 16.117f
-cwire_bl11 bl11 vss 16.126f
-cwire_blb11 blb11 vss 15.067f
-cwire_sl12 sl12 vss 16.646f
-cwire_slb12 slb12 vss 16.117f
-cwire_bl12 bl12 vss 16.126f
-cwire_blb12 blb12 vss 15.067f
-cwire_sl13 sl13 vss 16.646f
-cwire_slb13 slb13 vss 16.117f
-cwire_bl13 bl13 vss 16.126f
-cwire_blb13 blb13 vss 15.067f
-cwire_sl14 sl14 vss 16.646f
-cwire_slb14 slb14 vss 16.117f
-cwire_bl14 bl14 vss 16.126f
-cwire_blb14 blb14 vss 15.067f
-cwire_sl15 sl15 vss 16.646f
-cwire_slb15 slb15 vss 16.117f
-cwire_bl15 bl15 vss 16.126f
-cwire_blb15 blb15 vss 15.067f
+cwire_precharge precharge_line vss 16.187f
+cwire_sl0 sl0 vss 16.450f
+cwire_slb0 slb0 vss 15.926f
+cwire_bl0 bl0 vss 16.064f
+cwire_blb0 blb0 vss 15.022f
+cwire_sl1 sl1 vss 16.450f
+cwire_slb1 slb1 vss 15.926f
+cwire_bl1 bl1 vss 16.064f
+cwire_blb1 blb1 vss 15.022f
+cwire_sl2 sl2 vss 16.450f
+cwire_slb2 slb2 vss 15.926f
+cwire_bl2 bl2 vss 16.064f
+cwire_blb2 blb2 vss 15.022f
+cwire_sl3 sl3 vss 16.450f
+cwire_slb3 slb3 vss 15.926f
+cwire_bl3 bl3 vss 16.064f
+cwire_blb3 blb3 vss 15.022f
+cwire_sl4 sl4 vss 16.450f
+cwire_slb4 slb4 vss 15.926f
+cwire_bl4 bl4 vss 16.064f
+cwire_blb4 blb4 vss 15.022f
+cwire_sl5 sl5 vss 16.450f
+cwire_slb5 slb5 vss 15.926f
+cwire_bl5 bl5 vss 16.064f
+cwire_blb5 blb5 vss 15.022f
+cwire_sl6 sl6 vss 16.450f
+cwire_slb6 slb6 vss 15.926f
+cwire_bl6 bl6 vss 16.064f
+cwire_blb6 blb6 vss 15.022f
+cwire_sl7 sl7 vss 16.450f
+cwire_slb7 slb7 vss 15.926f
+cwire_bl7 bl7 vss 16.064f
+cwire_blb7 blb7 vss 15.022f
+cwire_sl8 sl8 vss 16.450f
+cwire_slb8 slb8 vss 15.926f
+cwire_bl8 bl8 vss 16.064f
+cwire_blb8 blb8 vss 15.022f
+cwire_sl9 sl9 vss 16.450f
+cwire_slb9 slb9 vss 15.926f
+cwire_bl9 bl9 vss 16.064f
+cwire_blb9 blb9 vss 15.022f
+cwire_sl10 sl10 vss 16.450f
+cwire_slb10 slb10 vss 15.926f
+cwire_bl10 bl10 vss 16.064f
+cwire_blb10 blb10 vss 15.022f
+cwire_sl11 sl11 vss 16.450f
+cwire_slb11 slb11 vss 15.926f
+cwire_bl11 bl11 vss 16.064f
+cwire_blb11 blb11 vss 15.022f
+cwire_sl12 sl12 vss 16.450f
+cwire_slb12 slb12 vss 15.926f
+cwire_bl12 bl12 vss 16.064f
+cwire_blb12 blb12 vss 15.022f
+cwire_sl13 sl13 vss 16.450f
+cwire_slb13 slb13 vss 15.926f
+cwire_bl13 bl13 vss 16.064f
+cwire_blb13 blb13 vss 15.022f
+cwire_sl14 sl14 vss 16.450f
+cwire_slb14 slb14 vss 15.926f
+cwire_bl14 bl14 vss 16.064f
+cwire_blb14 blb14 vss 15.022f
+cwire_sl15 sl15 vss 16.450f
+cwire_slb15 slb15 vss 15.926f
+cwire_bl15 bl15 vss 16.064f
+cwire_blb15 blb15 vss 15.022f
 * Words and their sense
 xword0 array vss ml0 precharge_line vss bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 nor_word
 xsense0 ml0 match_n0 sense vss nor_sense
