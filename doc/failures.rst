@@ -662,5 +662,7 @@ The capture margin rose from 0.95 to 1.01 ns, the macro loop fell from 6.66
 to 6.25 ns, and the word bench gave 0 errors.
 
 *Fix:* the buffer keeps its L = 0.5 um devices; only the timer driver's
-unused half is gone. A shorter buffer would need the key to trail ``sen`` by
-less, in the sequencer, and the skew bench and the flow's key lag rerun.
+unused half is gone. That alone takes the energy bench at tt from 4.274 to
+4.239 pJ, the timer column from 0.184 to 0.141 pJ (design runs of 76084ec and
+a1a58f7). A shorter buffer would need the key to trail ``sen`` by less, in
+the sequencer, and the skew bench and the flow's key lag rerun.
