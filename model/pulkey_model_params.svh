@@ -4,20 +4,20 @@
 // wake-up and retention benches (see the script).
 
 // Delays (ns)
-parameter real TIMER_NS         = 0.6829,  // sen pin to the chain heads (timer column and buffer)
-parameter real STAGE_NS         = 0.1167,  // one matching bit of a word's chain
-parameter real SENSE_NS         = 0.0266,  // last segment to the match_n pin
-parameter real REPLICA_STAGE_NS = 0.1109,  // one stage of the replica chain
-parameter real STROBE_NS        = 0.2693,  // replica end to done_n falling (done_sense and done_delay)
-parameter real RESET_NS         = 0.8251,  // cb pin rising to done_n rising
+parameter real TIMER_NS         = 0.6808,  // sen pin to the chain heads (timer column and buffer)
+parameter real STAGE_NS         = 0.1161,  // one matching bit of a word's chain
+parameter real SENSE_NS         = 0.0268,  // last segment to the match_n pin
+parameter real REPLICA_STAGE_NS = 0.1100,  // one stage of the replica chain
+parameter real STROBE_NS        = 0.2670,  // replica end to done_n falling (done_sense and done_delay)
+parameter real RESET_NS         = 0.7730,  // cb pin rising to done_n rising
 parameter real WAKE_NS          = 22.77,  // header enable to the first correct flag
 
 // Energies (pJ)
-parameter real SEARCH_LINE_PJ   = 0.1344,  // one search line pair that changes
-parameter real CB_PJ            = 1.4686,  // one cb pulse
+parameter real SEARCH_LINE_PJ   = 0.1180,  // one search line pair that changes
+parameter real CB_PJ            = 1.2208,  // one cb pulse
 parameter real SEGMENT_PJ       = 0.0308,  // one matchline segment charged
-parameter real TIMER_PJ         = 0.4208,  // timer column and its buffer
-parameter real REPLICA_PJ       = 0.7310,  // replica row and its sense
+parameter real TIMER_PJ         = 0.3903,  // timer column and its buffer
+parameter real REPLICA_PJ       = 0.7200,  // replica row and its sense
 parameter real FLAG_PJ          = 0.0098,  // one match flag lowered
 
 // Currents (uA)

@@ -4,21 +4,21 @@
 // wake-up and retention benches (see the script).
 
 // Delays (ns)
-parameter real TIMER_NS         = 1.0265,  // sen pin to the chain heads (timer column and buffer)
-parameter real STAGE_NS         = 0.1846,  // one matching bit of a word's chain
-parameter real SENSE_NS         = 0.0483,  // last segment to the match_n pin
-parameter real REPLICA_STAGE_NS = 0.1770,  // one stage of the replica chain
-parameter real STROBE_NS        = 0.4065,  // replica end to done_n falling (done_sense and done_delay)
-parameter real RESET_NS         = 1.3129,  // cb pin rising to done_n rising
+parameter real TIMER_NS         = 1.0186,  // sen pin to the chain heads (timer column and buffer)
+parameter real STAGE_NS         = 0.1840,  // one matching bit of a word's chain
+parameter real SENSE_NS         = 0.0496,  // last segment to the match_n pin
+parameter real REPLICA_STAGE_NS = 0.1759,  // one stage of the replica chain
+parameter real STROBE_NS        = 0.4067,  // replica end to done_n falling (done_sense and done_delay)
+parameter real RESET_NS         = 1.2035,  // cb pin rising to done_n rising
 parameter real WAKE_NS          = 24.30,  // header enable to the first correct flag
 
 // Energies (pJ)
-parameter real SEARCH_LINE_PJ   = 0.1076,  // one search line pair that changes
-parameter real CB_PJ            = 1.1793,  // one cb pulse
-parameter real SEGMENT_PJ       = 0.0237,  // one matchline segment charged
-parameter real TIMER_PJ         = 0.3297,  // timer column and its buffer
-parameter real REPLICA_PJ       = 0.5604,  // replica row and its sense
-parameter real FLAG_PJ          = 0.0081,  // one match flag lowered
+parameter real SEARCH_LINE_PJ   = 0.0930,  // one search line pair that changes
+parameter real CB_PJ            = 0.9535,  // one cb pulse
+parameter real SEGMENT_PJ       = 0.0236,  // one matchline segment charged
+parameter real TIMER_PJ         = 0.3018,  // timer column and its buffer
+parameter real REPLICA_PJ       = 0.5522,  // replica row and its sense
+parameter real FLAG_PJ          = 0.0080,  // one match flag lowered
 
 // Currents (uA)
 // The retention figure is the ff_hot one, the corner where its limit is set.
