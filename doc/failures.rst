@@ -199,7 +199,21 @@ branch ``stepped_cb`` (1ae93cd), not on main.
 The loop had 0.05 ns of slack at ss_n40C_1v60 (flow bench of the CI run of
 d985277), so a loop that is about 0.4 ns longer breaks the row
 ``flow_loop_slack``, which is met, to gain 0.15 pJ on a row that stays out
-of reach. Attempt 4 was not kept.
+of reach. In area the reservoir takes 200 um2 of MOS capacitor and the
+driver 27 more devices, beside an array of 6800 um2. Attempt 4 was not kept.
+
+*Attempt 5, wire and timer trims.* The word's ``pu`` rail moved 0.345 um
+from the vdd rail instead of 0.14 um, and the X route was drawn at minimum
+width along its pads (Bitlines moved toward the ``cb`` stack, below, gives
+the trim that was not kept); the timer column lost the unused half of its
+search-line driver. Floor: about -0.2 pJ for the wire, as the design review
+(G6) counted it, and -0.06 pJ for the timer. Energy bench at tt on the old
+preset: 4.274 pJ before, 4.236 pJ with the wire trims (design run of
+df35ea1, ``pu`` from 17.2 fF to 13.6 fF a word), 4.239 pJ with the timer
+driver alone (design run of a1a58f7, timer column 0.184 to 0.141 pJ). The
+search delay at ss_cold went from 4.059 to 4.039 ns with the wire and to
+4.063 ns with the timer driver, the loop from 6.660 to 6.654 and 6.671 ns;
+the array grew by 0.065 um in height. Both were kept.
 
 *Status:* the row stays pending with its best figure, 4.24 pJ on the
 extracted array (CI run of efda6b1), on the bench as it then stood; on the
