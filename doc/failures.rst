@@ -215,9 +215,9 @@ search delay at ss_cold went from 4.059 to 4.039 ns with the wire and to
 4.063 ns with the timer driver, the loop from 6.660 to 6.654 and 6.671 ns;
 the array grew by 0.065 um in height. Both were kept.
 
-*Status:* the row stays pending with its best figure, 4.24 pJ on the
-extracted array (CI run of efda6b1), on the bench as it then stood; on the
-specification's case the figure is 4.38 pJ (design run of 3862592).
+*Status:* the row stays pending. On the specification's case, with the
+trims of attempt 5, the figure is 4.30 pJ (CI run of accec32); the best
+figure on the bench as it stood before G4 was 4.24 pJ (CI run of efda6b1).
 
 Operating point of the whole macro
 ----------------------------------
