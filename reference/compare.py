@@ -10,7 +10,6 @@ $SIGNOFF_DIR. Pulkey's extracted array in that netlist must give the wire that
 reference/nor_macro.spice was written with.
 """
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "reference"))
+import characterise  # noqa: E402
 import cosim_check  # noqa: E402
 import make_reference  # noqa: E402
 import measure  # noqa: E402
@@ -26,7 +26,6 @@ import measure  # noqa: E402
 PULKEY_ENERGY = ROOT / "benches/energy.sp"
 # Leave out the schematic levels that the extracted array of the netlist replaces
 REPLACED = ("pulkey_word", "pulkey_replica", "pulkey_array")
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b(?!\w*\s*=)|error:|simulation\(s\) aborted|Timestep too small", re.I)
 SPLIT = ["search_lines_pj", "precharge_pj", "matchlines_pj", "sense_pj"]
 
 
@@ -34,14 +33,10 @@ def say(text):
     print(f"reference: {text}", flush=True)
 
 
-def stdcells():
-    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
 def assembled(deck, header, netlist):
     """A deck with the corner's models and the cells in front, and its own includes by absolute path."""
     text = deck.read_text().splitlines()
-    lines = [text[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{stdcells()}"']
+    lines = [text[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{characterise.stdcells()}"']
     for line in text[1:]:
         words = line.split()
         if words[:1] == [".include"]:
@@ -62,7 +57,7 @@ def simulate(name, deck, folder, header, netlist):
     if code != 0:
         raise measure.MeasureError(f"{name}.log: exit {code}")
     for line in text.splitlines():
-        if ERROR_LINE.search(line):
+        if characterise.ERROR_LINE.search(line):
             raise measure.MeasureError(f"{name}.log: {line.strip()}")
     if "Total elapsed time" not in text:
         raise measure.MeasureError(f"{name}.log: the run did not reach its end")
