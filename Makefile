@@ -123,7 +123,8 @@ datasheet_runs: all
 clean:
 	rm -rf build
 
-# Report each bench run's minutes from the last sign-off logs
+# Report each bench run's minutes from the last sign-off logs: each deck's run.log, and the ngspice logs
+# of the energy bench's two decks and of the reference's search
 # Each run is one ngspice thread on a core of its own, so its elapsed time is its CPU time; the total
 # divided by the cores gives the bench time on a smaller machine.
 minutes:
@@ -131,4 +132,5 @@ minutes:
 	        printf "%-50s %6.1f min\n", run, seconds / 60; total += seconds / 60} \
 	  FNR == 1 {report(); run = FILENAME; sub(/^build\/signoff\//, "", run); sub(/\/run\.log$$/, "", run); seconds = ""} \
 	  /^Total elapsed time/ {seconds = $$NF} \
-	  END {report(); printf "%-50s %6.1f min\n", "total", total; exit failed}' build/signoff/*/spec/*/*/run.log
+	  END {report(); printf "%-50s %6.1f min\n", "total", total; exit failed}' $(wildcard build/signoff/*/spec/*/*/run.log build/signoff/*/spec/*/*/*_energy.log \
+	    build/signoff/*/spec/*/*/reference_search.log)

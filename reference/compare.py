@@ -1,15 +1,17 @@
 """NOR reference comparison.
 
-The command benches `reference` and `reference_search` of the sign-off. With
+The command benches `energy` and `reference_search` of the sign-off. With
 `energy` it runs Pulkey's energy deck on the extracted array and the NOR
-reference's energy deck on the same words and keys, one after the other, and
-prints both energies and their ratio. With `search` it runs the reference's
+reference's energy deck on the same words and keys, side by side, and prints
+every figure of Pulkey's deck, its co-simulation faults, the reference's
+energy and split, and their ratio. With `search` it runs the reference's
 search deck and prints its delay and wrong flags. It reads the corner's models
 from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST, and works in
 $SIGNOFF_DIR. Pulkey's extracted array in that netlist must give the wire that
 reference/nor_macro.spice was written with.
 """
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -27,10 +29,13 @@ PULKEY_ENERGY = ROOT / "benches/energy.sp"
 # Leave out the schematic levels that the extracted array of the netlist replaces
 REPLACED = ("pulkey_word", "pulkey_replica", "pulkey_array")
 SPLIT = ["search_lines_pj", "precharge_pj", "matchlines_pj", "sense_pj"]
+# Match a measure's line: its name, then its first number
+MEASUREMENTS = "Measurements for Transient Analysis"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
 def say(text):
-    print(f"reference: {text}", flush=True)
+    print(f"compare: {text}", flush=True)
 
 
 def assembled(deck, header, netlist):
@@ -47,12 +52,17 @@ def assembled(deck, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, deck, folder, header, netlist):
-    """Run one deck to its end and return its log; a crash, an error line or a short run fails."""
+def start(name, deck, folder, header, netlist):
+    """Write one deck and start ngspice on it in the background."""
     (folder / f"{name}.sp").write_text(assembled(deck, header, netlist))
     say(f"start {name}.sp, log {name}.log")
     with open(folder / f"{name}.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(name, process, folder):
+    """Wait for one run to end and return its log; a crash, an error line or a short run fails."""
+    code = process.wait()
     text = (folder / f"{name}.log").read_text(errors="replace")
     if code != 0:
         raise measure.MeasureError(f"{name}.log: exit {code}")
@@ -63,6 +73,28 @@ def simulate(name, deck, folder, header, netlist):
         raise measure.MeasureError(f"{name}.log: the run did not reach its end")
     say(f"{name} done")
     return text
+
+
+def simulate(name, deck, folder, header, netlist):
+    """Run one deck to its end and return its log."""
+    return finish(name, start(name, deck, folder, header, netlist), folder)
+
+
+def printed(text):
+    """The figures of an ngspice log in order, each name once, with its first number.
+
+    Reads the program's own lines and the transient's measurements, up to the run's statistics.
+    """
+    if MEASUREMENTS not in text:
+        raise measure.MeasureError("the log has no measurements")
+    figures = {}
+    for line in text.splitlines():
+        if line.startswith("Total "):
+            break
+        match = FIGURE.match(line)
+        if match and match.group(1) not in figures:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
 
 
 def check_wire(netlist):
@@ -76,15 +108,26 @@ def check_wire(netlist):
 
 
 def energy(folder, header, netlist):
-    """Pulkey's energy and the reference's on the same words and keys."""
-    pulkey_log = simulate("pulkey_energy", PULKEY_ENERGY, folder, header, netlist)
-    faults = cosim_check.count_faults(pulkey_log)
-    if faults:
-        raise measure.MeasureError(f"pulkey_energy.log: {faults} d_cosim messages, so its figures do not stand")
-    pulkey = measure.read_figures(pulkey_log, ["energy_pj"])
-    reference = measure.read_figures(simulate("reference_energy", ROOT / "reference/energy.sp", folder, header, netlist),
-                                     ["energy_pj", "errors", "match_line_min_v", *SPLIT])
-    print(f"pulkey_energy_pj = {pulkey['energy_pj']:.4f}")
+    """Pulkey's energy deck and the reference's on the same words and keys, run side by side."""
+    # Start both runs, then wait for each; the reference's is the shorter
+    # Each ngspice run keeps one thread, so the bench takes two cores for the reference's few minutes.
+    runs = {"pulkey_energy": start("pulkey_energy", PULKEY_ENERGY, folder, header, netlist),
+            "reference_energy": start("reference_energy", ROOT / "reference/energy.sp", folder, header, netlist)}
+    try:
+        reference_log = finish("reference_energy", runs["reference_energy"], folder)
+        pulkey_log = finish("pulkey_energy", runs["pulkey_energy"], folder)
+    finally:
+        for process in runs.values():
+            if process.poll() is None:
+                process.kill()
+    # Print every figure of Pulkey's deck under its own name, as the deck itself prints it
+    pulkey = printed(pulkey_log)
+    measure.read_figures(pulkey_log, ["energy_pj"])
+    for name, value in pulkey.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cosim_faults = {cosim_check.count_faults(pulkey_log)}")
+    # Print the reference's energy, split and flags, and the ratio
+    reference = measure.read_figures(reference_log, ["energy_pj", "errors", "match_line_min_v", *SPLIT])
     print(f"reference_energy_pj = {reference['energy_pj']:.4f}")
     for name in SPLIT:
         print(f"reference_{name} = {reference[name]:.4f}")
@@ -125,5 +168,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (measure.MeasureError, KeyError, OSError) as error:
-        print(f"reference: {error}", file=sys.stderr)
+        print(f"compare: {error}", file=sys.stderr)
         sys.exit(1)

@@ -42,11 +42,11 @@ def split(measures, parts, log):
 
 def main():
     arguments = plot_arguments("Plot Pulkey's search energy at tt beside the NOR reference's, by part.", "values",
-                               "values.csv of the macro's sign-off run; its reference/tt logs are read",
+                               "values.csv of the macro's sign-off run; its energy/tt logs are read",
                                "energy_reference.png")
 
-    # Read both splits from the reference bench's logs
-    folder = Path(arguments.values).parent / "reference" / "tt"
+    # Read both splits from the energy bench's logs
+    folder = Path(arguments.values).parent / "energy" / "tt"
     pulkey_log, reference_log = folder / "pulkey_energy.log", folder / "reference_energy.log"
     pulkey_measures, reference_measures = read_measures(pulkey_log), read_measures(reference_log)
     pulkey = split(pulkey_measures, PULKEY, pulkey_log)

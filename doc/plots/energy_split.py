@@ -25,10 +25,10 @@ BLOCKS = [
 
 def main():
     arguments = plot_arguments("Plot the search energy at tt by block.", "values",
-                               "values.csv of the macro's sign-off run; its energy/tt/run.log is read", "energy_split.png")
+                               "values.csv of the macro's sign-off run; its energy/tt/pulkey_energy.log is read", "energy_split.png")
 
-    # Read the split from the energy run's log
-    log = Path(arguments.values).parent / "energy" / "tt" / "run.log"
+    # Read the split from the log of the energy bench's Pulkey deck
+    log = Path(arguments.values).parent / "energy" / "tt" / "pulkey_energy.log"
     measures = read_measures(log)
     names = [name for name, _ in BLOCKS]
     parts = dict(zip(names, require(measures, names + ["energy_pj"], log)))

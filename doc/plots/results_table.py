@@ -26,8 +26,10 @@ NETLISTS = {
     "logic": "model (sequencer RTL around the real-number model)",
     "flow": "routed sequencer, extracted wires",
     "model": "model against the extracted array",
-    "reference": "extracted array, schematic periphery; schematic NOR reference, wire scaled from the extracted array",
     "reference_search": "schematic NOR reference, wire scaled from the extracted array",
+    # Name the figures of the energy bench that its NOR reference deck gives
+    "energy.ratio": "extracted array, schematic periphery; schematic NOR reference, wire scaled from the extracted array",
+    "energy.reference_errors": "schematic NOR reference, wire scaled from the extracted array",
 }
 
 # Name the corners of the benches that simulate none
@@ -146,7 +148,7 @@ def table_rows(config_path, values_path, run, pending):
     for spec in config.get("spec", []):
         found = {row["where"]: row["value"] for row in values if row["row"] == spec["name"]}
         bench = spec["figure"].split(".")[0]
-        netlist = GATE_NETLIST if spec["figure"].startswith(GATE_PREFIX) else NETLISTS.get(bench)
+        netlist = GATE_NETLIST if spec["figure"].startswith(GATE_PREFIX) else NETLISTS.get(spec["figure"], NETLISTS.get(bench))
         if netlist is None:
             raise SheetError(f"row {spec['name']} reads bench {bench}, whose netlist is not named here")
 
