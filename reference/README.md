@@ -104,15 +104,19 @@ are committed.
 
 | bench | corner | what it runs | figures |
 |---|---|---|---|
-| `reference` | tt | Pulkey's energy deck (`benches/energy.sp`) and `reference/energy.sp`, one after the other | `pulkey_energy_pj`, `reference_energy_pj`, `ratio`, the reference's split, `reference_errors` |
+| `energy` | tt | Pulkey's energy deck (`benches/energy.sp`) and `reference/energy.sp`, side by side | every figure of Pulkey's deck (`energy_pj` and its split) and `cosim_faults`, then `reference_energy_pj`, the reference's split, `reference_errors` and `ratio` |
 | `reference_search` | ss_cold | `reference/search.sp` | `reference_delay_ns`, `reference_errors`, `reference_precharge_min_v` |
 
-    signoff sim signoff/pulkey.toml reference --corner tt --out build/reference_energy
+    signoff sim signoff/pulkey.toml energy --corner tt --out build/energy
     signoff sim signoff/pulkey.toml reference_search --corner ss_cold --out build/reference_search
 
-A command bench takes one corner's models a run, so the search at ss_cold is a
-bench of its own. The energy bench holds Pulkey's macro run of about 3.2 GB
-and takes about as long as Pulkey's energy bench.
+The `energy` bench is Pulkey's own energy bench: the sign-off's
+`search_energy` row reads its `energy_pj`, so Pulkey's deck runs once and
+both energies come from the same run. Each deck runs on one ngspice thread,
+so for the reference's few minutes the bench takes two cores; it holds
+Pulkey's macro run of about 3.2 GB and takes as long as Pulkey's deck alone.
+A command bench takes one corner's models a run, so the search at ss_cold is
+a bench of its own.
 
 Both decks store their words with `.ic`. The energy deck takes Pulkey's
 random unique words and the same twelve keys as Pulkey's energy bench (an LCG
