@@ -174,13 +174,14 @@ WORD_SEARCHES = [0x5A5A, 0xA5A5, 0xA5A4, 0x0000, 0xFFFF, 0xA5A5, 0x25A5]
 WORD_CYCLE_NS = 20
 WORD_EVALUATE_NS = 15
 # Load the word with the rest of the drawn array: each net's extracted wire from the array's extraction
-# at 32cba40 (sl0 18.6 fF, cb 160.6 fF, head 25.3 fF, tl 15.9 fF), plus the gates of the other words with
+# at 32cba40 (sl0 18.6 fF, head 25.3 fF) and with the 16-stage replica row (cb 157.7 fF, tl 12.7 fF, against
+# 160.6 fF and 15.9 fF with 20 stages), plus the gates of the other words with
 # each gate's charge from the kit's model at tt, as the model bench's gate deck gives it (compare 0.48 fF,
 # reset 0.53 fF, word switch 1.10 fF, chain head 1.49 fF). The word's own pu and segment wires are not added.
 COLUMN_LOAD_FF = round(18.6 + 15 * 0.48, 1)
-CB_LOAD_FF = round(160.6 + 15 * (16 * 0.53 + 1.10), 1)
+CB_LOAD_FF = round(157.7 + 15 * (16 * 0.53 + 1.10), 1)
 HEAD_LOAD_FF = round(25.3 + 16 * 1.49, 1)
-TIMER_LINE_LOAD_FF = 15.9
+TIMER_LINE_LOAD_FF = 12.7
 # Read each capture this long before the next search starts
 CAPTURE_READ_NS = 1
 

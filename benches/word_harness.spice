@@ -93,11 +93,11 @@ cload_slb15 slb15 0 25.8f
 * Timer column on the replica row, and the chain-head buffer
 xtimer sen 0 tl vddp 0 timer_driver
 xtimer_buffer tl sen sen_d vddp 0 timer_buffer
-cload_tl tl 0 15.9f
+cload_tl tl 0 12.7f
 cload_head sen_d 0 49.1f
 * Segment reset, with the other words' reset gates as a load
 xcb cb sen_d cbi vdd 0 cb_driver
-cload_cb cbi 0 304.3f
+cload_cb cbi 0 301.4f
 * Word, replica and sense; the bitlines rest low as the idle write drivers hold them
 xword 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 0 cbi sen_d match vdd 0 pulkey_word
 xreplica tl cbi sen_d replica_done vdd 0 pulkey_replica

@@ -27,7 +27,7 @@ set w_switch 1.0
 # Size the array
 set bits 16
 set words 16
-set replica_stages 20
+set replica_stages 16
 
 # Name the output
 set out_dir build/layout

@@ -24,7 +24,7 @@ import cosim_check  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 16
-REPLICA_STAGES = 20
+REPLICA_STAGES = 16
 # Stored word and the two searches of the block bench: the complement, then a full match
 STORED = 0xA5A5
 SEARCHES = [0x5A5A, 0xA5A5]

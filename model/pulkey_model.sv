@@ -21,6 +21,9 @@ module pulkey_model #(
     // TURNING_OFF: isolated, one header off and the other on its way off.
     typedef enum logic [2:0] {ASLEEP, WEAK, MAIN, AWAKE, TURNING_OFF, BROKEN} power_t;
 
+    // Count the replica's stages, as drawn
+    localparam int REPLICA_STAGES = 16;
+
     // Scale the search and reset delays
     // A testbench can set these to move done_n across the clock edge.
     real         search_scale = 1.0;
@@ -61,7 +64,7 @@ module pulkey_model #(
 
     // Compute the replica delay
     function automatic real done_delay();
-        return search_scale * (TIMER_NS + 20 * REPLICA_STAGE_NS + STROBE_NS);
+        return search_scale * (TIMER_NS + REPLICA_STAGES * REPLICA_STAGE_NS + STROBE_NS);
     endfunction
 
     // Count the matching bits from the chain head

@@ -5,7 +5,7 @@ from pathlib import Path
 
 BITS = 16
 WORDS = 16
-REPLICA_STAGES = 20
+REPLICA_STAGES = 16
 
 
 # Give each word switch one pull-up's current at a time; it loads cb

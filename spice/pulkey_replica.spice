@@ -17,10 +17,6 @@ xstage11 tl seg10 seg11 cb pu vdd vss pfcam_replica
 xstage12 tl seg11 seg12 cb pu vdd vss pfcam_replica
 xstage13 tl seg12 seg13 cb pu vdd vss pfcam_replica
 xstage14 tl seg13 seg14 cb pu vdd vss pfcam_replica
-xstage15 tl seg14 seg15 cb pu vdd vss pfcam_replica
-xstage16 tl seg15 seg16 cb pu vdd vss pfcam_replica
-xstage17 tl seg16 seg17 cb pu vdd vss pfcam_replica
-xstage18 tl seg17 seg18 cb pu vdd vss pfcam_replica
-xstage19 tl seg18 done cb pu vdd vss pfcam_replica
+xstage15 tl seg14 done cb pu vdd vss pfcam_replica
 xswitch pu cb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pulkey_replica
