@@ -15,8 +15,9 @@ node X (one device gated by the stored bit over one gated by the search line,
 for each polarity), the chain nMOS on the previous segment, the restore and
 pull-up pMOS, and the reset nMOS. A control bit (`cb`) clears every segment
 between searches, and a `cb`-gated word switch cuts the pull-ups of a word
-while it does. An all-match replica row of 20 stages, drawn in the array,
-times the capture of the match flags.
+while it does. An all-match replica row of 16 stages, drawn in the array,
+and a slow first stage in `done_delay` that stands in for four more stages
+time the capture of the match flags.
 
 ## Block diagram
 
@@ -31,7 +32,7 @@ times the capture of the match flags.
              | sl/slb  | tl    | sen_d   | wl       | bl/blb
         +----v---------v-------v---------v----------v--------+
  VDD    | pulkey_array (drawn): 16 words of 16 pfcam_cell     |--> match_sense x16 --> match_n[15:0]
-        |   and the replica row of 20 pfcam_replica on tl     |--> done_sense --> done_delay --> done_n
+        |   and the replica row of 16 pfcam_replica on tl     |--> done_sense --> done_delay --> done_n
         +-------------------------^---------------------------+
                                   | cb <-- cb_driver (VDD), held until sen_d is low <-- cb
  VDD --[header: weak + main pMOS]--> VDDP     pd_clamp: wl, sl, slb, tl, sen_d held low while iso
