@@ -215,6 +215,38 @@ search delay at ss_cold went from 4.059 to 4.039 ns with the wire and to
 4.063 ns with the timer driver, the loop from 6.660 to 6.654 and 6.671 ns;
 the array grew by 0.065 um in height. Both were kept.
 
+*Attempt 6, a 16-stage replica (kept).* The replica row lost four of its
+20 stages, and the first stage of ``done_delay`` stands in for them: its
+pMOS went from W = 0.84 um, L = 0.4 um to W = 0.42 um, L = 1.0 um, which
+holds ``done_n`` about 0.55 ns longer at ss_cold, and its nMOS from 0.42 um
+to 0.84 um, so ``done_n`` still rises soon after the reset. Floor: about
+-0.07 pJ, four stages' share of ``tl`` and of the reset gates on ``cb``.
+Energy bench at tt on the extracted array (design run of 30612e3): 4.158 pJ
+against 4.303 pJ, more than the floor because ``tl`` and ``cb`` also lost
+the four stages' wire. Word bench at ss_cold and 1.45 V, 30 fixed-seed
+samples (design run of 11cc78f): 0 errors, capture margin 1.13 to 1.52 ns
+against 0.90 to 1.38 ns. Search bench on the extracted array (design runs of
+30612e3): at ss_cold a delay of 4.002 ns against 4.037 ns, a capture margin
+of 0.925 ns and a loop of 6.631 ns against 6.651 ns; at ff_hot a capture
+margin of 0.451 ns against 0.490 ns (the row's least is 0.3 ns) and a loop
+of 5.573 ns. The array is 16 um narrower (68.8 um against 84.8 um). Kept.
+
+*Attempt 7, equalised search lines (not kept).* A changing key bit first
+joined its ``sl`` and ``slb`` for a short pulse and then drove them from
+mid-rail, so that each line draws half its swing from the other: a delayed
+copy of the key, an XOR and one nMOS a bit, 40 devices in each bit's driver against
+16. Floor: about -0.42 pJ gross and -0.12 pJ net of the XOR and the
+equaliser's gates, on the twelve keys' changing bits. Energy bench at tt on
+the extracted array (design run of e74a84d): 4.276 pJ against 4.303 pJ.
+The search lines are short and lightly loaded beside their drivers' own
+gates, so the share they gave back was small. Search bench on the extracted
+array (design runs of e74a84d): at ss_cold a delay of 4.037 ns, unchanged,
+a loop of 6.647 ns and a capture margin of 0.959 ns; at ff_hot a capture
+margin of 0.489 ns and a loop of 5.584 ns. The skew sweep at ff_hot, which
+the key's later edge puts at risk, was not run to its end. For -0.03 pJ,
+24 more devices for each key bit and an unfinished skew proof, attempt 7 was
+not kept; the schematic and its generator are on the branch ``equalise``.
+
 *Status:* the row stays pending. On the specification's case, with the
 trims of attempt 5, the figure is 4.30 pJ (CI run of accec32); the best
 figure on the bench as it stood before G4 was 4.24 pJ (CI run of efda6b1).

@@ -4,20 +4,20 @@
 // wake-up and retention benches (see the script).
 
 // Delays (ns)
-parameter real TIMER_NS         = 0.6808,  // sen pin to the chain heads (timer column and buffer)
+parameter real TIMER_NS         = 0.6637,  // sen pin to the chain heads (timer column and buffer)
 parameter real STAGE_NS         = 0.1161,  // one matching bit of a word's chain
-parameter real SENSE_NS         = 0.0268,  // last segment to the match_n pin
-parameter real REPLICA_STAGE_NS = 0.1100,  // one stage of the replica chain
-parameter real STROBE_NS        = 0.2670,  // replica end to done_n falling (done_sense and done_delay)
-parameter real RESET_NS         = 0.7730,  // cb pin rising to done_n rising
+parameter real SENSE_NS         = 0.0275,  // last segment to the match_n pin
+parameter real REPLICA_STAGE_NS = 0.1102,  // one stage of the replica chain
+parameter real STROBE_NS        = 0.6953,  // replica end to done_n falling (done_sense and done_delay)
+parameter real RESET_NS         = 0.7569,  // cb pin rising to done_n rising
 parameter real WAKE_NS          = 22.77,  // header enable to the first correct flag
 
 // Energies (pJ)
 parameter real SEARCH_LINE_PJ   = 0.1180,  // one search line pair that changes
-parameter real CB_PJ            = 1.2208,  // one cb pulse
+parameter real CB_PJ            = 1.2033,  // one cb pulse
 parameter real SEGMENT_PJ       = 0.0308,  // one matchline segment charged
-parameter real TIMER_PJ         = 0.3903,  // timer column and its buffer
-parameter real REPLICA_PJ       = 0.7200,  // replica row and its sense
+parameter real TIMER_PJ         = 0.3732,  // timer column and its buffer
+parameter real REPLICA_PJ       = 0.6077,  // replica row and its sense
 parameter real FLAG_PJ          = 0.0098,  // one match flag lowered
 
 // Currents (uA)
