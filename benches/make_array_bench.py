@@ -3,7 +3,8 @@
 
 The extracted pulkey_array is driven through 16 sl_driver cells, its chain
 head through the timer column (an sl_driver on sen, then timer_buffer), and
-read through 17 match_sense cells. Stored words come from .ic on the storage
+read through 16 match_sense cells, its replica through done_sense and
+done_delay as in the macro. Stored words come from .ic on the storage
 nodes. Run from the project root after `make cells`:
     python3 benches/make_array_bench.py
 """
@@ -119,7 +120,10 @@ def main():
     for w in range(WORDS):
         lines.append(instance(f"xsense{w}", "match_sense", {"seg": f"match{w}", "match_n": f"match_n{w}",
                                                             "vdd": "supply", "vss": "0"}))
-    lines.append(instance("xsense_done", "match_sense", {"seg": "done", "match_n": "done_n", "vdd": "supply", "vss": "0"}))
+    # Strobe through done_sense and done_delay, as the macro does: the replica alone is as long as a word, and
+    # done_delay's slow first stage stands in for four more stages (Design failures, Search energy, attempt 6)
+    lines.append(instance("xsense_done", "done_sense", {"in": "done", "out": "done_sensed", "vdd": "supply", "vss": "0"}))
+    lines.append(instance("xdone_delay", "done_delay", {"in": "done_sensed", "out": "done_n", "vdd": "supply", "vss": "0"}))
     # Store the words
     lines.append("* Stored words: " + ", ".join(f"{stored(w):04x}" for w in range(WORDS)))
     for w in range(WORDS):
@@ -131,6 +135,8 @@ def main():
     lines.append(".include ../build/cells/sl_driver.spice")
     lines.append(".include ../build/cells/timer_buffer.spice")
     lines.append(".include ../build/cells/match_sense.spice")
+    lines.append(".include ../build/cells/done_sense.spice")
+    lines.append(".include ../build/cells/done_delay.spice")
     lines.append("")
     # Judge each search at the falling done_n
     control = [".control",
