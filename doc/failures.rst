@@ -827,3 +827,20 @@ unused half is gone. That alone takes the energy bench at tt from 4.274 to
 4.239 pJ, the timer column from 0.184 to 0.141 pJ (design runs of 76084ec and
 a1a58f7). A shorter buffer would need the key to trail ``sen`` by less, in
 the sequencer, and the skew bench and the flow's key lag rerun.
+
+Array bench strobed by the replica alone
+----------------------------------------
+
+*Run:* ``signoff run signoff/pulkey_array.toml`` in a CI run of 9757da1, with
+the 16-stage replica of Search energy above its limit, attempt 6.
+
+``array_errors`` was 3 at every corner: the exact search of each of the three
+searched words was counted as missed, with ``done_n`` falling 0.10 ns before
+its flag at tt. The array bench read the replica through a ``match_sense``
+cell like a word's, so its strobe had no ``done_delay``; with 16 stages the
+replica is exactly as long as a word, and the macro's margin comes from
+``done_delay``'s slow first stage, which stands in for the four stages taken
+out.
+
+*Fix:* the array bench strobes through ``done_sense`` and ``done_delay``, as
+the macro does (``benches/make_array_bench.py``).
