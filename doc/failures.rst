@@ -229,7 +229,7 @@ against 0.90 to 1.38 ns. Search bench on the extracted array (design runs of
 30612e3): at ss_cold a delay of 4.002 ns against 4.037 ns, a capture margin
 of 0.925 ns and a loop of 6.631 ns against 6.651 ns; at ff_hot a capture
 margin of 0.451 ns against 0.490 ns (the row's least is 0.3 ns) and a loop
-of 5.573 ns. The array is 16 um narrower (68.8 um against 84.8 um). Kept.
+of 5.573 ns. The array is 16 um narrower, four cells of 4.00 um. Kept.
 
 *Attempt 7, equalised search lines (not kept).* A changing key bit first
 joined its ``sl`` and ``slb`` for a short pulse and then drove them from

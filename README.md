@@ -98,7 +98,7 @@ other make targets.
 | `benches/` | the macro benches, their program and harness, and their generator |
 | `model/` | the real-number model and its characterisation |
 | `flow/` | the sequencer's OpenROAD flow and gate-level run |
-| `reference/` | a NOR-matchline reference CAM of the same size, which the `reference` benches compare with Pulkey's search energy (see its README) |
+| `reference/` | a NOR-matchline reference CAM of the same size, which the `energy` and `reference_search` benches compare with Pulkey's search energy and delay (see its README) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review, the failures and the plot scripts |
 | `tests/` | the script tests, the sequencer tests and the planted faults |
