@@ -200,7 +200,9 @@ def block_deck(header, netlist, loads, blocks):
     stop = BLOCK_STOP_NS
     probes = "v(sen) v(sen_d) v(match) v(match_n) v(replica_done) v(done_n) v(cb) " + \
              " ".join(f"i(v{name})" for name in BLOCK_SUPPLIES)
-    lines += [f".tran {BLOCK_STEP} {stop}n 0 {BLOCK_MAX_STEP}",
+    # Start from the initial conditions, as the macro benches do: the operating point of a word with a
+    # slowed chain failed even under source stepping, and the first search comes 4.5 ns after the start
+    lines += [f".tran {BLOCK_STEP} {stop}n 0 {BLOCK_MAX_STEP} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata blocks.txt {probes}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -172,9 +172,10 @@ module sequencer_tb;
     endtask
 
     // Set the macro's speed
+    // Scale the model's own done_n equation, so that done_n falls fall_ns after sen.
     task automatic set_done_fall(real fall_ns);
-        macro.search_scale = fall_ns / (macro.TIMER_NS + 20 * macro.STAGE_NS +
-                                        macro.SENSE_NS + macro.STROBE_NS);
+        macro.search_scale = fall_ns / (macro.TIMER_NS + macro.REPLICA_STAGES * macro.REPLICA_STAGE_NS +
+                                        macro.STROBE_NS);
     endtask
 
     // Run back-to-back searches
