@@ -16,13 +16,15 @@ set hold_uncertainty 0.05
 # Take the macro's halves of the loop from the search bench
 # The matching analog corner is ss_cold for the slow Liberty and ff_hot for both fast ones. rise_half is
 # the sen pin rising to done_n falling, fall_half the sen pin falling to done_n rising, with the routed
-# done_n load on the pin (design runs of the search bench, rounded up: 5.026 and 1.122 ns at ss_cold,
-# 2.447 and 0.571 ns at ff_hot). macro_reset_min is the cb pin rising to done_n rising, the soonest that
-# match_n can move after cb rises.
-set rise_half [expr {$slow ? 5.03 : 2.45}]
-set fall_half [expr {$slow ? 1.13 : 0.58}]
-set capture_margin [expr {$slow ? 0.90 : 0.45}]
-set macro_reset_min [expr {$slow ? 1.05 : 0.52}]
+# done_n load on the pin (search bench of the CI run of 7983282, rounded up: 4.927 and 1.090 ns at ss_cold,
+# 2.373 and 0.560 ns at ff_hot; capture margins 0.925 and 0.451 ns, rounded down). macro_reset_min is the
+# cb pin rising to done_n rising, the soonest that match_n can move after cb rises: the design runs'
+# 1.05 and 0.52 ns with the 20-stage replica, less the fall half's change with the 16-stage one (0.032 and
+# 0.011 ns), rounded down.
+set rise_half [expr {$slow ? 4.93 : 2.38}]
+set fall_half [expr {$slow ? 1.09 : 0.57}]
+set capture_margin [expr {$slow ? 0.92 : 0.45}]
+set macro_reset_min [expr {$slow ? 1.01 : 0.50}]
 
 # Budget the sequencer's parts of the loop for the flow's repair
 # sen_budget is the clk edge to sen rising; reset_budget the clk edge to cb rising after done_n
