@@ -43,10 +43,10 @@ case whose run has not been made yet says so.
      - serious
      - Non-return-to-zero search lines, tapered drivers, mirrored rows share
        one ``cb`` wire.
-     - Energy bench at tt, extracted array, CI run of accec32, 16 random
-       unique words behind two warm-up searches (G4): 4.30 pJ, of which
-       search lines 0.99 pJ, timer column 0.14 pJ, timer buffer 0.31 pJ,
-       ``cb`` driver 1.37 pJ, array 1.43 pJ and sense 0.07 pJ. Missed;
+     - Energy bench at tt, extracted array, CI run of 7983282, 16 random
+       unique words behind two warm-up searches (G4): 4.16 pJ, of which
+       search lines 0.99 pJ, timer column 0.12 pJ, timer buffer 0.31 pJ,
+       ``cb`` driver 1.35 pJ, array 1.32 pJ and sense 0.07 pJ. Missed;
        pending, out of reach in this architecture (G6).
    * - R4
      - ``sen`` reaching a search-line driver before the key fires stage 0 on
@@ -91,10 +91,16 @@ case whose run has not been made yet says so.
    * - R8
      - Replica only 15% longer than a word, under four sigma of mismatch.
      - serious
-     - Replica of 20 stages.
-     - Word bench, 30 samples at ss_cold 1.45 V, CI run of accec32, with the
-       timer driver and the word's loads at the kit's gate charges: 0 errors,
-       ``margin_ns`` from 0.90 to 1.38 ns.
+     - Replica of 16 stages, and a slow first stage in ``done_delay`` that
+       stands in for four more (Design failures, Search energy above its
+       limit, attempt 6).
+     - Word bench, 30 samples at ss_cold 1.45 V, CI run of 7983282, with the
+       word's loads at the kit's gate charges: 0 errors, ``margin_ns`` from
+       1.13 to 1.52 ns (0.90 to 1.38 ns with 20 stages, CI run of accec32).
+       The drawn array's bench now strobes through ``done_sense`` and
+       ``done_delay`` as the macro does (Design failures, Array bench strobed
+       by the replica alone): capture margin 0.29 to 0.70 ns over the five
+       corners, 0 errors, in the same run.
    * - R9
      - CI beyond its 30-minute aim.
      - moderate
@@ -401,8 +407,9 @@ case whose run has not been made yet says so.
      - Energy bench at tt, extracted array, design run of 3862592: 4.38 pJ
        against 4.25 pJ before; search lines 1.00 pJ (1.15 before), ``cb``
        driver 1.37 pJ (1.25), array 1.45 pJ (1.32), with more firing stages.
-       With the wire and timer trims, CI run of accec32: 4.30 pJ, on the
-       pending list.
+       With the wire and timer trims, CI run of accec32: 4.30 pJ; with the
+       16-stage replica too, CI run of 7983282: 4.16 pJ, on the pending
+       list.
    * - G5
      - The model and the floor count took 0.8 fF for a minimum gate.
      - moderate
@@ -411,13 +418,13 @@ case whose run has not been made yet says so.
        with those charges; Design failures, Search energy above its limit,
        has the floor table term by term beside the measured split.
      - Gate deck at tt: compare 0.48 fF, reset 0.53 fF, word switch
-       1.10 fF, chain head 1.49 fF. Model bench at tt, CI run of accec32:
-       ``CB_PJ`` 1.22 pJ against the energy bench's ``cb`` split of 1.37 pJ
+       1.10 fF, chain head 1.49 fF. Model bench at tt, CI run of 7983282:
+       ``CB_PJ`` 1.20 pJ against the energy bench's ``cb`` split of 1.35 pJ
        in the same run, 11% short, so not within 5%: the
        block deck's ``cb`` load is a lumped capacitor, and it leaves out the
        charge that the segments falling under ``cb``'s rise draw through
        their coupling, which grows with the firing stages of random words.
-       On the pending list. ``model_delay_error`` 1.61% in the same run.
+       On the pending list. ``model_delay_error`` 1.65% in the same run.
    * - G6
      - Search energy of 3 pJ is out of reach in this architecture.
      - serious
@@ -431,8 +438,13 @@ case whose run has not been made yet says so.
        old preset (design runs of df35ea1 and a1a58f7), kept; the bitlines
        could move only toward the ``cb`` stack, which gained what the
        search lines lost, and the ``cb`` stacks of mirrored cells were
-       already shared. The replica of 16 stages with a delay and the
-       equalised search lines were not tried.
+       already shared. Attempt 6, a replica of 16 stages with a slower
+       first stage in ``done_delay``: 4.16 pJ at tt (CI run of 7983282)
+       against 4.30 pJ, 0 errors in the 30-sample word bench, the loop at
+       ss_cold 6.63 ns against 6.65 ns; kept. Attempt 7, ``sl`` and
+       ``slb`` of a changing bit equalised before the drive: 4.28 pJ against
+       4.30 pJ (design run of e74a84d) for 24 more devices a key bit, and
+       its skew sweep at ff_hot not run to its end; not kept.
    * - G8
      - A newcomer could not set up from the README, and a chip team found
        no list of views and no pin loads.
@@ -448,9 +460,8 @@ case whose run has not been made yet says so.
      - The datasheet's C2 paragraph is rewritten for the new structure with
        its run; R5 has its fs_hot run (above).
      - The README and datasheet tables, the delay and energy plots, R3 and
-       R8 are regenerated from the CI run of accec32; the supply plot keeps
-       its design run, and the wake-up plot is from the design run of
-       a1a58f7.
+       R8 are regenerated from the CI run of 7983282; the supply and wake-up
+       plots name their design runs.
    * - H1
      - An encoder between the ``done_n`` capture and the ``clk`` registers
        would hand out the last search's flags with ``valid`` high at ss.
@@ -501,13 +512,13 @@ case whose run has not been made yet says so.
        2.40 by 5.24 um pitch, and a precharge driver scaled from
        ``cb_driver``; it is not drawn, and it has no replica or timer of its
        own.
-     - ``reference`` bench at tt, CI run of accec32: 3.61 pJ against
-       Pulkey's 4.30 pJ on the same words and keys, a ratio of 1.19 against
-       the stretch goal of 0.5; ``reference_search`` at ss_cold: 0.88 ns,
-       0 errors. The precharge-free matchline saves nothing here: a NOR
-       search swings every search line (2.17 pJ) and every mismatching
-       matchline (1.23 pJ), but Pulkey's ``cb`` line (1.37 pJ), timer
-       (0.45 pJ) and firing stages cost more.
+     - ``energy`` bench at tt, CI run of 7983282: 3.61 pJ against
+       Pulkey's 4.16 pJ on the same words and keys, a ratio of 1.15 against
+       the stretch goal of 0.5; ``reference_search`` at ss_cold: 0.88 ns
+       against Pulkey's 4.00 ns, 0 errors. The precharge-free matchline
+       saves nothing here: a NOR search swings every search line (2.17 pJ)
+       and every mismatching matchline (1.23 pJ), but Pulkey's ``cb`` line
+       (1.35 pJ), timer (0.43 pJ) and firing stages cost more.
 
 Crossings
 ---------

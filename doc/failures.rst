@@ -248,8 +248,10 @@ the key's later edge puts at risk, was not run to its end. For -0.03 pJ,
 not kept; the schematic and its generator are on the branch ``equalise``.
 
 *Status:* the row stays pending. On the specification's case, with the
-trims of attempt 5, the figure is 4.30 pJ (CI run of accec32); the best
-figure on the bench as it stood before G4 was 4.24 pJ (CI run of efda6b1).
+trims of attempt 5 and the replica of attempt 6, the figure is 4.16 pJ (CI
+run of 7983282), against 4.30 pJ with the trims alone (CI run of accec32);
+the best figure on the bench as it stood before G4 was 4.24 pJ (CI run of
+efda6b1).
 
 Operating point of the whole macro
 ----------------------------------

@@ -5,17 +5,17 @@
 
 // Delays (ns)
 parameter real TIMER_NS         = 0.9884,  // sen pin to the chain heads (timer column and buffer)
-parameter real STAGE_NS         = 0.1840,  // one matching bit of a word's chain
-parameter real SENSE_NS         = 0.0485,  // last segment to the match_n pin
+parameter real STAGE_NS         = 0.1828,  // one matching bit of a word's chain
+parameter real SENSE_NS         = 0.0487,  // last segment to the match_n pin
 parameter real REPLICA_STAGE_NS = 0.1764,  // one stage of the replica chain
 parameter real STROBE_NS        = 1.0939,  // replica end to done_n falling (done_sense and done_delay)
 parameter real RESET_NS         = 1.1770,  // cb pin rising to done_n rising
 parameter real WAKE_NS          = 24.30,  // header enable to the first correct flag
 
 // Energies (pJ)
-parameter real SEARCH_LINE_PJ   = 0.0930,  // one search line pair that changes
+parameter real SEARCH_LINE_PJ   = 0.0929,  // one search line pair that changes
 parameter real CB_PJ            = 0.9396,  // one cb pulse
-parameter real SEGMENT_PJ       = 0.0236,  // one matchline segment charged
+parameter real SEGMENT_PJ       = 0.0223,  // one matchline segment charged
 parameter real TIMER_PJ         = 0.2884,  // timer column and its buffer
 parameter real REPLICA_PJ       = 0.4667,  // replica row and its sense
 parameter real FLAG_PJ          = 0.0080,  // one match flag lowered

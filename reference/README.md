@@ -130,30 +130,29 @@ rise, and `reference_delay_ns` is the worst of the last three searches.
 
 ## Results
 
-The search energies come from one run of the `reference` bench at tt, and the
-delay from one run of the `reference_search` bench at ss_cold, both design
-runs of 0f5faca.
+The search energies come from the `energy` bench at tt, and the delay from
+the `reference_search` bench at ss_cold, both in the CI run of 7983282.
 
 | figure | Pulkey | NOR reference |
 |---|---|---|
-| search energy at tt | 4.384 pJ | 3.624 pJ |
-| search lines | 0.997 pJ | 2.182 pJ |
-| timer column and its buffer | 0.499 pJ | none |
-| `cb` or precharge line, with its driver | 1.370 pJ | 0.090 pJ |
-| array: segments, or matchlines and cells | 1.451 pJ | 1.230 pJ |
-| sense | 0.066 pJ | 0.122 pJ |
+| search energy at tt | 4.158 pJ | 3.613 pJ |
+| search lines | 0.991 pJ | 2.172 pJ |
+| timer column and its buffer | 0.429 pJ | none |
+| `cb` or precharge line, with its driver | 1.348 pJ | 0.089 pJ |
+| array: segments, or matchlines and cells | 1.317 pJ | 1.229 pJ |
+| sense | 0.073 pJ | 0.122 pJ |
 | wrong flags in the energy run | 0 | 0 |
-| search delay at ss_cold | 4.06 ns (CI run of d985277) | 0.880 ns |
+| search delay at ss_cold | 4.002 ns | 0.879 ns |
 
-Pulkey's search energy is 1.21 times the reference's, so the stretch row
+Pulkey's search energy is 1.15 times the reference's, so the stretch row
 `energy_ratio_nor` (at most 0.5) is missed. The reference's search lines cost
 most, because every line pair falls and one line rises again in every search,
 where Pulkey's lines switch only for the key bits that change. Pulkey's `cb`
 line, its timer column and its firing stages cost more than the reference's
 precharge line and the 15 matchlines that fall in each search.
 
-At ss_cold the reference's search takes 0.553 ns for the full match (the last
-mismatching word) and 0.880 ns and 0.873 ns for single mismatches at the first
+At ss_cold the reference's search takes 0.552 ns for the full match (the last
+mismatching word) and 0.879 ns and 0.872 ns for single mismatches at the first
 and last bit, with no wrong flag. Every matchline stands at 1.628 V or more
 when the key arrives. In the energy run the matching word's line falls no lower
 than 1.792 V at tt.
