@@ -24,10 +24,17 @@ def bitlines(ternary):
     return f"{pairs} {bus('blzero')} {bus('blbzero')}" if ternary else pairs
 
 
+def word_ports(ternary):
+    """The word's ports; the ternary word's 102 put the supplies first, as the array's do (see array)."""
+    if ternary:
+        return f"vdd vss {bitlines(ternary)} {bus('sl')} {bus('slb')} wl cb head match"
+    return f"{bitlines(ternary)} {bus('sl')} {bus('slb')} wl cb head match vdd vss"
+
+
 def word(ternary=False):
     name = "pulkey_ternary_word" if ternary else "pulkey_word"
     lines = [HEADER.format(title="Pulkey ternary word" if ternary else "Pulkey word"),
-             f".subckt {name} {bitlines(ternary)} {bus('sl')} {bus('slb')} wl cb head match vdd vss"]
+             f".subckt {name} {word_ports(ternary)}"]
     # Chain the cells
     for i in range(BITS):
         previous = "head" if i == 0 else f"seg{i - 1}"
@@ -67,7 +74,8 @@ def array(ternary=False):
              f"{bus('match', WORDS)} done"]
     # Place the words
     for w in range(WORDS):
-        lines.append(f"xword{w} {bitlines(ternary)} {bus('sl')} {bus('slb')} wl{w} cb head match{w} vdd vss {prefix}word")
+        ports = word_ports(ternary).replace(" wl ", f" wl{w} ").replace(" match", f" match{w}")
+        lines.append(f"xword{w} {ports} {prefix}word")
     # Place the replica below the last word
     lines += [f"xreplica tl cb head done vdd vss {prefix}replica", f".ends {name}", ""]
     return "\n".join(lines)

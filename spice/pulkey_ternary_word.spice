@@ -1,7 +1,7 @@
 * Pulkey ternary word
 * Written by spice/make_levels.py; edit the script, not this file.
 
-.subckt pulkey_ternary_word bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 blzero0 blzero1 blzero2 blzero3 blzero4 blzero5 blzero6 blzero7 blzero8 blzero9 blzero10 blzero11 blzero12 blzero13 blzero14 blzero15 blbzero0 blbzero1 blbzero2 blbzero3 blbzero4 blbzero5 blbzero6 blbzero7 blbzero8 blbzero9 blbzero10 blbzero11 blbzero12 blbzero13 blbzero14 blbzero15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 wl cb head match vdd vss
+.subckt pulkey_ternary_word vdd vss bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 blzero0 blzero1 blzero2 blzero3 blzero4 blzero5 blzero6 blzero7 blzero8 blzero9 blzero10 blzero11 blzero12 blzero13 blzero14 blzero15 blbzero0 blbzero1 blbzero2 blbzero3 blbzero4 blbzero5 blbzero6 blbzero7 blbzero8 blbzero9 blbzero10 blbzero11 blbzero12 blbzero13 blbzero14 blbzero15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 wl cb head match
 xcell0 bl0 blb0 blzero0 blbzero0 wl sl0 slb0 head seg0 cb pu vdd vss pfcam_ternary_cell
 xcell1 bl1 blb1 blzero1 blbzero1 wl sl1 slb1 seg0 seg1 cb pu vdd vss pfcam_ternary_cell
 xcell2 bl2 blb2 blzero2 blbzero2 wl sl2 slb2 seg1 seg2 cb pu vdd vss pfcam_ternary_cell
