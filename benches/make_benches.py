@@ -269,6 +269,161 @@ def word_harness():
     return "\n".join(lines) + "\n"
 
 
+# Ternary word bench: each slot is a write of a (one, zero) pair of words, or a search of a key under a mask
+# (a masked bit drives both sl and slb high), with whether it must match. The word starts all either, where
+# every stage's n0 loads X, so a search under an all-masked key also loads s with it; a search for an
+# unmasked key leaves that stage one compare path of the two.
+EITHER = (0xFFFF, 0xFFFF)
+TERNARY_STORED = EITHER
+TERNARY_SLOTS = [
+    ("search", 0x0000, 0xFFFF, True),
+    ("search", 0x0000, 0x0000, True),
+    ("search", 0x0000, 0xFFFF, True),
+    ("search", 0xFFFF, 0x0000, True),
+    ("search", 0x0000, 0xFFFF, True),
+    # Write 0x123X: data 0x1230 with its low nibble either, in one wordline pulse
+    ("write", 0x1230 | 0x000F, ~0x1230 & 0xFFFF | 0x000F),
+    ("search", 0x1235, 0x0000, True),
+    ("search", 0x1220, 0x0000, False),
+    ("search", 0x9230, 0x0000, False),
+    ("search", 0x0000, 0xFFFF, True),
+    # Retire the word by bit 15: (0,0) matches no key, not even a masked one
+    ("write", 0x1230 | 0x000F, ~0x1230 & 0x7FFF | 0x000F),
+    ("search", 0x0000, 0xFFFF, False),
+    ("search", 0x1230, 0x0000, False),
+]
+# Keep the slots short, since 30 samples of this bench run at 1.45 V: done_n falls about 6.5 ns after sen
+TERNARY_CYCLE_NS = 16
+TERNARY_EVALUATE_NS = 11
+# Wordline and bitline loads of the ternary array, which is not drawn yet: the binary array's extracted
+# column wire with 15 other junctions at a compare gate's charge, and the row at 0.2 fF/um over its 68.8 um
+BITLINE_LOAD_FF = COLUMN_LOAD_FF
+WORDLINE_LOAD_FF = round(68.8 * 0.2, 1)
+
+
+def ternary_word_harness():
+    lines = [HEADER.format(comment="*", title="Pulkey ternary word bench harness"),
+             "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
+             "* Periphery rail through the header, both stages on",
+             "xheader 0 0 vdd vddp header"]
+    searches = [slot for slot in TERNARY_SLOTS if slot[0] == "search"]
+    writes = [slot for slot in TERNARY_SLOTS if slot[0] == "write"]
+    # Drive each bit's sl half (key or mask) and slb half (key and not mask) through kit buffers
+    for i in range(BITS):
+        high = [(slot[1] | slot[2]) >> i & 1 if slot[0] == "search" else 0 for slot in TERNARY_SLOTS]
+        low = [(slot[1] & ~slot[2]) >> i & 1 if slot[0] == "search" else 1 for slot in TERNARY_SLOTS]
+        lines += [f"vkey_sl{i} p_key_sl{i} 0 pwl({edges(high, cycle=TERNARY_CYCLE_NS)})",
+                  f"xdrive_key_sl{i} p_key_sl{i} 0 0 vddl vddl key_sl{i} sky130_fd_sc_hd__buf_2",
+                  f"vkey_slb{i} p_key_slb{i} 0 pwl({edges(low, cycle=TERNARY_CYCLE_NS)})",
+                  f"xdrive_key_slb{i} p_key_slb{i} 0 0 vddl vddl key_slb{i} sky130_fd_sc_hd__buf_2"]
+    # Raise sen and drop cb in each search slot; a write slot stays in reset
+    sen = [(0, "0")]
+    cb = [(0, "{vdd}")]
+    for k, slot in enumerate(TERNARY_SLOTS):
+        if slot[0] != "search":
+            continue
+        start = 5 + k * TERNARY_CYCLE_NS
+        stop = start + TERNARY_EVALUATE_NS
+        sen += [(start, "0"), (start + 0.1, "{vdd}"), (stop, "{vdd}"), (stop + 0.1, "0")]
+        cb += [(start, "{vdd}"), (start + 0.1, "0"), (stop, "0"), (stop + 0.1, "{vdd}")]
+    lines += [f"vsen p_sen 0 pwl({pwl(sen)})", "xdrive_sen p_sen 0 0 vddl vddl sen sky130_fd_sc_hd__buf_2",
+              f"vcb p_cb 0 pwl({pwl(cb)})", "xdrive_cb p_cb 0 0 vddl vddl cb sky130_fd_sc_hd__buf_2"]
+    # Drive the bitlines a whole slot and raise the wordline in its middle, as the sequencer's two-cycle write does
+    wen = [(0, "0")]
+    wordline = [(0, "0")]
+    for k, slot in enumerate(TERNARY_SLOTS):
+        if slot[0] != "write":
+            continue
+        start = 5 + k * TERNARY_CYCLE_NS
+        wen += [(start, "0"), (start + 0.1, "{vdd}"), (start + TERNARY_CYCLE_NS - 1, "{vdd}"),
+                (start + TERNARY_CYCLE_NS - 0.9, "0")]
+        wordline += [(start + 5, "0"), (start + 5.1, "{vdd}"), (start + 10, "{vdd}"), (start + 10.1, "0")]
+    lines += [f"vwen p_wen 0 pwl({pwl(wen)})", "xdrive_wen p_wen 0 0 vddl vddl wen sky130_fd_sc_hd__buf_2",
+              f"vwl p_wl 0 pwl({pwl(wordline)})", "xdrive_wl p_wl 0 0 vddl vddl wl sky130_fd_sc_hd__buf_2"]
+    for i in range(BITS):
+        one = [slot[1] >> i & 1 if slot[0] == "write" else 0 for slot in TERNARY_SLOTS]
+        zero = [slot[2] >> i & 1 if slot[0] == "write" else 0 for slot in TERNARY_SLOTS]
+        lines += [f"vwdata{i} p_wdata{i} 0 pwl({edges(one, cycle=TERNARY_CYCLE_NS)})",
+                  f"xdrive_wdata{i} p_wdata{i} 0 0 vddl vddl wdata{i} sky130_fd_sc_hd__buf_2",
+                  f"vwzero{i} p_wzero{i} 0 pwl({edges(zero, cycle=TERNARY_CYCLE_NS)})",
+                  f"xdrive_wzero{i} p_wzero{i} 0 0 vddl vddl wzero{i} sky130_fd_sc_hd__buf_2"]
+    lines.append("* Wordline driver and the write drivers of both pairs, with the rest of each line as a load")
+    lines += ["xwl wl wli vddp 0 wl_driver", f"cload_wl wli 0 {WORDLINE_LOAD_FF}f"]
+    for i in range(BITS):
+        lines += [f"xwrite{i} wdata{i} wen bl{i} blb{i} vddp 0 write_driver",
+                  f"xwrite_zero{i} wzero{i} wen blzero{i} blbzero{i} vddp 0 write_driver"]
+        lines += [f"cload_{line}{i} {line}{i} 0 {BITLINE_LOAD_FF}f" for line in ("bl", "blb", "blzero", "blbzero")]
+    lines += ["* Search lines of a masked key: until the driver has a mask pin, sl comes from one copy of",
+              "* sl_driver with its key high and slb from a second with its key low. Each copy's other line",
+              "* carries a column's load, so both copies drive and load as today's driver does."]
+    for i in range(BITS):
+        lines += [f"xsl{i} key_sl{i} 0 sl{i} spare_slb{i} vddp 0 sl_driver",
+                  f"xslb{i} key_slb{i} 0 spare_sl{i} slb{i} vddp 0 sl_driver",
+                  *(f"cload_{line}{i} {line}{i} 0 {COLUMN_LOAD_FF}f" for line in ("sl", "slb", "spare_sl", "spare_slb"))]
+    lines += ["* Timer column on the ternary replica row, and the chain-head buffer",
+              "xtimer sen 0 tl vddp 0 timer_driver",
+              "xtimer_buffer tl sen sen_d vddp 0 timer_buffer",
+              f"cload_tl tl 0 {TIMER_LINE_LOAD_FF}f", f"cload_head sen_d 0 {HEAD_LOAD_FF}f",
+              "* Segment reset, with the other words' reset gates as a load",
+              "xcb cb sen_d cbi vdd 0 cb_driver", f"cload_cb cbi 0 {CB_LOAD_FF}f",
+              "* Word, ternary replica and sense",
+              "* Supplies first: ngspice reads a node past the 100th of an instance line as a parameter where it can",
+              f"xword vdd 0 {bus('bl')} {bus('blb')} {bus('blzero')} {bus('blbzero')} {bus('sl')} {bus('slb')} wli cbi "
+              "sen_d match pulkey_ternary_word",
+              "xreplica tl cbi sen_d replica_done vdd 0 pulkey_ternary_replica",
+              "xsense match match_n vdd 0 match_sense",
+              "xsense_done replica_done done_sense vdd 0 done_sense",
+              "xdone_delay done_sense done_n vdd 0 done_delay",
+              "xload_match match_n 0 0 vddl vddl l_match sky130_fd_sc_hd__buf_1",
+              "* Capture the flag in a kit flop clocked by the inverted done_n, as the sequencer does",
+              "xstrobe done_n 0 0 vddl vddl strobe sky130_fd_sc_hd__inv_1",
+              "xcapture strobe match_n 0 0 vddl vddl captured sky130_fd_sc_hd__dfxtp_1",
+              "* Stored word, all either"]
+    one, zero = TERNARY_STORED
+    nodes = []
+    for i in range(BITS):
+        for name, bit in (("one", one >> i & 1), ("zero", zero >> i & 1)):
+            nodes.append(f"v(xword.xcell{i}.{name})={{{bit}*vdd}} v(xword.xcell{i}.{name}b)={{{1 - bit}*vdd}}")
+    lines += [".ic " + " ".join(nodes[i:i + 4]) for i in range(0, len(nodes), 4)]
+    lines.append(f".tran 50p {5 + len(TERNARY_SLOTS) * TERNARY_CYCLE_NS}n 0 50p")
+    # Judge each search by the flop's output after the falling done_n, and time each hit's margin
+    search, hits = 0, 0
+    wrong, margins = [], {}
+    for k, slot in enumerate(TERNARY_SLOTS):
+        if slot[0] != "search":
+            continue
+        _, key, mask, expected = slot
+        search += 1
+        deadline = 5 + k * TERNARY_CYCLE_NS + TERNARY_EVALUATE_NS
+        lines += [f"* search {search}: key {key:04X} mask {mask:04X}, {'match' if expected else 'mismatch'}",
+                  f".meas tran t_done{search} when v(done_n)='vdd/2' fall={search}",
+                  f".meas tran flag{search} find v(captured) at={deadline + TERNARY_CYCLE_NS - TERNARY_EVALUATE_NS - CAPTURE_READ_NS}n"]
+        late = f"(t_done{search} > {deadline}n ? 1 : 0)"
+        if expected:
+            hits += 1
+            lines.append(f".meas tran t_match{hits} when v(match_n)='vdd/2' fall={hits}")
+            kind = "masked" if mask == 0xFFFF else "partly_masked" if mask else "unmasked"
+            data = "either" if sum(1 for s in TERNARY_SLOTS[:k] if s[0] == "write") == 0 else "written"
+            margins.setdefault(f"{data}_{kind}", []).append(f"(t_done{search} - t_match{hits})")
+            wrong.append(f"(flag{search} > vdd/2 ? 1 : 0) + {late}")
+        else:
+            wrong.append(f"(flag{search} < vdd/2 ? 1 : 0) + {late}")
+    lines.append(f".meas tran errors param='{' + '.join(wrong)}'")
+    every = []
+    for name, terms in margins.items():
+        lines.append(f".meas tran margin_{name}_ns param='{least(terms)}*1e9'")
+        every.append(f"margin_{name}_ns")
+    lines.append(f".meas tran margin_ns param='{least(every)}'")
+    return "\n".join(lines) + "\n"
+
+
+def least(terms):
+    smallest = terms[0]
+    for term in terms[1:]:
+        smallest = f"min({smallest}, {term})"
+    return smallest
+
+
 # Write each part
 if __name__ == "__main__":
     here = Path(__file__).parent
@@ -286,3 +441,5 @@ if __name__ == "__main__":
     print("wrote benches/energy_probes.spice")
     (here / "word_harness.spice").write_text(word_harness())
     print("wrote benches/word_harness.spice")
+    (here / "ternary_word_harness.spice").write_text(ternary_word_harness())
+    print("wrote benches/ternary_word_harness.spice")
