@@ -5,6 +5,11 @@
 # switches and taps, under ordinary logic rules. Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/pulkey_array.tcl
 # It writes build/layout/pulkey_array.gds and the .mag files beside it.
+#
+# With PULKEY_TERNARY=1 in the environment it draws the ternary cell
+# pfcam_ternary_cell (a second latch beside the first), the ternary replica
+# stage pfcam_ternary_replica and the array pulkey_ternary_array from the same
+# stage geometry, and writes build/layout/pulkey_ternary_array.gds.
 
 # Device sizes (um); a change here is one line
 set l_access 0.15       ;# MAL MAR
@@ -23,6 +28,9 @@ set l_reset 0.15        ;# MRT
 set w_reset 0.42
 set l_switch 0.15       ;# word switch
 set w_switch 1.0
+
+# Choose the cell: binary, or ternary when PULKEY_TERNARY is 1
+set ternary [expr {[info exists ::env(PULKEY_TERNARY)] && $::env(PULKEY_TERNARY) eq "1"}]
 
 # Size the array
 set bits 16
@@ -43,17 +51,20 @@ set lvt_gap 0.415       ;# lvt gate to other gate, source-drain direction
 snap internal
 drc off
 
-# Place drawings: y maps to origin_y + flip * y (flip -1 mirrors a row)
+# Place drawings: x maps to origin_x + x, y to origin_y + flip * y (flip -1 mirrors a row)
+set origin_x 0.0
 set origin_y 0.0
 set flip 1
 
 # Paint one rectangle in um
 proc rect {layer x1 y1 x2 y2} {
-    global origin_y flip
+    global origin_x origin_y flip
+    set xa [expr {$origin_x + $x1}]
+    set xb [expr {$origin_x + $x2}]
     set ya [expr {$origin_y + $flip * $y1}]
     set yb [expr {$origin_y + $flip * $y2}]
     if {$ya > $yb} { lassign [list $yb $ya] ya yb }
-    box values [format %.3fum $x1] [format %.3fum $ya] [format %.3fum $x2] [format %.3fum $yb]
+    box values [format %.3fum $xa] [format %.3fum $ya] [format %.3fum $xb] [format %.3fum $yb]
     paint $layer
 }
 
@@ -64,7 +75,8 @@ proc cut {layer x y} {
 
 # Label a port on a layer over a point
 proc port {name layer x y} {
-    global origin_y flip
+    global origin_x origin_y flip
+    set x [expr {$origin_x + $x}]
     set y [expr {$origin_y + $flip * $y}]
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $name c $layer
@@ -334,6 +346,9 @@ set y_wl_contact 5.475
 set y_wl_rail 5.445
 set y_well_top 4.25
 set cell_height 5.93
+# Run the ternary cell's zero between the pull-up source's li (top 2.84) and
+# the latches' pMOS contacts (3.445)
+set y_zero_run 3.05
 
 # Column x positions (m2 centres)
 # Keep the bitlines 0.7 um or more from the search lines, which switch every search;
@@ -344,10 +359,14 @@ set x_col_slb [expr {$x_slb + $l_compare / 2.0}]
 set x_col_blb 3.25
 
 # Draw the storage latch with access devices and its rails
-proc draw_storage {} {
+# compare: binary takes d to MD1 and db to MD0; one takes d to MD1 alone; zero
+# takes d to MD0 from a latch placed at origin_x. The rails run rail_width.
+proc draw_storage {{compare binary} {rail_width ""}} {
     global x_st_d x_st_bl x_st_al x_st_nl x_st_vss x_st_nr x_st_db x_st_ar x_st_blb
     global y_st_p y_st_track1 y_st_track2 y_st_n y_wl_contact y_wl_rail cell_height cell_width
     global l_access l_pulldown l_pullup w_storage x_col_bl x_col_blb y_vdd_rail y_level_b x_db l_compare
+    global origin_x y_zero_run
+    if {$rail_width eq ""} { set rail_width $cell_width }
     set n_top [expr {$y_st_n + $w_storage}]
     set p_top [expr {$y_st_p + $w_storage}]
     set y_n_cut [expr {$y_st_n + $w_storage / 2.0 - 0.085}]
@@ -407,7 +426,7 @@ proc draw_storage {} {
     rect li $x_st_vss $y_n_cut [expr {$x_st_vss + 0.17}] [expr {$cell_height + 0.165}]
 
     # Draw the wl rail and contact both access gates
-    rect m1 0 $y_wl_rail $cell_width [expr {$y_wl_rail + 0.23}]
+    rect m1 0 $y_wl_rail $rail_width [expr {$y_wl_rail + 0.23}]
     foreach x [list $x_st_al $x_st_ar] {
         rect poly $x [expr {$y_st_n - 0.13}] [expr {$x + $l_access}] $y_st_n
         rect poly $x $n_top [expr {$x + $l_access}] $y_wl_contact
@@ -417,7 +436,7 @@ proc draw_storage {} {
     }
 
     # Draw the vss rail on the top edge over a substrate tap, shared with the next pair
-    rect m1 0 [expr {$cell_height - 0.115}] $cell_width [expr {$cell_height + 0.115}]
+    rect m1 0 [expr {$cell_height - 0.115}] $rail_width [expr {$cell_height + 0.115}]
     rect psd [expr {$x_st_vss - 0.12}] [expr {$cell_height - 0.125}] [expr {$x_st_vss + 0.29}] [expr {$cell_height + 0.125}]
     cut psc $x_st_vss [expr {$cell_height - 0.085}]
     cut mcon $x_st_vss [expr {$cell_height - 0.085}]
@@ -434,11 +453,25 @@ proc draw_storage {} {
 
     # Take d down to the compare gate (level A) and db down to its gate (level B)
     set y_jog 2.55
-    rect li $x_st_d [expr {$y_level_b - 0.34}] [expr {$x_st_d + 0.17}] $y_p_cut
     set x_db_contact [gate_contact $x_db $l_compare]
-    rect li $x_st_db $y_jog [expr {$x_st_db + 0.17}] $y_p_cut
-    rect li $x_db_contact $y_jog [expr {$x_st_db + 0.17}] [expr {$y_jog + 0.17}]
-    rect li $x_db_contact $y_level_b [expr {$x_db_contact + 0.17}] [expr {$y_jog + 0.17}]
+    if {$compare eq "zero"} {
+        # Run zero left under the first latch, then down the jog that the binary cell gives db, to MD0's gate
+        set x_turn [expr {$x_st_db - $origin_x}]
+        set x_gate [expr {$x_db_contact - $origin_x}]
+        set y_run_top [expr {$y_zero_run + 0.17}]
+        rect li $x_st_d $y_zero_run [expr {$x_st_d + 0.17}] $y_p_cut
+        rect li $x_turn $y_zero_run [expr {$x_st_d + 0.17}] $y_run_top
+        rect li $x_turn $y_jog [expr {$x_turn + 0.17}] $y_run_top
+        rect li $x_gate $y_jog [expr {$x_turn + 0.17}] [expr {$y_jog + 0.17}]
+        rect li $x_gate $y_level_b [expr {$x_gate + 0.17}] [expr {$y_jog + 0.17}]
+        return
+    }
+    rect li $x_st_d [expr {$y_level_b - 0.34}] [expr {$x_st_d + 0.17}] $y_p_cut
+    if {$compare eq "binary"} {
+        rect li $x_st_db $y_jog [expr {$x_st_db + 0.17}] $y_p_cut
+        rect li $x_db_contact $y_jog [expr {$x_st_db + 0.17}] [expr {$y_jog + 0.17}]
+        rect li $x_db_contact $y_level_b [expr {$x_db_contact + 0.17}] [expr {$y_jog + 0.17}]
+    }
 }
 
 # Draw the search-line columns and their contacts to the compare gates
@@ -455,57 +488,142 @@ proc draw_columns {} {
     via1 [expr {$x_col_slb - 0.075}] [expr {$y_level_a + 0.01}]
 }
 
-# Draw pfcam_cell
-cellname rename (UNNAMED) pfcam_cell
-draw_stage
-draw_storage
-draw_columns
-# Add the db compare contact and the n-well
-polycontact [gate_contact $x_db $l_compare] $y_level_b
-rect poly $x_db $y_strip_top [expr {$x_db + $l_compare}] $y_level_b
-rect nwell -0.1 $y_well_bottom [expr {$cell_width + 0.1}] $y_well_top
-# Label the cell ports
-port bl m2 $x_col_bl 2.0
-port blb m2 $x_col_blb 2.0
-port sl m2 $x_col_sl 0.6
-port slb m2 $x_col_slb 0.6
-port wl m1 0.2 [expr {$y_wl_rail + 0.115}]
-label_stage_ports
-save pfcam_cell
+# Draw the ternary cells instead: a second latch beside the first, one binary
+# cell width to the right, and the cell 3.5 um wider than the binary one
+if {$ternary} {
+    set zero_offset $cell_width
+    set cell_width [expr {$zero_offset + 3.5}]
 
-# Draw pfcam_replica from the same stage: MD1 on vdd, MD0 and MS0 on vss, MS1 on tl
-cellname create pfcam_replica
-edit pfcam_replica
-load pfcam_replica
-draw_stage
-# Tie the d gate to vdd
-set x_contact [gate_contact $x_d $l_compare]
-rect li $x_contact $y_level_a [expr {$x_contact + 0.17}] [expr {$y_vdd_rail + 0.2}]
-cut mcon $x_contact [expr {$y_vdd_rail + 0.03}]
-# Bridge the db gate to the slb gate
-rect poly $x_db $y_strip_top [expr {$x_db + $l_compare}] [expr {$y_level_a + 0.07}]
-rect poly $x_db [expr {$y_level_a - 0.08}] [expr {$x_slb + $l_compare}] [expr {$y_level_a + 0.07}]
-# Take slb down to a via on the vss rail
-set x_contact [gate_contact $x_slb $l_compare]
-cut mcon $x_contact $y_level_a
-via1 [expr {$x_col_slb - 0.075}] [expr {$y_level_a + 0.01}]
-rect m2 [expr {$x_col_slb - 0.07}] $y_vss_rail [expr {$x_col_slb + 0.07}] [expr {$y_level_a + 0.1}]
-rect m1 [expr {$x_col_slb - 0.16}] [expr {$y_vss_rail - 0.015}] [expr {$x_col_slb + 0.16}] [expr {$y_vss_rail + 0.245}]
-rect m2 [expr {$x_col_slb - 0.16}] [expr {$y_vss_rail - 0.015}] [expr {$x_col_slb + 0.16}] [expr {$y_vss_rail + 0.245}]
-rect via1 [expr {$x_col_slb - 0.13}] [expr {$y_vss_rail - 0.015}] [expr {$x_col_slb + 0.13}] [expr {$y_vss_rail + 0.245}]
-# Take sl up to the tl wire above its contact
-set y_tl 2.0
-set x_contact [gate_contact $x_sl $l_compare]
-cut mcon $x_contact $y_level_b
-via1 [expr {$x_col_sl - 0.075}] [expr {$y_level_b + 0.01}]
-rect m2 [expr {$x_col_sl - 0.07}] [expr {$y_level_b + 0.1}] [expr {$x_col_sl + 0.07}] $y_tl
-rect m2 0 $y_tl $cell_width [expr {$y_tl + 0.14}]
-# Enclose the vdd rail's n-tap, 0.18 um past its top
-set replica_well_top [expr {$y_vdd_rail + 0.24 + 0.18}]
-rect nwell -0.1 $y_well_bottom [expr {$cell_width + 0.1}] $replica_well_top
-port tl m2 0.2 [expr {$y_tl + 0.07}]
-label_stage_ports
-save pfcam_replica
+    # Draw pfcam_ternary_cell: latch one (bl1, blb1) over the stage, latch zero (bl0, blb0) beside it
+    cellname rename (UNNAMED) pfcam_ternary_cell
+    draw_stage
+    draw_storage one
+    draw_columns
+    set origin_x $zero_offset
+    draw_storage zero [expr {$cell_width - $zero_offset}]
+    # Run the zero pair's columns
+    foreach x [list $x_col_bl $x_col_blb] {
+        rect m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $cell_height
+    }
+    # Tap the n-well under the vdd rail beside latch zero
+    set x_tap 3.05
+    rect nsd [expr {$x_tap - 0.12}] [expr {$y_vdd_rail - 0.01}] [expr {$x_tap + 0.29}] [expr {$y_vdd_rail + 0.24}]
+    diffcontact nsc $x_tap [expr {$y_vdd_rail + 0.03}]
+    cut mcon $x_tap [expr {$y_vdd_rail + 0.03}]
+    port bl0 m2 $x_col_bl 2.0
+    port blb0 m2 $x_col_blb 2.0
+    set origin_x 0.0
+    # Add MD0's gate contact (zero) and the n-well
+    polycontact [gate_contact $x_db $l_compare] $y_level_b
+    rect poly $x_db $y_strip_top [expr {$x_db + $l_compare}] $y_level_b
+    rect nwell -0.1 $y_well_bottom [expr {$cell_width + 0.1}] $y_well_top
+    # Label the cell ports
+    port bl1 m2 $x_col_bl 2.0
+    port blb1 m2 $x_col_blb 2.0
+    port sl m2 $x_col_sl 0.6
+    port slb m2 $x_col_slb 0.6
+    port wl m1 0.2 [expr {$y_wl_rail + 0.115}]
+    label_stage_ports
+    save pfcam_ternary_cell
+
+    # Draw pfcam_ternary_replica from the same stage: MD1 and MD0 on vdd, MS1 and MS0 on tl
+    cellname create pfcam_ternary_replica
+    edit pfcam_ternary_replica
+    load pfcam_ternary_replica
+    draw_stage
+    # Tie the d gate to vdd
+    set x_contact [gate_contact $x_d $l_compare]
+    rect li $x_contact $y_level_a [expr {$x_contact + 0.17}] [expr {$y_vdd_rail + 0.2}]
+    cut mcon $x_contact [expr {$y_vdd_rail + 0.03}]
+    # Tie the db gate to vdd from a contact at level B
+    set x_contact [gate_contact $x_db $l_compare]
+    rect poly $x_db $y_strip_top [expr {$x_db + $l_compare}] $y_level_b
+    polycontact $x_contact $y_level_b
+    rect li $x_contact $y_level_b [expr {$x_contact + 0.17}] [expr {$y_vdd_rail + 0.2}]
+    cut mcon $x_contact [expr {$y_vdd_rail + 0.03}]
+    # Take sl and slb up to the tl wire above their contacts
+    set y_tl 2.0
+    set x_contact [gate_contact $x_sl $l_compare]
+    cut mcon $x_contact $y_level_b
+    via1 [expr {$x_col_sl - 0.075}] [expr {$y_level_b + 0.01}]
+    rect m2 [expr {$x_col_sl - 0.07}] [expr {$y_level_b + 0.1}] [expr {$x_col_sl + 0.07}] $y_tl
+    set x_contact [gate_contact $x_slb $l_compare]
+    cut mcon $x_contact $y_level_a
+    via1 [expr {$x_col_slb - 0.075}] [expr {$y_level_a + 0.01}]
+    rect m2 [expr {$x_col_slb - 0.07}] [expr {$y_level_a + 0.1}] [expr {$x_col_slb + 0.07}] $y_tl
+    rect m2 0 $y_tl $cell_width [expr {$y_tl + 0.14}]
+    # Enclose the vdd rail's n-tap, 0.18 um past its top
+    set replica_well_top [expr {$y_vdd_rail + 0.24 + 0.18}]
+    rect nwell -0.1 $y_well_bottom [expr {$cell_width + 0.1}] $replica_well_top
+    port tl m2 0.2 [expr {$y_tl + 0.07}]
+    label_stage_ports
+    save pfcam_ternary_replica
+
+    # Name the array's views and its column ports (the zero pair's as bl0_<column>)
+    set array_name pulkey_ternary_array
+    set word_cell pfcam_ternary_cell
+    set replica_cell pfcam_ternary_replica
+    set columns [list bl $x_col_bl blb $x_col_blb sl $x_col_sl slb $x_col_slb \
+                     bl0_ [expr {$zero_offset + $x_col_bl}] blb0_ [expr {$zero_offset + $x_col_blb}]]
+} else {
+    # Draw pfcam_cell
+    cellname rename (UNNAMED) pfcam_cell
+    draw_stage
+    draw_storage
+    draw_columns
+    # Add the db compare contact and the n-well
+    polycontact [gate_contact $x_db $l_compare] $y_level_b
+    rect poly $x_db $y_strip_top [expr {$x_db + $l_compare}] $y_level_b
+    rect nwell -0.1 $y_well_bottom [expr {$cell_width + 0.1}] $y_well_top
+    # Label the cell ports
+    port bl m2 $x_col_bl 2.0
+    port blb m2 $x_col_blb 2.0
+    port sl m2 $x_col_sl 0.6
+    port slb m2 $x_col_slb 0.6
+    port wl m1 0.2 [expr {$y_wl_rail + 0.115}]
+    label_stage_ports
+    save pfcam_cell
+
+    # Draw pfcam_replica from the same stage: MD1 on vdd, MD0 and MS0 on vss, MS1 on tl
+    cellname create pfcam_replica
+    edit pfcam_replica
+    load pfcam_replica
+    draw_stage
+    # Tie the d gate to vdd
+    set x_contact [gate_contact $x_d $l_compare]
+    rect li $x_contact $y_level_a [expr {$x_contact + 0.17}] [expr {$y_vdd_rail + 0.2}]
+    cut mcon $x_contact [expr {$y_vdd_rail + 0.03}]
+    # Bridge the db gate to the slb gate
+    rect poly $x_db $y_strip_top [expr {$x_db + $l_compare}] [expr {$y_level_a + 0.07}]
+    rect poly $x_db [expr {$y_level_a - 0.08}] [expr {$x_slb + $l_compare}] [expr {$y_level_a + 0.07}]
+    # Take slb down to a via on the vss rail
+    set x_contact [gate_contact $x_slb $l_compare]
+    cut mcon $x_contact $y_level_a
+    via1 [expr {$x_col_slb - 0.075}] [expr {$y_level_a + 0.01}]
+    rect m2 [expr {$x_col_slb - 0.07}] $y_vss_rail [expr {$x_col_slb + 0.07}] [expr {$y_level_a + 0.1}]
+    rect m1 [expr {$x_col_slb - 0.16}] [expr {$y_vss_rail - 0.015}] [expr {$x_col_slb + 0.16}] [expr {$y_vss_rail + 0.245}]
+    rect m2 [expr {$x_col_slb - 0.16}] [expr {$y_vss_rail - 0.015}] [expr {$x_col_slb + 0.16}] [expr {$y_vss_rail + 0.245}]
+    rect via1 [expr {$x_col_slb - 0.13}] [expr {$y_vss_rail - 0.015}] [expr {$x_col_slb + 0.13}] [expr {$y_vss_rail + 0.245}]
+    # Take sl up to the tl wire above its contact
+    set y_tl 2.0
+    set x_contact [gate_contact $x_sl $l_compare]
+    cut mcon $x_contact $y_level_b
+    via1 [expr {$x_col_sl - 0.075}] [expr {$y_level_b + 0.01}]
+    rect m2 [expr {$x_col_sl - 0.07}] [expr {$y_level_b + 0.1}] [expr {$x_col_sl + 0.07}] $y_tl
+    rect m2 0 $y_tl $cell_width [expr {$y_tl + 0.14}]
+    # Enclose the vdd rail's n-tap, 0.18 um past its top
+    set replica_well_top [expr {$y_vdd_rail + 0.24 + 0.18}]
+    rect nwell -0.1 $y_well_bottom [expr {$cell_width + 0.1}] $replica_well_top
+    port tl m2 0.2 [expr {$y_tl + 0.07}]
+    label_stage_ports
+    save pfcam_replica
+
+    # Name the array's views and its column ports
+    set array_name pulkey_array
+    set word_cell pfcam_cell
+    set replica_cell pfcam_replica
+    set columns [list bl $x_col_bl blb $x_col_blb sl $x_col_sl slb $x_col_slb]
+}
 
 # Spine centres (x) left of the word switches
 set x_head -1.9
@@ -584,9 +702,9 @@ proc draw_row_output {name x_end} {
 }
 
 # Draw the array: pairs of mirrored rows on a shared cb axis, replica row below
-cellname create pulkey_array
-edit pulkey_array
-load pulkey_array
+cellname create $array_name
+edit $array_name
+load $array_name
 set pair_pitch [expr {2 * $cell_height}]
 set array_width [expr {$bits * $cell_width}]
 for {set w 0} {$w < $words} {incr w} {
@@ -598,9 +716,9 @@ for {set w 0} {$w < $words} {incr w} {
         set x [expr {$i * $cell_width}]
         box values [format %.3fum $x] [format %.3fum $axis] [format %.3fum $x] [format %.3fum $axis]
         if {$orientation eq "v"} {
-            getcell pfcam_cell v child 0 0 parent [format %.3fum $x] [format %.3fum $axis]
+            getcell $word_cell v child 0 0 parent [format %.3fum $x] [format %.3fum $axis]
         } else {
-            getcell pfcam_cell child 0 0 parent [format %.3fum $x] [format %.3fum $axis]
+            getcell $word_cell child 0 0 parent [format %.3fum $x] [format %.3fum $axis]
         }
     }
     # Draw the switch, rails and the match output
@@ -624,7 +742,7 @@ set replica_axis [expr {$array_bottom - 0.8 - $replica_well_top}]
 set origin_y $replica_axis
 for {set i 0} {$i < $replica_stages} {incr i} {
     set x [expr {$i * $cell_width}]
-    getcell pfcam_replica child 0 0 parent [format %.3fum $x] [format %.3fum $replica_axis]
+    getcell $replica_cell child 0 0 parent [format %.3fum $x] [format %.3fum $replica_axis]
 }
 draw_row_end
 cb_spine_via
@@ -648,7 +766,7 @@ port cb m2 $x_spine_cb [expr {$spine_top - 0.15}]
 # Label the columns at the top edge
 for {set i 0} {$i < $bits} {incr i} {
     set x0 [expr {$i * $cell_width}]
-    foreach {name x} [list bl $x_col_bl blb $x_col_blb sl $x_col_sl slb $x_col_slb] {
+    foreach {name x} $columns {
         set xc [expr {$x0 + $x}]
         rect m2 [expr {$xc - 0.07}] [expr {$array_top - 0.4}] [expr {$xc + 0.07}] $array_top
         port $name$i m2 $xc [expr {$array_top - 0.2}]
@@ -656,9 +774,9 @@ for {set i 0} {$i < $bits} {incr i} {
 }
 
 # Write the views
-save pulkey_array
-gds write pulkey_array.gds
-puts "pulkey_array: cell [format %.3f $cell_width] x [format %.3f $cell_height] um, array [format %.3f [expr {$array_width - $x_spine_cb + 0.15}]] x [format %.3f [expr {$array_top - $spine_bottom}]] um"
+save $array_name
+gds write $array_name.gds
+puts "$array_name: cell [format %.3f $cell_width] x [format %.3f $cell_height] um, array [format %.3f [expr {$array_width - $x_spine_cb + 0.15}]] x [format %.3f [expr {$array_top - $spine_bottom}]] um"
 
 # Leave Magic unless a caller keeps it open
 if {![info exists keep_open]} { quit -noprompt }
