@@ -196,7 +196,7 @@ def ternary_array_line():
     nets.update({f"match{w}": f"match{w}" for w in range(WORDS)})
     order = array_ports()
     for port in order:
-        if port not in nets and re.fullmatch(r"bl[b]?[01]?_?\d+", port):
+        if port not in nets and re.fullmatch(r"blb?(zero)?\d+", port):
             nets[port] = "0"
     missing = [port for port in order if port not in nets]
     if missing:

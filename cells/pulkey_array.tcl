@@ -559,12 +559,12 @@ if {$ternary} {
     label_stage_ports
     save pfcam_ternary_replica
 
-    # Name the array's views and its column ports (the zero pair's as bl0_<column>)
+    # Name the array's views and its column ports (the zero pair's as blzero<column>)
     set array_name pulkey_ternary_array
     set word_cell pfcam_ternary_cell
     set replica_cell pfcam_ternary_replica
     set columns [list bl $x_col_bl blb $x_col_blb sl $x_col_sl slb $x_col_slb \
-                     bl0_ [expr {$zero_offset + $x_col_bl}] blb0_ [expr {$zero_offset + $x_col_blb}]]
+                     blzero [expr {$zero_offset + $x_col_bl}] blbzero [expr {$zero_offset + $x_col_blb}]]
 } else {
     # Draw pfcam_cell
     cellname rename (UNNAMED) pfcam_cell
