@@ -102,6 +102,13 @@ other make targets.
 | `doc/` | the datasheet, the design review, the failures and the plot scripts |
 | `tests/` | the script tests, the sequencer tests and the planted faults |
 
+The ternary macro is a first cut, not yet signed off: its cell and replica
+stage (`cells/pfcam_ternary_cell.sch`, `cells/pfcam_ternary_replica.sch`),
+its levels, its array drawn by the same layout script (`make ternary_layout`)
+and two configurations, `signoff/pulkey_ternary_array.toml` and
+`signoff/pulkey_ternary.toml`, which `make test` does not run yet. The
+pending list gives what each has shown and what is missing.
+
 ## Results
 
 The array is drawn, and every macro bench but the word bench simulates its
