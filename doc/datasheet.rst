@@ -69,10 +69,10 @@ sequencer, and what does not exist yet. Generated views are under
      - ``build/layout/pulkey_array.gds``, drawn by Magic from
        ``cells/pulkey_array.tcl`` (``make layout``)
      - DRC (the kit's KLayout deck and Magic's rules) and LVS (Magic and
-       Netgen) clean in the sign-off of the drawn array, CI run of 7983282
+       Netgen) clean in the sign-off of the drawn array, CI run of c7432e1
    * - Array extraction
      - capacitance only
-     - 2605 fF of wire (CI run of 7983282) and no resistance, extracted by
+     - 2605 fF of wire (CI run of c7432e1) and no resistance, extracted by
        Magic;
        ``signoff extract signoff/pulkey_array.toml pulkey_array`` writes
        ``build/extracted/pulkey_array.spice``
@@ -304,7 +304,7 @@ Timing
 
 E0 is the rising ``clk`` edge that takes the request, and E1 and E2 are the
 edges after it. The clock period is 10 ns. The times in the search table
-come from the CI run of 7983282 (extracted array, schematic
+come from the CI run of c7432e1 (extracted array, schematic
 periphery), at tt and at ss_cold, the slowest corner; those in the wake-up
 table come from design runs of a1a58f7 at every corner.
 
@@ -344,7 +344,7 @@ pattern bench writes 16 words and reads every one back at every corner.
 Search
 ~~~~~~
 
-.. list-table:: Search, times from the ``sen`` pin rising (search bench with 28 fF on ``done_n``, CI run of 7983282)
+.. list-table:: Search, times from the ``sen`` pin rising (search bench with 28 fF on ``done_n``, CI run of c7432e1)
    :header-rows: 1
    :widths: 26 18 14 14 28
 
@@ -408,7 +408,7 @@ sequencer's paths to the macro's two halves from the search bench at the
 matching macro corner (ss_cold for the slow Liberty, ff_hot for the fast
 ones), with a 5% derate and 0.2 ns of uncertainty.
 
-.. list-table:: Loop at the flow's corners, in ns (flow bench, design run of d744fee)
+.. list-table:: Loop at the flow's corners, in ns (flow bench of the CI run of c7432e1)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -417,41 +417,41 @@ ones), with a 5% derate and 0.2 ns of uncertainty.
      - ff_n40C_1v95
      - ff_100C_1v95
    * - ``clk`` to ``sen`` rising
-     - 1.06
+     - 1.05
      - 0.36
-     - 0.39
+     - 0.38
    * - macro, ``sen`` rising to ``done_n`` falling
-     - 5.03
-     - 2.45
-     - 2.45
+     - 4.93
+     - 2.38
+     - 2.38
    * - ``done_n`` falling to ``cb`` rising
-     - 1.41
-     - 0.52
-     - 0.56
+     - 1.37
+     - 0.51
+     - 0.54
    * - ``clk`` falling to ``cb`` rising
-     - 2.51
+     - 2.35
      - 0.41
      - 0.40
    * - macro, ``sen`` falling to ``done_n`` rising
-     - 1.13
-     - 0.58
-     - 0.58
+     - 1.09
+     - 0.57
+     - 0.57
    * - ``done_n`` rising to the clock gate and flops, with setup
-     - 1.06
-     - 0.27
+     - 1.03
      - 0.26
+     - 0.25
    * - loop, with the uncertainty
-     - 9.95
-     - 6.47
+     - 9.72
      - 6.45
+     - 6.43
    * - slack (``flow_loop_slack``)
-     - 0.05
-     - 3.53
+     - 0.28
      - 3.55
+     - 3.57
    * - longest ``clk`` high time that the loop allows
-     - 5.10
-     - 8.54
+     - 5.33
      - 8.56
+     - 8.58
 
 At ss_n40C_1v60 ``done_n`` falls after ``clk`` does, so the loop does not
 depend on the duty cycle there; at the fast corners ``clk`` falling lowers
@@ -461,17 +461,17 @@ high time (the flight flag must be set before the gated clock falls, and the
 write's wordline pulse is the high phase) is not timed.
 
 The key that waits on the latest ``done_n`` that still launches reaches the
-``mkey`` pins 0.65 ns after ``sen`` rises at ss_n40C_1v60 and 0.24 ns after
-it at the fast corners. The timer column's driver (``timer_driver``) is the
+``mkey`` pins 0.57 ns after ``sen`` rises at ss_n40C_1v60 and 0.22 ns after
+it at the fast corners (flow bench of the CI run of c7432e1). The timer column's driver (``timer_driver``) is the
 ``tl`` half of a search-line driver, so the chain heads see ``sen`` later
 than a search line sees its key: the skew bench found no false match with the
 key 0.93 ns after ``sen`` at ss_cold and 0.40 ns at ff_hot, and false matches
 at 1.54 and 0.50 ns (design runs of the skew bench of d744fee, with the whole
 search-line driver; removing its unused half moved the search delay by at
 most 5 ps at ss_cold and ff_hot, design runs of 76084ec and a1a58f7).
-``key_sen_skew_flow`` is that tolerance less the key's lag, 0.28 ns at the
-slow corner and 0.16 ns at the fast ones. The flags captured on the falling ``done_n`` reach the ``clk``
-registers 0.75 ns inside ``done_n``'s low width and its rise path at
+``key_sen_skew_flow`` is that tolerance less the key's lag, 0.36 ns at the
+slow corner and 0.18 ns at the fast ones. The flags captured on the falling ``done_n`` reach the ``clk``
+registers 0.66 ns inside ``done_n``'s low width and its rise path at
 ss_n40C_1v60 (``flow_crossing_slack``).
 
 Power-down and wake-up
@@ -567,7 +567,7 @@ leakage has raised it by about 25 mV by then. The weak stage is in saturation
 from 0 V as from half the supply, so the peak in-rush barely moves: the
 earlier bench, which started that wake from 0.40 to 0.49 V (CI run of
 7b177d5), gave 0.91 to 2.26 mA in the CI run of d985277, and this bench
-0.91 to 2.24 mA in the CI run of 7983282.
+0.91 to 2.24 mA in the CI run of c7432e1.
 
 Operating conditions
 --------------------
@@ -610,7 +610,7 @@ capacitor corners.
 The resistor and capacitor settings of the corners select the kit's resistor
 and capacitor models only. No netlist of the macro holds a kit resistor or
 capacitor. The extracted wire capacitance (2605 fF in all, CI run of
-7983282) is the same at every corner, and resistance is not extracted, so
+c7432e1) is the same at every corner, and resistance is not extracted, so
 the slow corner does not slow the wire. A design run of the search bench at
 ss_cold with the extracted capacitance scaled to the kit's high-capacitance
 corner is given in the design review, G7.
@@ -641,7 +641,7 @@ rising to ``done_n`` rising again after the reset. The energy is the macro's
 supply over ten back-to-back searches for stored keys, divided by ten. The
 retention leakage is the supply current in power-down at ff_hot, with VDDP at
 0.18 V. In the word bench's 30 samples at 1.45 V, ``done_n`` trails the
-word's flag by 1.13 to 1.52 ns (CI run of 7983282). Each flow row gives the worst of the flow's
+word's flag by 1.13 to 1.52 ns (CI run of c7432e1). Each flow row gives the worst of the flow's
 corners; the self-timed loop above gives each corner's parts.
 
 The gate-level rows run the routed netlist with its SDF delays (cells and
@@ -654,8 +654,8 @@ It then steps the model's ``sen`` to ``done_n`` delay up in 0.1 ns steps
 until a search is late or wrong, and gives the largest clean delay less the
 model's own as the headroom. The model there takes a key up to the skew
 bench's lag after ``sen`` (see the self-timed loop above). At ss_n40C_1v60
-the first late search comes 0.6 ns above the model's own delay (gate-level
-run of d744fee, design run), short of the 1 ns that the row asks for.
+the first late search comes 1.1 ns above the model's own delay (flow bench
+of the CI run of c7432e1), which meets the 1 ns that the row asks for.
 
 Two things were not run. No bench times a write alone, and the search has
 been run at supplies other than the corners' only in the sweep at tt below.
@@ -666,7 +666,7 @@ Search delay over corners
 .. figure:: plots/delay_corners.png
 
    Search delay and macro loop at each corner, extracted array with the
-   schematic periphery, from the CI run of 7983282. Generated by
+   schematic periphery, from the CI run of c7432e1. Generated by
    ``doc/plots/delay_corners.py`` from the run's ``values.csv``.
 
 The delay limit of 6 ns holds at ss_cold. The stretch limit of 4 ns is missed
@@ -695,7 +695,7 @@ Search energy by block
 .. figure:: plots/energy_split.png
 
    Search energy at tt by block, extracted array with the schematic
-   periphery, from the energy bench of the CI run of 7983282. Generated by
+   periphery, from the energy bench of the CI run of c7432e1. Generated by
    ``doc/plots/energy_split.py`` from the bench's log.
 
 The energy bench integrates the supply current of each block's pMOS devices.
@@ -716,7 +716,7 @@ Against a NOR-matchline reference
 
    Search energy at tt by part, Pulkey against the NOR-matchline reference
    on the same stored words and keys, from the ``energy`` bench of the
-   CI run of 7983282. Generated by ``doc/plots/energy_reference.py`` from the bench's
+   CI run of c7432e1. Generated by ``doc/plots/energy_reference.py`` from the bench's
    logs.
 
 The reference in ``reference/`` is a NOR-matchline CAM of the same size: the
@@ -726,7 +726,7 @@ scaled from ``cb_driver``, and Pulkey's extracted wire per length at its own
 estimated pitch of 2.40 um by 5.24 um. It is not drawn, and its timing comes
 from the bench, so it has no replica or timer of its own. Its search delay
 at ss_cold is 0.88 ns, within Pulkey's 4.00 ns, so the comparison is fair
-in speed. In the CI run of 7983282 Pulkey takes 4.16 pJ and the reference 3.61 pJ a
+in speed. In the CI run of c7432e1 Pulkey takes 4.16 pJ and the reference 3.61 pJ a
 search, a ratio of 1.15 against the stretch goal of 0.5: a NOR search
 swings every search line and every mismatching matchline, but Pulkey's
 ``cb`` line, its timer and its firing stages cost more here.
@@ -759,7 +759,7 @@ Drawn array
 A cell is 4.00 um by 5.93 um. Rows are mirrored in pairs that share the
 ``cb`` wire and the substrate taps, the word switches sit at the left end,
 and the replica row lies below the words. The array passes DRC and LVS in
-the CI run of 7983282 (3729 devices and 102 ports match), and its extraction
+the CI run of c7432e1 (3729 devices and 102 ports match), and its extraction
 holds 2605 fF of wire.
 
 Real-number model
@@ -806,7 +806,7 @@ each block on a supply of its own. The same bench runs the search bench's
 program through the sequencer around the model in Icarus, and on the
 transistors of the extracted array in ngspice, and compares them.
 
-.. list-table:: Model against the extracted transistors at tt (design run of a135949, ``make model``)
+.. list-table:: Model against the extracted transistors at tt (model bench of the CI run of c7432e1)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -815,17 +815,17 @@ transistors of the extracted array in ngspice, and compares them.
      - Transistors
      - Error
    * - ``sen`` to ``match_n0``
-     - 2.577 ns
-     - 2.593 ns
-     - 0.6%
+     - 2.531 ns
+     - 2.555 ns
+     - 0.9%
    * - ``sen`` to ``done_n``
-     - 3.170 ns
-     - 3.220 ns
+     - 3.122 ns
+     - 3.175 ns
      - 1.6%
    * - Energy of the search's cycle
-     - 5.61 pJ
-     - 3.26 pJ
-     - 72%
+     - 4.89 pJ
+     - 3.05 pJ
+     - 60%
 
 The transistor search is the search bench's own deck, with its capture flop
 on ``match_n0`` and ``done_n`` and 28 fF of routed wire on ``done_n``; the
@@ -903,12 +903,13 @@ a CI run, point it at that run's folder and name the runs:
    make datasheet VALUES=/path/to/build/signoff/pulkey/spec/values.csv \
        RUN="CI run of 08ccd3a" DESIGN_RUN="design run of 3c0a4cc"
 
-Each macro run of ngspice holds about 3.1 GB. The CI run of accec32 took
-89 minutes on 8 cores, six runs at once, and the bench runs of ngspice in
-both configurations add up to 319 minutes of one core (``make minutes``),
-besides the model, reference, logic and flow commands and the planted faults. A pattern run takes about
-28 minutes, a wake-up run 16, the energy run 14, the reference bench 16
-(Pulkey's energy deck, then the reference's) and a search run 4.
+Each macro run of ngspice holds about 3.1 GB. The CI run of c7432e1 took
+60 minutes on 8 cores, six runs at once, and the bench runs of ngspice in
+both configurations add up to 272 minutes of one core (``make minutes``),
+besides the model, logic and flow commands and the planted faults. A pattern
+run takes about 24 minutes, a wake-up run 13, the energy bench 11 (Pulkey's
+energy deck, with the reference's beside it), a search run 3 and an array
+run 8.
 
 Sources
 -------

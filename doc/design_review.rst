@@ -43,7 +43,7 @@ case whose run has not been made yet says so.
      - serious
      - Non-return-to-zero search lines, tapered drivers, mirrored rows share
        one ``cb`` wire.
-     - Energy bench at tt, extracted array, CI run of 7983282, 16 random
+     - Energy bench at tt, extracted array, CI run of c7432e1, 16 random
        unique words behind two warm-up searches (G4): 4.16 pJ, of which
        search lines 0.99 pJ, timer column 0.12 pJ, timer buffer 0.31 pJ,
        ``cb`` driver 1.35 pJ, array 1.32 pJ and sense 0.07 pJ. Missed;
@@ -94,7 +94,7 @@ case whose run has not been made yet says so.
      - Replica of 16 stages, and a slow first stage in ``done_delay`` that
        stands in for four more (Design failures, Search energy above its
        limit, attempt 6).
-     - Word bench, 30 samples at ss_cold 1.45 V, CI run of 7983282, with the
+     - Word bench, 30 samples at ss_cold 1.45 V, CI run of c7432e1, with the
        word's loads at the kit's gate charges: 0 errors, ``margin_ns`` from
        1.13 to 1.52 ns (0.90 to 1.38 ns with 20 stages, CI run of accec32).
        The drawn array's bench now strobes through ``done_sense`` and
@@ -210,7 +210,7 @@ case whose run has not been made yet says so.
        long sleep's leakage would, and lets go 3 ns before the weak enable.
      - Wake-up bench at every corner: the wake after reset from an empty
        VDDP and a wake after 60 ns of power-down, each with VDDP at its weak
-       enable and its in-rush. CI run of efda6b1: VDDP 0.48 to 0.58 V at the first enable (Design failures, VDDP at the start of a bench); CI run of 7b177d5: VDDP 0.40 to 0.49 V at the first enable, wake-up 22.1 to 24.3 ns, 0 errors at every corner, after the lost step of the co-simulation was mended (Design failures, Lost step in the co-simulation at sf_cold). Design runs of a1a58f7: VDDP -0.009 to 0.025 V at the first enable, wake after reset 22.0 to 24.1 ns with in-rush 0.91 to 2.25 mA, ``wakeup_ns`` 22.1 to 24.3 ns (the wake after 60 ns), 0 errors at every corner.
+       enable and its in-rush. CI run of efda6b1: VDDP 0.48 to 0.58 V at the first enable (Design failures, VDDP at the start of a bench); CI run of 7b177d5: VDDP 0.40 to 0.49 V at the first enable, wake-up 22.1 to 24.3 ns, 0 errors at every corner, after the lost step of the co-simulation was mended (Design failures, Lost step in the co-simulation at sf_cold). Design runs of a1a58f7: VDDP -0.009 to 0.025 V at the first enable, wake after reset 22.0 to 24.1 ns with in-rush 0.91 to 2.25 mA, ``wakeup_ns`` 22.1 to 24.3 ns (the wake after 60 ns), 0 errors at every corner. CI run of c7432e1: VDDP -0.009 to 0.024 V at the first enable, wake after reset 22.0 to 24.1 ns with in-rush 0.91 to 2.24 mA, ``wakeup_ns`` 22.0 to 24.2 ns, 0 errors at every corner.
    * - F5
      - The search-line drivers fought the power-down clamps while ``iso``
        was high (R7).
@@ -359,12 +359,13 @@ case whose run has not been made yet says so.
        held through the low phase and reaches ``mkey`` through a key gate
        that opens once ``done_n`` is high (Design failures, One search a
        cycle at the slow corner).
-     - Flow bench, design run of d744fee: loop slack 0.05 ns at
-       ss_n40C_1v60, 3.53 and 3.55 ns at the fast corners; setup slack
-       0.00 ns (a latch's borrowed time), hold 0.22 ns, 0 violations.
-       Gate-level run of the same netlist: 60 back-to-back searches at
-       ss_n40C_1v60 with the model at ss_cold, 0 late, 0 errors (design
-       run).
+     - Flow bench of the CI run of c7432e1, with the macro's halves of the
+       16-stage replica: loop slack 0.28 ns at ss_n40C_1v60 (0.05 ns with
+       the 20-stage replica, design run of d744fee), 3.55 and 3.57 ns at the
+       fast corners; setup slack 0.00 ns (a latch's borrowed time), hold
+       0.22 ns, 0 violations. Gate-level run of the same netlist: 60
+       back-to-back searches at ss_n40C_1v60 with the model at ss_cold, 0
+       late, 0 errors.
    * - G2
      - The flow's worst figure was ``sen`` falling from ``clk``, an edge that
        never happened; ``cb`` rising from ``clk``, ``sen`` rising and ``cb``
@@ -408,7 +409,7 @@ case whose run has not been made yet says so.
        against 4.25 pJ before; search lines 1.00 pJ (1.15 before), ``cb``
        driver 1.37 pJ (1.25), array 1.45 pJ (1.32), with more firing stages.
        With the wire and timer trims, CI run of accec32: 4.30 pJ; with the
-       16-stage replica too, CI run of 7983282: 4.16 pJ, on the pending
+       16-stage replica too, CI run of c7432e1: 4.16 pJ, on the pending
        list.
    * - G5
      - The model and the floor count took 0.8 fF for a minimum gate.
@@ -418,7 +419,7 @@ case whose run has not been made yet says so.
        with those charges; Design failures, Search energy above its limit,
        has the floor table term by term beside the measured split.
      - Gate deck at tt: compare 0.48 fF, reset 0.53 fF, word switch
-       1.10 fF, chain head 1.49 fF. Model bench at tt, CI run of 7983282:
+       1.10 fF, chain head 1.49 fF. Model bench at tt, CI run of c7432e1:
        ``CB_PJ`` 1.20 pJ against the energy bench's ``cb`` split of 1.35 pJ
        in the same run, 11% short, so not within 5%: the
        block deck's ``cb`` load is a lumped capacitor, and it leaves out the
@@ -439,7 +440,7 @@ case whose run has not been made yet says so.
        could move only toward the ``cb`` stack, which gained what the
        search lines lost, and the ``cb`` stacks of mirrored cells were
        already shared. Attempt 6, a replica of 16 stages with a slower
-       first stage in ``done_delay``: 4.16 pJ at tt (CI run of 7983282)
+       first stage in ``done_delay``: 4.16 pJ at tt (CI run of c7432e1)
        against 4.30 pJ, 0 errors in the 30-sample word bench, the loop at
        ss_cold 6.63 ns against 6.65 ns; kept. Attempt 7, ``sl`` and
        ``slb`` of a changing bit equalised before the drive: 4.28 pJ against
@@ -460,7 +461,7 @@ case whose run has not been made yet says so.
      - The datasheet's C2 paragraph is rewritten for the new structure with
        its run; R5 has its fs_hot run (above).
      - The README and datasheet tables, the delay and energy plots, R3 and
-       R8 are regenerated from the CI run of 7983282; the supply and wake-up
+       R8 are regenerated from the CI run of c7432e1; the supply and wake-up
        plots name their design runs.
    * - H1
      - An encoder between the ``done_n`` capture and the ``clk`` registers
@@ -469,8 +470,8 @@ case whose run has not been made yet says so.
      - ``index[3:0]`` is encoded from ``match``, after the flags are sampled
        into the ``clk`` domain; the crossing is timed against ``done_n``'s
        low width and its rise path at each corner.
-     - Flow bench, design run of d744fee: crossing slack 0.75 ns at
-       ss_n40C_1v60 (bound 3.66 ns), 2.44 and 2.35 ns at the fast corners.
+     - Flow bench of the CI run of c7432e1: crossing slack 0.66 ns at
+       ss_n40C_1v60 (bound 3.54 ns), 2.50 and 2.42 ns at the fast corners.
        Logic bench: the index is checked on every search, 12 of which match
        several words.
    * - H2
@@ -481,14 +482,15 @@ case whose run has not been made yet says so.
        0.1 ns steps until a search is late or wrong; the model flags a key
        that moves after ``sen`` rises, a ``cb`` still high when ``sen``
        reaches the chain and a ``cb`` pulse shorter than its reset.
-     - Gate-level run of the routed netlist of d744fee (design run): 60
-       back-to-back searches at each corner, 0 late, 0 errors; at
-       ss_n40C_1v60 the first late search comes 0.6 ns above the model's own
-       delay, against a loop slack of 0.05 ns in STA, which adds the 5%
-       derate, 0.2 ns uncertainty and a ``clkinv_1`` on ``done_n``, so the
-       two do not agree within a step. The model takes a key up to the skew
-       bench's figure after ``sen`` (Design failures, Gate-level run of the
-       new sequencer). The 1 ns row is on the pending list.
+     - Gate-level run of the routed netlist in the flow bench of the CI run
+       of c7432e1: 60 back-to-back searches at each corner, 0 late, 0
+       errors; at ss_n40C_1v60 the first late search comes 1.1 ns above the
+       model's own delay, against a loop slack of 0.28 ns in STA, which adds
+       the 5% derate, 0.2 ns uncertainty and a ``clkinv_1`` on ``done_n``,
+       so the two do not agree within a step. The model takes a key up to
+       the skew bench's figure after ``sen`` (Design failures, Gate-level
+       run of the new sequencer). The 1 ns row is met (0.9 ns in the CI run
+       of accec32, before the 16-stage replica).
    * - H3
      - The half-supply reservoir of a stepped ``cb`` is self-biased with no
        start-up row, and during the rising step the word switch and the reset
@@ -512,7 +514,7 @@ case whose run has not been made yet says so.
        2.40 by 5.24 um pitch, and a precharge driver scaled from
        ``cb_driver``; it is not drawn, and it has no replica or timer of its
        own.
-     - ``energy`` bench at tt, CI run of 7983282: 3.61 pJ against
+     - ``energy`` bench at tt, CI run of c7432e1: 3.61 pJ against
        Pulkey's 4.16 pJ on the same words and keys, a ratio of 1.15 against
        the stretch goal of 0.5; ``reference_search`` at ss_cold: 0.88 ns
        against Pulkey's 4.00 ns, 0 errors. The precharge-free matchline

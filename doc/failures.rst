@@ -249,7 +249,7 @@ not kept; the schematic and its generator are on the branch ``equalise``.
 
 *Status:* the row stays pending. On the specification's case, with the
 trims of attempt 5 and the replica of attempt 6, the figure is 4.16 pJ (CI
-run of 7983282), against 4.30 pJ with the trims alone (CI run of accec32);
+run of c7432e1), against 4.30 pJ with the trims alone (CI run of accec32);
 the best figure on the bench as it stood before G4 was 4.24 pJ (CI run of
 efda6b1).
 

@@ -131,7 +131,7 @@ rise, and `reference_delay_ns` is the worst of the last three searches.
 ## Results
 
 The search energies come from the `energy` bench at tt, and the delay from
-the `reference_search` bench at ss_cold, both in the CI run of 7983282.
+the `reference_search` bench at ss_cold, both in the CI run of c7432e1.
 
 | figure | Pulkey | NOR reference |
 |---|---|---|
