@@ -490,6 +490,41 @@ proc draw_columns {} {
 
 # Draw the ternary cells instead: a second latch beside the first, one binary
 # cell width to the right, and the cell 3.5 um wider than the binary one
+# Keep the replica's timer line 2.0 um above the pair's cb axis, and its n-well 0.18 um past the vdd rail's
+# n-tap
+set y_tl 2.0
+set replica_well_top [expr {$y_vdd_rail + 0.24 + 0.18}]
+
+# Start a replica stage from the shared stage, with the d gate tied to vdd
+proc start_replica {name} {
+    global x_d l_compare y_level_a y_vdd_rail
+    cellname create $name
+    edit $name
+    load $name
+    draw_stage
+    set x_contact [gate_contact $x_d $l_compare]
+    rect li $x_contact $y_level_a [expr {$x_contact + 0.17}] [expr {$y_vdd_rail + 0.2}]
+    cut mcon $x_contact [expr {$y_vdd_rail + 0.03}]
+}
+
+# Take a search-line gate up its m2 column to the tl wire
+proc gate_to_tl {x_gate x_col y_level} {
+    global l_compare y_tl
+    cut mcon [gate_contact $x_gate $l_compare] $y_level
+    via1 [expr {$x_col - 0.075}] [expr {$y_level + 0.01}]
+    rect m2 [expr {$x_col - 0.07}] [expr {$y_level + 0.1}] [expr {$x_col + 0.07}] $y_tl
+}
+
+# Finish a replica stage: the tl wire, the n-well over the vdd rail's n-tap, its ports
+proc finish_replica {name} {
+    global y_tl cell_width replica_well_top y_well_bottom
+    rect m2 0 $y_tl $cell_width [expr {$y_tl + 0.14}]
+    rect nwell -0.1 $y_well_bottom [expr {$cell_width + 0.1}] $replica_well_top
+    port tl m2 0.2 [expr {$y_tl + 0.07}]
+    label_stage_ports
+    save $name
+}
+
 if {$ternary} {
     set zero_offset $cell_width
     set cell_width [expr {$zero_offset + 3.5}]
@@ -527,14 +562,7 @@ if {$ternary} {
     save pfcam_ternary_cell
 
     # Draw pfcam_ternary_replica from the same stage: MD1 and MD0 on vdd, MS1 and MS0 on tl
-    cellname create pfcam_ternary_replica
-    edit pfcam_ternary_replica
-    load pfcam_ternary_replica
-    draw_stage
-    # Tie the d gate to vdd
-    set x_contact [gate_contact $x_d $l_compare]
-    rect li $x_contact $y_level_a [expr {$x_contact + 0.17}] [expr {$y_vdd_rail + 0.2}]
-    cut mcon $x_contact [expr {$y_vdd_rail + 0.03}]
+    start_replica pfcam_ternary_replica
     # Tie the db gate to vdd from a contact at level B
     set x_contact [gate_contact $x_db $l_compare]
     rect poly $x_db $y_strip_top [expr {$x_db + $l_compare}] $y_level_b
@@ -542,22 +570,9 @@ if {$ternary} {
     rect li $x_contact $y_level_b [expr {$x_contact + 0.17}] [expr {$y_vdd_rail + 0.2}]
     cut mcon $x_contact [expr {$y_vdd_rail + 0.03}]
     # Take sl and slb up to the tl wire above their contacts
-    set y_tl 2.0
-    set x_contact [gate_contact $x_sl $l_compare]
-    cut mcon $x_contact $y_level_b
-    via1 [expr {$x_col_sl - 0.075}] [expr {$y_level_b + 0.01}]
-    rect m2 [expr {$x_col_sl - 0.07}] [expr {$y_level_b + 0.1}] [expr {$x_col_sl + 0.07}] $y_tl
-    set x_contact [gate_contact $x_slb $l_compare]
-    cut mcon $x_contact $y_level_a
-    via1 [expr {$x_col_slb - 0.075}] [expr {$y_level_a + 0.01}]
-    rect m2 [expr {$x_col_slb - 0.07}] [expr {$y_level_a + 0.1}] [expr {$x_col_slb + 0.07}] $y_tl
-    rect m2 0 $y_tl $cell_width [expr {$y_tl + 0.14}]
-    # Enclose the vdd rail's n-tap, 0.18 um past its top
-    set replica_well_top [expr {$y_vdd_rail + 0.24 + 0.18}]
-    rect nwell -0.1 $y_well_bottom [expr {$cell_width + 0.1}] $replica_well_top
-    port tl m2 0.2 [expr {$y_tl + 0.07}]
-    label_stage_ports
-    save pfcam_ternary_replica
+    gate_to_tl $x_sl $x_col_sl $y_level_b
+    gate_to_tl $x_slb $x_col_slb $y_level_a
+    finish_replica pfcam_ternary_replica
 
     # Name the array's views and its column ports (the zero pair's as blzero<column>)
     set array_name pulkey_ternary_array
@@ -585,14 +600,7 @@ if {$ternary} {
     save pfcam_cell
 
     # Draw pfcam_replica from the same stage: MD1 on vdd, MD0 and MS0 on vss, MS1 on tl
-    cellname create pfcam_replica
-    edit pfcam_replica
-    load pfcam_replica
-    draw_stage
-    # Tie the d gate to vdd
-    set x_contact [gate_contact $x_d $l_compare]
-    rect li $x_contact $y_level_a [expr {$x_contact + 0.17}] [expr {$y_vdd_rail + 0.2}]
-    cut mcon $x_contact [expr {$y_vdd_rail + 0.03}]
+    start_replica pfcam_replica
     # Bridge the db gate to the slb gate
     rect poly $x_db $y_strip_top [expr {$x_db + $l_compare}] [expr {$y_level_a + 0.07}]
     rect poly $x_db [expr {$y_level_a - 0.08}] [expr {$x_slb + $l_compare}] [expr {$y_level_a + 0.07}]
@@ -605,18 +613,8 @@ if {$ternary} {
     rect m2 [expr {$x_col_slb - 0.16}] [expr {$y_vss_rail - 0.015}] [expr {$x_col_slb + 0.16}] [expr {$y_vss_rail + 0.245}]
     rect via1 [expr {$x_col_slb - 0.13}] [expr {$y_vss_rail - 0.015}] [expr {$x_col_slb + 0.13}] [expr {$y_vss_rail + 0.245}]
     # Take sl up to the tl wire above its contact
-    set y_tl 2.0
-    set x_contact [gate_contact $x_sl $l_compare]
-    cut mcon $x_contact $y_level_b
-    via1 [expr {$x_col_sl - 0.075}] [expr {$y_level_b + 0.01}]
-    rect m2 [expr {$x_col_sl - 0.07}] [expr {$y_level_b + 0.1}] [expr {$x_col_sl + 0.07}] $y_tl
-    rect m2 0 $y_tl $cell_width [expr {$y_tl + 0.14}]
-    # Enclose the vdd rail's n-tap, 0.18 um past its top
-    set replica_well_top [expr {$y_vdd_rail + 0.24 + 0.18}]
-    rect nwell -0.1 $y_well_bottom [expr {$cell_width + 0.1}] $replica_well_top
-    port tl m2 0.2 [expr {$y_tl + 0.07}]
-    label_stage_ports
-    save pfcam_replica
+    gate_to_tl $x_sl $x_col_sl $y_level_b
+    finish_replica pfcam_replica
 
     # Name the array's views and its column ports
     set array_name pulkey_array
