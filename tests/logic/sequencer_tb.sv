@@ -172,10 +172,10 @@ module sequencer_tb;
     endtask
 
     // Set the macro's speed
-    // Scale the model's own done_n equation, so that done_n falls fall_ns after sen.
+    // Scale the model's own done_n delay, so that done_n falls fall_ns after sen.
     task automatic set_done_fall(real fall_ns);
-        macro.search_scale = fall_ns / (macro.TIMER_NS + macro.REPLICA_STAGES * macro.REPLICA_STAGE_NS +
-                                        macro.STROBE_NS);
+        macro.search_scale = 1.0;
+        macro.search_scale = fall_ns / macro.done_delay();
     endtask
 
     // Run back-to-back searches
