@@ -201,6 +201,25 @@ def edges(levels, start=5, cycle=WORD_CYCLE_NS, offset=0, edge=0.1):
     return pwl(points)
 
 
+def word_periphery(replica, replica_cell, word):
+    """The word bench's timer column, segment reset, replica, senses and capture flop around the word's lines."""
+    return ["* Timer column on the " + replica + " row, and the chain-head buffer",
+            "xtimer sen 0 tl vddp 0 timer_driver",
+            "xtimer_buffer tl sen sen_d vddp 0 timer_buffer",
+            f"cload_tl tl 0 {TIMER_LINE_LOAD_FF}f", f"cload_head sen_d 0 {HEAD_LOAD_FF}f",
+            "* Segment reset, with the other words' reset gates as a load",
+            "xcb cb sen_d cbi vdd 0 cb_driver", f"cload_cb cbi 0 {CB_LOAD_FF}f",
+            *word,
+            f"xreplica tl cbi sen_d replica_done vdd 0 {replica_cell}",
+            "xsense match match_n vdd 0 match_sense",
+            "xsense_done replica_done done_sense vdd 0 done_sense",
+            "xdone_delay done_sense done_n vdd 0 done_delay",
+            "xload_match match_n 0 0 vddl vddl l_match sky130_fd_sc_hd__buf_1",
+            "* Capture the flag in a kit flop clocked by the inverted done_n, as the sequencer does",
+            "xstrobe done_n 0 0 vddl vddl strobe sky130_fd_sc_hd__inv_1",
+            "xcapture strobe match_n 0 0 vddl vddl captured sky130_fd_sc_hd__dfxtp_1"]
+
+
 def word_harness():
     lines = [HEADER.format(comment="*", title="Pulkey word bench harness"),
              "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
@@ -225,23 +244,10 @@ def word_harness():
     for i in range(BITS):
         lines += [f"xsl{i} key{i} 0 sl{i} slb{i} vddp 0 sl_driver",
                   f"cload_sl{i} sl{i} 0 {COLUMN_LOAD_FF}f", f"cload_slb{i} slb{i} 0 {COLUMN_LOAD_FF}f"]
-    lines += ["* Timer column on the replica row, and the chain-head buffer",
-              "xtimer sen 0 tl vddp 0 timer_driver",
-              "xtimer_buffer tl sen sen_d vddp 0 timer_buffer",
-              f"cload_tl tl 0 {TIMER_LINE_LOAD_FF}f", f"cload_head sen_d 0 {HEAD_LOAD_FF}f",
-              "* Segment reset, with the other words' reset gates as a load",
-              "xcb cb sen_d cbi vdd 0 cb_driver", f"cload_cb cbi 0 {CB_LOAD_FF}f",
-              "* Word, replica and sense; the bitlines rest low as the idle write drivers hold them",
-              f"xword {' '.join(['0'] * 32)} {bus('sl')} {bus('slb')} 0 cbi sen_d match vdd 0 pulkey_word",
-              "xreplica tl cbi sen_d replica_done vdd 0 pulkey_replica",
-              "xsense match match_n vdd 0 match_sense",
-              "xsense_done replica_done done_sense vdd 0 done_sense",
-              "xdone_delay done_sense done_n vdd 0 done_delay",
-              "xload_match match_n 0 0 vddl vddl l_match sky130_fd_sc_hd__buf_1",
-              "* Capture the flag in a kit flop clocked by the inverted done_n, as the sequencer does",
-              "xstrobe done_n 0 0 vddl vddl strobe sky130_fd_sc_hd__inv_1",
-              "xcapture strobe match_n 0 0 vddl vddl captured sky130_fd_sc_hd__dfxtp_1",
-              "* Stored word"]
+    lines += word_periphery("replica", "pulkey_replica",
+                            ["* Word, replica and sense; the bitlines rest low as the idle write drivers hold them",
+                             f"xword {' '.join(['0'] * 32)} {bus('sl')} {bus('slb')} 0 cbi sen_d match vdd 0 pulkey_word"])
+    lines.append("* Stored word")
     nodes = [f"v(xword.xcell{i}.d)={{{WORD_STORED >> i & 1}*vdd}} v(xword.xcell{i}.db)={{{1 - (WORD_STORED >> i & 1)}*vdd}}"
              for i in range(BITS)]
     lines += [".ic " + " ".join(nodes[i:i + 4]) for i in range(0, BITS, 4)]
@@ -360,25 +366,13 @@ def ternary_word_harness():
         lines += [f"xsl{i} key_sl{i} 0 sl{i} spare_slb{i} vddp 0 sl_driver",
                   f"xslb{i} key_slb{i} 0 spare_sl{i} slb{i} vddp 0 sl_driver",
                   *(f"cload_{line}{i} {line}{i} 0 {COLUMN_LOAD_FF}f" for line in ("sl", "slb", "spare_sl", "spare_slb"))]
-    lines += ["* Timer column on the ternary replica row, and the chain-head buffer",
-              "xtimer sen 0 tl vddp 0 timer_driver",
-              "xtimer_buffer tl sen sen_d vddp 0 timer_buffer",
-              f"cload_tl tl 0 {TIMER_LINE_LOAD_FF}f", f"cload_head sen_d 0 {HEAD_LOAD_FF}f",
-              "* Segment reset, with the other words' reset gates as a load",
-              "xcb cb sen_d cbi vdd 0 cb_driver", f"cload_cb cbi 0 {CB_LOAD_FF}f",
-              "* Word, ternary replica and sense",
-              "* Supplies first: ngspice reads a node past the 100th of an instance line as a parameter where it can",
-              f"xword vdd 0 {bus('bl')} {bus('blb')} {bus('blzero')} {bus('blbzero')} {bus('sl')} {bus('slb')} wli cbi "
-              "sen_d match pulkey_ternary_word",
-              "xreplica tl cbi sen_d replica_done vdd 0 pulkey_ternary_replica",
-              "xsense match match_n vdd 0 match_sense",
-              "xsense_done replica_done done_sense vdd 0 done_sense",
-              "xdone_delay done_sense done_n vdd 0 done_delay",
-              "xload_match match_n 0 0 vddl vddl l_match sky130_fd_sc_hd__buf_1",
-              "* Capture the flag in a kit flop clocked by the inverted done_n, as the sequencer does",
-              "xstrobe done_n 0 0 vddl vddl strobe sky130_fd_sc_hd__inv_1",
-              "xcapture strobe match_n 0 0 vddl vddl captured sky130_fd_sc_hd__dfxtp_1",
-              "* Stored word, all either"]
+    lines += word_periphery("ternary replica", "pulkey_ternary_replica",
+                            ["* Word, ternary replica and sense",
+                             "* Supplies first: ngspice reads a node past the 100th of an instance line as a parameter "
+                             "where it can",
+                             f"xword vdd 0 {bus('bl')} {bus('blb')} {bus('blzero')} {bus('blbzero')} {bus('sl')} "
+                             f"{bus('slb')} wli cbi sen_d match pulkey_ternary_word"])
+    lines.append("* Stored word, all either")
     one, zero = TERNARY_STORED
     nodes = []
     for i in range(BITS):
