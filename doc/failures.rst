@@ -846,3 +846,23 @@ out.
 
 *Fix:* the array bench strobes through ``done_sense`` and ``done_delay``, as
 the macro does (``benches/make_array_bench.py``).
+
+Planted faults missed after the 16-stage replica
+------------------------------------------------
+
+*Run:* the planted faults of ``signoff run signoff/pulkey.toml`` in a CI run
+of 7983282.
+
+``search_before_reset`` gave no logic failure: the logic bench set the
+model's ``done_n`` time from a copy of an older equation, with 20 chain
+stages and no replica stage, so with the 16-stage replica and the longer
+``STROBE_NS`` its sweep of ``done_n`` across the ``clk`` edge landed about
+1.6 ns early and never crossed it. ``word_chain_long_model`` gave no figure:
+the model's block deck, with the slowed chain of the fault, failed its
+operating point even under source stepping.
+
+*Fix:* the logic bench scales the model by the model's own ``done_delay()``,
+and the block deck starts from its initial conditions (``uic``), as the
+macro benches do; the model's parameters at tt, ss_cold and ff_hot were
+written again from it (``model_delay_error`` 1.65% at tt, CI run of
+c7432e1, where both faults were caught).
