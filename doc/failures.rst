@@ -857,7 +857,7 @@ of 7983282.
 model's ``done_n`` time from a copy of an older equation, with 20 chain
 stages and no replica stage, so with the 16-stage replica and the longer
 ``STROBE_NS`` its sweep of ``done_n`` across the ``clk`` edge landed about
-1.6 ns early and never crossed it. ``word_chain_long_model`` gave no figure:
+1.5 ns early and never crossed it. ``word_chain_long_model`` gave no figure:
 the model's block deck, with the slowed chain of the fault, failed its
 operating point even under source stepping.
 
